@@ -1,0 +1,118 @@
+ristrim trim bench: trip points across the code range, the trim step and its major carries
+* Architecture, Benches (trim): the trip point at codes 0, 15, 16, 31, 32, 47, 48 and 63, each by a
+* binary search (one decision a trial, the input stepped with `alter`, design review R7). Prints
+* trim_step_mv four times: the average step over the range, (trip(63) - trip(0))/63, and the
+* step at each major carry, 15->16, 31->32 and 47->48 (design review R4).
+.include analog/ristrim_analog.sp
+.include benches/ristrim_fixture.sp
+* the analog top first (design review R5)
+xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
+xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+Vcm cms 0 {vcm}
+Rvcm cms vcmp 200
+Vdp sp cms dc 0
+Vdn cms sn dc 0
+Rsp sp inp 1k
+Rsn sn inn 1k
+* the clock: one rising edge at 2.5 ns (50 ps edges); the decision is read at 4.9 ns
+Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
+* the logic's levels: the code set by the search below, CAL = 0, comparator enabled, the SR latch cleared in the first 1 ns
+Ven en_s 0 {vddd}
+Vcal cal_s 0 0
+Vt5 t5_s 0 {vddd}
+Vt4 t4_s 0 0
+Vt3 t3_s 0 0
+Vt2 t2_s 0 0
+Vt1 t1_s 0 0
+Vt0 t0_s 0 0
+Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
+.save v(out) v(vdda) v(vddd)
+.control
+set num_threads=1
+* vectors made before the first analysis live in the constant plot and outlive each `destroy`
+let vth = 0
+let vh = 0
+let codes = vector(8)
+let codes[0] = 0
+let codes[1] = 15
+let codes[2] = 16
+let codes[3] = 31
+let codes[4] = 32
+let codes[5] = 47
+let codes[6] = 48
+let codes[7] = 63
+let trips = vector(8)
+let ok = 1
+let k = 0
+let c = 0
+let lo = 0
+let hi = 0
+let x = 0
+let n = 0
+let dlo = 0
+let dhi = 0
+let tk = 0
+op
+let vh = v(vddd)
+let vth = v(vdda)/2
+destroy
+while k < 8
+  let c = codes[k]
+  alter Vt5 dc = vh*(floor(c/32) - 2*floor(c/64))
+  alter Vt4 dc = vh*(floor(c/16) - 2*floor(c/32))
+  alter Vt3 dc = vh*(floor(c/8) - 2*floor(c/16))
+  alter Vt2 dc = vh*(floor(c/4) - 2*floor(c/8))
+  alter Vt1 dc = vh*(floor(c/2) - 2*floor(c/4))
+  alter Vt0 dc = vh*(c - 2*floor(c/2))
+  let lo = -0.06
+  let hi = 0.06
+  alter Vdp dc = lo/2
+  alter Vdn dc = lo/2
+  tran 100p 5n
+  let dlo = v(out)[length(v(out))-1]
+  destroy
+  alter Vdp dc = hi/2
+  alter Vdn dc = hi/2
+  tran 100p 5n
+  let dhi = v(out)[length(v(out))-1]
+  destroy
+  if (dlo > vth) | (dhi < vth)
+    echo "trim: code $&c: trip point outside +-60 mV (OUT $&dlo V at -60 mV, $&dhi V at +60 mV)"
+    let ok = 0
+  end
+  let n = 0
+  while n < 15
+    let x = (lo + hi)/2
+    alter Vdp dc = x/2
+    alter Vdn dc = x/2
+    tran 100p 5n
+    if v(out)[length(v(out))-1] > vth
+      let hi = x
+    else
+      let lo = x
+    end
+    destroy
+    let n = n + 1
+  end
+  let trips[k] = 1000*(lo + hi)/2
+  let tk = trips[k]
+  echo "trip_mv_code_$&c = $&tk"
+  let k = k + 1
+end
+if ok > 0
+  let s_avg = (trips[7] - trips[0])/63
+  let s15 = trips[2] - trips[1]
+  let s31 = trips[4] - trips[3]
+  let s47 = trips[6] - trips[5]
+  echo "trim_step_mv = $&s_avg"
+  echo "trim_step_mv = $&s15"
+  echo "trim_step_mv = $&s31"
+  echo "trim_step_mv = $&s47"
+else
+  echo "trim: a trip point lay outside the search range: no trim_step_mv"
+end
+.endc
+.end
