@@ -26,7 +26,7 @@ pytest:
 
 test: pytest test-logic
 
-check: test
+check: rtl test
 	@status=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$c > build/$$(basename $$c .toml).signoff.log 2>&1; rc=$$?; \

@@ -126,15 +126,21 @@ Xdp1 VSSA VSSA VSSA ristrim_trimunit
 Xdp2 VSSA VSSA VSSA ristrim_trimunit
 
 * --- latch stage ---
+* Its devices are twice the area they first had: with 0.5/0.15 and 1/0.15 um devices the latch's
+* own mismatch, referred through the first stage's gain, gave most of an untrimmed sigma of
+* 6.7 mV at slow_cold (offset bench, 30 samples). Four times the area gave 3.4 mV but 163 uA of
+* supply current (channel bench, tt): the tail turns on while FN/FP are still high, so a
+* crowbar current flows through Ml, Mlp and Mr until FN/FP fall, in proportion to their size.
 * PMOS tail: supplies the regeneration current of the latch once FN/FP have fallen.
-XMl LT CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cross-coupled inverters: OUTP = not OUTN; small, the load is the SR latch (~2 fF a pin).
-XMlp1 OUTP OUTN LT VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMln1 OUTP OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlp2 OUTN OUTP LT VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMln2 OUTN OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Reset/input devices: hold OUTP/OUTN low while FN/FP are high; their gates are the load that
-* the latch puts on FN/FP, so they are kept small.
-XMr1 OUTP FN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMr2 OUTN FP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMl LT CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Cross-coupled inverters: OUTP = not OUTN; PMOS 2 um, NMOS 1 um; the load is the SR latch
+* (~2 fF a pin).
+XMlp1 OUTP OUTN LT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMln1 OUTP OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlp2 OUTN OUTP LT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMln2 OUTN OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Reset/input devices: hold OUTP/OUTN low while FN/FP are high; 1 um puts ~1.3 fF of gate on
+* each of FN/FP.
+XMr1 OUTP FN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr2 OUTN FP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ristrim_core

@@ -42,6 +42,8 @@ Xdone done_s 0 0 vddd vddd done sky130_fd_sc_hd__buf_1
 .save v(clk) v(out) v(vin) v(done) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vdda#branch
 .control
 set num_threads=1
+* the ramp resolves 40 uV a cycle: reltol 1e-4 (the trip benches use 1e-5; 1e-5 here took 7 minutes)
+option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 tran 100p 1387n

@@ -33,6 +33,9 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda)
 .control
 set num_threads=1
+* trip searches resolve microvolts on nodes that swing the supply: at the default reltol (1e-3)
+* a trip point moved by up to 2 mV between maximum steps of 100 and 50 ps; at 1e-5 by 20 uV
+option reltol=1e-5
 * vectors made before the first analysis live in the constant plot and outlive each
 * `destroy` of a transient plot below
 let vth = 0

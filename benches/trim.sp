@@ -32,6 +32,9 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda) v(vddd)
 .control
 set num_threads=1
+* trip searches resolve microvolts on nodes that swing the supply: at the default reltol (1e-3)
+* a trip point moved by up to 2 mV between maximum steps of 100 and 50 ps; at 1e-5 by 20 uV
+option reltol=1e-5
 * vectors made before the first analysis live in the constant plot and outlive each `destroy`
 let vth = 0
 let vh = 0
@@ -67,8 +70,8 @@ while k < 8
   alter Vt2 dc = vh*(floor(c/4) - 2*floor(c/8))
   alter Vt1 dc = vh*(floor(c/2) - 2*floor(c/4))
   alter Vt0 dc = vh*(c - 2*floor(c/2))
-  let lo = -0.06
-  let hi = 0.06
+  let lo = -0.1
+  let hi = 0.1
   alter Vdp dc = lo/2
   alter Vdn dc = lo/2
   tran 100p 5n
@@ -80,11 +83,11 @@ while k < 8
   let dhi = v(out)[length(v(out))-1]
   destroy
   if (dlo > vth) | (dhi < vth)
-    echo "trim: code $&c: trip point outside +-60 mV (OUT $&dlo V at -60 mV, $&dhi V at +60 mV)"
+    echo "trim: code $&c: trip point outside +-100 mV (OUT $&dlo V at -100 mV, $&dhi V at +100 mV)"
     let ok = 0
   end
   let n = 0
-  while n < 15
+  while n < 16
     let x = (lo + hi)/2
     alter Vdp dc = x/2
     alter Vdn dc = x/2

@@ -1,4 +1,4 @@
-`timescale 1ps/1ps
+`timescale 1ns/100ps
 // ristrim_cal: start-up calibration of the ristrim comparator channel (architecture,
 // Calibration and Modes). Synthesisable: no initial block, no delay, one latch (the clock gate).
 //

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "channel_measure.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import measure_io  # noqa: E402
+from script_checks import failed, figures  # noqa: E402
 
 PERIOD = 5e-9
 EDGE = 50e-12  # the benches' clock and logic edges
@@ -136,15 +137,6 @@ def run(folder, *args, env=None, vdd="1.8"):
     return subprocess.run(command, capture_output=True, text=True, env=env or clean_env(), cwd=ROOT)
 
 
-def figures(done):
-    values = {}
-    for line in done.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            values[name] = float(value)
-    return values
-
-
 def measured(folder, ramp_start, *args, **kwargs):
     done = run(folder, "--ramp-start", ramp_start, *args, **kwargs)
     assert done.returncode == 0, done.stderr
@@ -259,13 +251,6 @@ def test_wrong_period_is_caught(tmp_path):
 
 
 # --- missing or garbled input: non-zero exit, no figure ---
-
-def failed(done):
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "cannot measure" in done.stderr
-    return done.stderr
-
 
 def test_missing_file(tmp_path):
     assert "does not exist" in failed(run(tmp_path, "--ramp-start", 1e-6))

@@ -19,6 +19,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import script_checks
+from script_checks import failed
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "noise_measure.py"
 
@@ -65,13 +68,7 @@ def run(folder, *args, temp="85", env=None):
 
 
 def figures(done):
-    assert done.returncode == 0, done.stderr
-    values = {}
-    for line in done.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            values[name] = float(value)
-    return values
+    return script_checks.figures(done, must_pass=True)
 
 
 def white(f):
@@ -143,13 +140,6 @@ def test_source_share_from_signoff_temp(tmp_path):
 
 
 # --- missing or garbled input: non-zero exit, no figure ---
-
-def failed(done):
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "cannot measure" in done.stderr
-    return done.stderr
-
 
 def test_garbled_noise_dat(tmp_path):
     f = write_case(tmp_path, white)

@@ -11,6 +11,7 @@ ristrim_frontend block bench: input settling and switch resistance
 * differentially from +4 mV to -6 mV at 18.5 ns.
 * Figures: settle_err_mv, the largest error of CINP, CINN or their difference against the
 * source at a decision instant (calibration, first decision on the signal, after the step);
+* settle_diff_mv, the largest error of the difference alone, which is what a decision sees;
 * r_tg_ohm and r_tg_cal_ohm, the signal and calibration switch resistances (2 uA through
 * static copies); tau_ps, the input time constant (1 kOhm + R_TG) * C from a 10 mV step.
 * The deck keeps reltol at 1e-5: at the default the settled levels scatter by 0.1 mV.
@@ -124,6 +125,8 @@ echo settle_cal_mv = $&settle_cal_mv
 echo settle_first_mv = $&settle_first_mv
 echo settle_step_mv = $&settle_step_mv
 echo settle_err_mv = $&settle_err_mv
+let settle_diff_mv = 1000*max(max(abs(c1d), abs(f1d)), max(abs(s1d), abs(s2d)))
+echo settle_diff_mv = $&settle_diff_mv
 * time left for the injection of the CAL edge to settle: CALD crossing the common mode
 * (about mid-supply) to the first decision on the signal
 meas tran tcal when v(xdut.cald)=v(vcm_s) fall=1 from=13n

@@ -36,9 +36,98 @@ the run is named with each.
    integration time at ss, 1.62 V, -20 C, vcm 0.9 V: the tail in triode with only ~0.3 V across
    it gave 64 uA a side, and CLK to OUTP took 1.15 ns. Fix: tail 1.5/0.3 -> 2.5/0.3 and the pair
    24 -> 32 um (to keep it in moderate inversion at the higher current): CLK to OUTP 0.97 ns at
-   slow_cold; trim step 0.80 / 1.22 mV at slow_cold / fast_hot (trim bench).
+   slow_cold, and with the SR latch the delay bench gives 1.06 ns at slow_cold.
 6. **gm/I of the input pair is 14 /V at fast_hot**, under the 15 /V that design review R3 sets
    for the plan (20 at slow_cold, 17 at tt; operating point at mid-integration). This is a plan
    target, not a row of the specification; the row it protects, the trim step at every corner,
-   is 0.80 / 0.99 / 1.22 mV (slow_cold / tt / fast_hot), inside 0.6-1.4 mV. Open: a wider pair
-   or a lower tail current at fast_hot would restore 15 /V at the cost of delay at slow_cold.
+   is 0.75-0.77 / 1.06-1.19 / 1.21-1.22 mV (slow_cold / tt / fast_hot, trim bench), inside
+   0.6-1.4 mV. Open: a wider pair or a lower tail current at fast_hot would restore 15 /V at the
+   cost of delay at slow_cold.
+7. **Untrimmed sigma 6.7 mV at slow_cold** (offset bench, 30 samples; 2.9 mV at tt, 2.7 mV at
+   fast_hot). Cause, found by switching mismatch off group by group on the worst samples: the
+   latch stage's 0.5/0.15 and 1/0.15 um devices (sigma(dVth) 35-45 mV each in the kit's model),
+   which at slow_cold reach the input through a low first-stage gain; the Mr and Mlp pairs gave
+   -5.9 and +8.4 mV of the -10.2 and +10.9 mV samples. Fix, first try: four times the area
+   (Mr 2, Mln 2, Mlp 4, tail 6 um): 3.4 mV at slow_cold, but the supply current rose to 163 uA
+   (channel bench, tt; limit 150), because the latch tail turns on while FN/FP are still high
+   and a crowbar current flows through the tail, Mlp and Mr until they fall, and the trim's
+   centre carry grew to 1.83 mV (item 9). Second try, twice the area (Mr 1, Mln 1, Mlp 2,
+   tail 3 um): 4.0 mV at slow_cold, 127.6 uA.
+8. **Trip points moved by up to 2 mV with the simulator's step.** Trim bench at tt: with
+   ngspice's default reltol (1e-3) the 31->32 carry was -0.05 mV at a 50 ps maximum step and
+   1.3 mV at 100 ps. Cause: the decision at a few microvolts depends on node voltages that the
+   default tolerance holds only to ~1.8 mV on a 1.8 V swing. Fix: `option reltol=1e-5` in the
+   trip-search decks (offset, trim, delay): the two steps then agree within 20 uV; the channel
+   bench, whose ramp moves 40 uV a cycle, runs at 1e-4 (3.4 minutes at tt; 1e-5 took 7).
+   The figures of earlier runs at the default tolerance (items 1-3, 5) are not repeated.
+9. **The trim's centre carry was 1.83 mV** (trim bench, tt, reltol 1e-5, with the four-times
+   latch of item 7; 1.04 mV average). Cause, found on the core alone (ideal clock, 1 kOhm
+   sources): the NMOS switches under the input pair are gated by FN/FP, so as the nodes fall
+   during integration the switch on the slower side conducts more than the other and the first
+   stage regenerates already before the control transistors turn on; near balance (codes 31
+   and 32) this pushes the trip points apart. With the switches' gates held at VDDA, or with
+   the control transistors disabled, the centre carry equalled the others (0.87 and 0.93 mV
+   against 0.86 and 0.95). Fix in place: the latch at twice, not four times, the area: centre
+   carry 1.19 mV against 1.06 mV average at tt, 1.22 against 1.21 at fast_hot (within the
+   0.6-1.4 mV row). Open: wider or low-threshold switches, which would keep them in deep triode
+   until the decision, were tried on the core alone and gave non-monotonic trip searches; not
+   resolved.
+
+### Front end (analog/ristrim_frontend.sp)
+
+10. **Standard-threshold switches did not conduct at mid-rail at slow_cold**: with the bodies on
+    the rails, nfet/pfet_01v8 at 0.9 V on a 1.62 V supply have thresholds of 0.96-1.0 V (0.4 to
+    4 MOhm um). Fix: pfet_01v8_lvt at L = 0.35 um with nfet_01v8_lvt (1.8 kOhm at slow_cold).
+11. **Half-size calibration switches left 0.17 mV at slow_cold**, because in calibration the
+    differential error settles through them alone. Fix: the same size as the signal switches.
+12. **Settling errors scattered by ~0.1 mV at the default reltol** (numerical). Fix: reltol 1e-5
+    in the block bench (1e-6 gave the same to 0.3 uV).
+
+### Clock driver (analog/ristrim_clkdrv.sp)
+
+13. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB
+    fought the pass gate and doubled the CK fall delay. Fix: NAND, then an always-on
+    transmission gate for CKB, the CLK pin load held near 21 fF.
+14. **lvt NMOS in the NAND leaked ~0.1 uA/um through every precharge phase.** Fix: standard NMOS.
+15. **The first gated clock edge dipped CKB to 89 %**: the NAND's stack node shared its charge
+    with the output. Fix: a PMOS holds that node at VDDA while gated.
+
+### SR latch (analog/ristrim_srlatch.sp)
+
+16. **Static NOR gates took 300-340 ps to clear at slow_cold** with ~2 fF per pin: the series
+    PMOS on the OUTP input limited QB's rise. Fix: cross-coupled inverters with NMOS set and clear
+    pull-downs (clear 169 ps at slow_cold, block bench).
+
+### Calibration logic (rtl/ristrim_cal.sv) and its co-simulation
+
+17. **"time reversal" errors from Icarus's d_cosim shim in 4 of 24 channel runs**, which void a
+    run. Cause: ngspice rejected a step after VVP had already advanced 2.4 ps beyond it, and the
+    shim's tolerance is one tick of the time precision (1 ps). Fix: time precision 100 ps for the
+    logic (it has no delays); the failing sample then ran clean with the same figures.
+18. **d_cosim's default output delay of 1 ns** put every logic output 1 ns after its clock edge.
+    Fix: `delay=10p` on the d_cosim model, bridges with tens of ps.
+19. **The logic bench counted a false unknown output 4336 times**: Icarus 13 reads `$isunknown` of
+    a concatenation as unknown. Fix: test a packed 10-bit wire of the outputs. Two bench races
+    (DONE read before it was recorded; an edge just before reset release counted as idle) were
+    fixed by a 1 ps later read and by requiring RST_N high at the edge.
+
+## Design review: the test or run for each finding
+
+Findings R1 to R7 of the design review of the plan, and where each is shown.
+
+| # | Finding | Test or run that shows it |
+|---|---|---|
+| R1 | The residual bench read a decision left over from calibration | pytest `tests/test_channel_measure.py::test_leftover_vote_then_trip_at_minus_0_52` (OUT is 1 before the ramp; known answer 0.52 mV; reading at the rising edge would give 0.48) and `::test_no_change_in_the_ramp` (no value printed); the channel bench's residual_offset rows |
+| R2 | DONE rose while OUT still held a calibration vote | logic bench `tests/logic/tb_ristrim_cal.sv` (`make test-logic`): OUT is a decision on the signal at every falling edge with DONE = 1 (1155 edges), and the DONE edge is 97 plus the idle edges; the channel bench prints cal_cycles with that edge (101) |
+| R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step): 0.75-0.77 / 1.06-1.19 / 1.21-1.22 mV. The vcm crossings (slow_cold at vcm 1.1 V, fast_hot at 0.9 V) outside CI are not run yet (signoff/pending) |
+| R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
+| R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's fingerprint check is part of the model, not built yet (signoff/pending) |
+| R6 | The noise figure measured the source resistors and the .noise stop frequency | noise deck: source legs `noisy=0`, S_i through sinc^2 over T divided by G(0)^2, the source share printed apart; pytest `tests/test_noise_measure.py::test_white_density` (S/(2T) within 1 %), `::test_stop_below_20_over_t` and `::test_garbled_noise_dat` (must fail) |
+| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall time; one channel transient at tt took 3.4 minutes at reltol 1e-4 (1.4 minutes at the default) |
+
+## Second review of the plan
+
+Its cases and what was done with each are in doc/design_review.rst: case 1 (the model's
+noisy-calibration record and the vote-error budget) held by calculation and waits for the model
+(signoff/pending); case 2 (OUT stale after EN restarts the comparator) held, and the latency,
+three rising edges at worst, is stated in the logic and checked by its bench.
