@@ -40,8 +40,8 @@ the run is named with each.
 6. **gm/I of the input pair is 14 /V at fast_hot**, under the 15 /V that design review R3 sets
    for the plan (20 at slow_cold, 17 at tt; operating point at mid-integration). This is a plan
    target, not a row of the specification; the row it protects, the trim step at every corner,
-   is 0.75-0.77 / 1.06-1.19 / 1.21-1.22 mV (slow_cold / tt / fast_hot, trim bench), inside
-   0.6-1.4 mV. Open: a wider pair or a lower tail current at fast_hot would restore 15 /V at the
+   is 0.73-0.76 / 0.91-1.02 / 1.20 mV (slow_cold / tt / fast_hot, trim bench, final sizes),
+   inside 0.6-1.4 mV. Open: a wider pair or a lower tail current at fast_hot would restore 15 /V at the
    cost of delay at slow_cold.
 7. **Untrimmed sigma 6.7 mV at slow_cold** (offset bench, 30 samples; 2.9 mV at tt, 2.7 mV at
    fast_hot). Cause, found by switching mismatch off group by group on the worst samples: the
@@ -52,7 +52,8 @@ the run is named with each.
    (channel bench, tt; limit 150), because the latch tail turns on while FN/FP are still high
    and a crowbar current flows through the tail, Mlp and Mr until they fall, and the trim's
    centre carry grew to 1.83 mV (item 9). Second try, twice the area (Mr 1, Mln 1, Mlp 2,
-   tail 3 um): 4.0 mV at slow_cold, 127.6 uA.
+   tail 3 um): 4.0 mV at slow_cold, 127.6 uA; with the front end of item 13 as well, 3.3 mV
+   at slow_cold and 125.3 uA (signoff run).
 8. **Trip points moved by up to 2 mV with the simulator's step.** Trim bench at tt: with
    ngspice's default reltol (1e-3) the 31->32 carry was -0.05 mV at a 50 ps maximum step and
    1.3 mV at 100 ps. Cause: the decision at a few microvolts depends on node voltages that the
@@ -69,7 +70,7 @@ the run is named with each.
    the control transistors disabled, the centre carry equalled the others (0.87 and 0.93 mV
    against 0.86 and 0.95). Fix in place: the latch at twice, not four times, the area: centre
    carry 1.19 mV against 1.06 mV average at tt, 1.22 against 1.21 at fast_hot (within the
-   0.6-1.4 mV row). Open: wider or low-threshold switches, which would keep them in deep triode
+   0.6-1.4 mV row); with the front end of item 13, 0.91 mV against 1.02 mV at tt. Open: wider or low-threshold switches, which would keep them in deep triode
    until the decision, were tried on the core alone and gave non-monotonic trip searches; not
    resolved.
 
@@ -82,31 +83,50 @@ the run is named with each.
     differential error settles through them alone. Fix: the same size as the signal switches.
 12. **Settling errors scattered by ~0.1 mV at the default reltol** (numerical). Fix: reltol 1e-5
     in the block bench (1e-6 gave the same to 0.3 uV).
+13. **The calibrated code missed the signal's trip point by 2.5 mV at slow_cold** (channel bench,
+    slow_cold, sample 6: code 37, first 1 of the ramp at -2.54 mV; residual_offset limit 2 mV;
+    sample 2: 2.06 mV). Cause: the calibration sees the comparator through the calibration
+    switches, the signal through the signal switches; at each rising edge the input pair kicks
+    both inputs by a common charge, and through two switches of unequal resistance (threshold
+    mismatch at ~0.3 V of overdrive, 1.8 kOhm at slow_cold) the common kick becomes a
+    differential error that differs between the two paths. Found with a short bench that runs
+    the calibration's search on transistors and then finds the signal's trip point at that code
+    (calgap, 8 samples at slow_cold: -3.2 to +0.6 mV); with the front end's mismatch switched
+    off the same samples gave -0.8 to +0.7 mV, and with the bench's 1 kOhm sources at 1 Ohm the
+    gap stayed (-3.5 to 0 mV), so the source resistance is not the cause. Fix: every switch three
+    times as wide (PMOS 36/0.35, NMOS 12/0.15 um; 24/8 um gave -1.4 to +0.5 mV, a longer PMOS
+    24/0.5 um -3.7 mV) and a CAL buffer three times as strong for the larger gates: -1.03 to
+    +0.47 mV at slow_cold, -1.09 to 0 at tt, -0.89 to -0.08 at fast_hot (calgap, 8 samples each).
+    Cost: the input time constant is 0.25-0.29 ns against the 0.1 ns budget (the differential
+    settling error 2.5 ns after a step, a kick or CAL falling stays under 0.02 mV, block bench),
+    and the common-mode error at the first decision after CAL falls is up to 0.15 mV (a
+    common-mode error does not move a decision). The front end's project row is held on the
+    differential error (settle_diff_mv); the common-mode error is printed as settle_err_mv.
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
-13. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB
+14. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB
     fought the pass gate and doubled the CK fall delay. Fix: NAND, then an always-on
     transmission gate for CKB, the CLK pin load held near 21 fF.
-14. **lvt NMOS in the NAND leaked ~0.1 uA/um through every precharge phase.** Fix: standard NMOS.
-15. **The first gated clock edge dipped CKB to 89 %**: the NAND's stack node shared its charge
+15. **lvt NMOS in the NAND leaked ~0.1 uA/um through every precharge phase.** Fix: standard NMOS.
+16. **The first gated clock edge dipped CKB to 89 %**: the NAND's stack node shared its charge
     with the output. Fix: a PMOS holds that node at VDDA while gated.
 
 ### SR latch (analog/ristrim_srlatch.sp)
 
-16. **Static NOR gates took 300-340 ps to clear at slow_cold** with ~2 fF per pin: the series
+17. **Static NOR gates took 300-340 ps to clear at slow_cold** with ~2 fF per pin: the series
     PMOS on the OUTP input limited QB's rise. Fix: cross-coupled inverters with NMOS set and clear
     pull-downs (clear 169 ps at slow_cold, block bench).
 
 ### Calibration logic (rtl/ristrim_cal.sv) and its co-simulation
 
-17. **"time reversal" errors from Icarus's d_cosim shim in 4 of 24 channel runs**, which void a
+18. **"time reversal" errors from Icarus's d_cosim shim in 4 of 24 channel runs**, which void a
     run. Cause: ngspice rejected a step after VVP had already advanced 2.4 ps beyond it, and the
     shim's tolerance is one tick of the time precision (1 ps). Fix: time precision 100 ps for the
     logic (it has no delays); the failing sample then ran clean with the same figures.
-18. **d_cosim's default output delay of 1 ns** put every logic output 1 ns after its clock edge.
+19. **d_cosim's default output delay of 1 ns** put every logic output 1 ns after its clock edge.
     Fix: `delay=10p` on the d_cosim model, bridges with tens of ps.
-19. **The logic bench counted a false unknown output 4336 times**: Icarus 13 reads `$isunknown` of
+20. **The logic bench counted a false unknown output 4336 times**: Icarus 13 reads `$isunknown` of
     a concatenation as unknown. Fix: test a packed 10-bit wire of the outputs. Two bench races
     (DONE read before it was recorded; an edge just before reset release counted as idle) were
     fixed by a 1 ps later read and by requiring RST_N high at the edge.
@@ -119,11 +139,11 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 |---|---|---|
 | R1 | The residual bench read a decision left over from calibration | pytest `tests/test_channel_measure.py::test_leftover_vote_then_trip_at_minus_0_52` (OUT is 1 before the ramp; known answer 0.52 mV; reading at the rising edge would give 0.48) and `::test_no_change_in_the_ramp` (no value printed); the channel bench's residual_offset rows |
 | R2 | DONE rose while OUT still held a calibration vote | logic bench `tests/logic/tb_ristrim_cal.sv` (`make test-logic`): OUT is a decision on the signal at every falling edge with DONE = 1 (1155 edges), and the DONE edge is 97 plus the idle edges; the channel bench prints cal_cycles with that edge (101) |
-| R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step): 0.75-0.77 / 1.06-1.19 / 1.21-1.22 mV. The vcm crossings (slow_cold at vcm 1.1 V, fast_hot at 0.9 V) outside CI are not run yet (signoff/pending) |
+| R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step): 0.73-0.76 / 0.91-1.02 / 1.20 mV. The vcm crossings (slow_cold at vcm 1.1 V, fast_hot at 0.9 V) outside CI are not run yet (signoff/pending) |
 | R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
 | R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's fingerprint check is part of the model, not built yet (signoff/pending) |
 | R6 | The noise figure measured the source resistors and the .noise stop frequency | noise deck: source legs `noisy=0`, S_i through sinc^2 over T divided by G(0)^2, the source share printed apart; pytest `tests/test_noise_measure.py::test_white_density` (S/(2T) within 1 %), `::test_stop_below_20_over_t` and `::test_garbled_noise_dat` (must fail) |
-| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall time; one channel transient at tt took 3.4 minutes at reltol 1e-4 (1.4 minutes at the default) |
+| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall time; one channel transient at tt took 3.4 minutes at reltol 1e-4 (1.4 minutes at the default); the whole `signoff run signoff/ristrim.toml` took 18 minutes on 8 cores (25 channel transients, 90 offset searches, the fault's three trim runs) |
 
 ## Second review of the plan
 

@@ -26,7 +26,43 @@ RST_N─┤  ristrim_cal (SystemVerilog, negedge CLK) ◄── OUT (decision)  
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/ristrim.toml` (verdict SIGNOFF OPEN: every miss is on the
+pending list), all on the **schematic** (kit models with junction areas and estimated wire
+loads; no block is drawn yet, so none is extracted, and no figure comes from a model). Corners:
+tt (tt, 1.8 V, 27 C, vcm 1.0 V), slow_cold (ss, 1.62 V, -20 C, vcm 0.9 V), fast_hot (ff,
+1.98 V, 85 C, vcm 1.1 V); "8 samples" are fixed-seed mismatch samples at each corner.
+
+| Row (specification) | Limit | Result: slow_cold / tt / fast_hot | Bench | Status |
+|---|---|---|---|---|
+| Calibration completes, typical | = 1 | tt: 1 | channel, tt | met |
+| Residual offset after trim, typical | <= 1.5 mV | tt: 0.50 mV | channel, tt | met |
+| Cycles from reset release to DONE | <= 120 | 101 in all 24 runs | channel, 8 samples | met |
+| Residual offset after trim, every corner | <= 2 mV | worst 0.74 / 0.66 / 0.98 mV | channel, 8 samples | met |
+| Analog supply current after calibration | <= 150 uA | tt: 125.3 uA | channel, tt | met |
+| Untrimmed offset sigma at code 32 | <= 8 mV | 3.30 / 2.68 / 2.66 mV | offset, 30 samples | met |
+| Trim step, average and major carries | 0.6-1.4 mV | 0.73-0.76 / 0.91-1.02 / 1.20 mV | trim | met (schematic; the row asks the extracted core) |
+| Clock-to-output delay, 1 mV, both edges | <= 1.5 ns | 1.007 / 0.733 / 0.627 ns | delay | met (schematic; extracted asked) |
+| Input-referred noise, .noise estimate | <= 600 uV | 149 / 191 / 248 uV | noise | met (schematic; extracted asked) |
+| Stretch: delay | <= 1.0 ns | 1.007 / 0.733 / 0.627 ns | delay | missed at slow_cold (gates nothing) |
+| Stretch: noise | <= 400 uV | 149 / 191 / 248 uV | noise | met |
+| Model and transistors, same code | <= 1 LSB | not built | model | pending |
+| Logic bench failures; unknown outputs after reset | 0; 0 | not yet a sign-off bench (the Icarus bench in `make test`: 262 passed, 0 failed, 0 unknown outputs) | logic | pending |
+| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | not built | flow | pending |
+
+The project's own rows, from the same run:
+
+| Row (project) | Limit | Result: slow_cold / tt / fast_hot | Bench |
+|---|---|---|---|
+| Signal trip point at the code that the calibration's search finds (no votes, no noise) | <= 2 mV | worst 1.03 / 1.09 / 0.89 mV (8 samples) | calgap |
+| Front end: differential settling error at a decision | <= 0.1 mV | 0.020 / 0.006 / 0.004 mV | frontend |
+| Clock driver: CLK pin to CK | <= 100 ps | 97.1 / 60.5 / 45.8 ps | clkdrv |
+| Clock driver: CK held while disabled | = 1 | 1 / 1 / 1 | clkdrv |
+| SR latch: set / clear delay | <= 200 ps | 129 / 97 / 79 ps; 169 / 122 / 98 ps | srlatch |
+| SR latch: SR_RST clears OUT | = 1 | 1 / 1 / 1 | srlatch |
+
+The planted circuit fault (tests/faults/trim_unit_length.patch, the trim unit's length typed
+0.5 um) is caught: the trim step leaves its window. The open items are listed in
+`signoff/pending`, which `make check` prints.
 
 ## Commands
 
