@@ -37,5 +37,6 @@ says 1. DONE must not fall (architecture, Modes), so the promise is narrowed and
 falling edge with DONE = 1 that follows the third or a later rising edge since EN rose (EN high
 since), OUT is the decision on the signal taken at the rising edge just before. The logic bench
 (tests/logic) measures the latency at 23 phases of EN against the clock: worst case 3 rising
-edges, best case 2, and checks the rule at every such edge. The number is given in the README's
+edges, best case 2, and checks the rule at every such edge; the sign-off configuration holds the
+worst case to 3 as a row of its own (en_restart_latency). The number is given in the README's
 interface notes for the datasheet.

@@ -413,6 +413,7 @@ module tb_ristrim_cal;
         en_restart(T/2 + 1);  // just after a falling edge
         en_restart(T - 1);    // just before a rising edge
         $display("EN restart latency: %0d to %0d rising edges (N = %0d)", lat_min, lat_max, N_EN);
+        $display("en_restart_edges = %0d", lat_max);  // a figure of the sign-off's logicrtl bench
         check(lat_max == N_EN, "EN restart: worst case equals N");
         check(lat_min == N_EN - 1, "EN restart: best case N - 1");
         check(stale_seen, "EN restart: OUT held the old decision with DONE=1 before the first fresh one");

@@ -59,6 +59,8 @@ The project's own rows, from the same run:
 | Clock driver: CK held while disabled | = 1 | 1 / 1 / 1 | clkdrv |
 | SR latch: set / clear delay | <= 200 ps | 129 / 97 / 79 ps; 169 / 122 / 98 ps | srlatch |
 | SR latch: SR_RST clears OUT | = 1 | 1 / 1 / 1 | srlatch |
+| Logic: failed checks / unknown outputs of its own Icarus bench (behavioural comparator) | 0 / 0 | 0 / 0 (262 checks) | logicrtl (`make test-logic`) |
+| Logic: rising edges from EN rising to the first decision on the signal, worst phase | <= 3 | 3 | logicrtl |
 
 The planted circuit fault (tests/faults/trim_unit_length.patch, the trim unit's length typed
 0.5 um) is caught: the trim step leaves its window. The open items are listed in
