@@ -102,6 +102,12 @@ the run is named with each.
     and the common-mode error at the first decision after CAL falls is up to 0.15 mV (a
     common-mode error does not move a decision). The front end's project row is held on the
     differential error (settle_diff_mv); the common-mode error is printed as settle_err_mv.
+    Crossings run once outside CI with the final sizes (`signoff sim signoff/ristrim.toml
+    frontend --corner C --samples 0 --at ...`): ff 1.62 V 85 C vcm 1.1 V, ss 1.62 V -20 C vcm
+    1.1 V, ss 1.62 V 85 C vcm 0.9 V, ff 1.98 V -20 C vcm 0.9 V gave a differential settling
+    error of 0.009, 0.024, 0.027 and 0.003 mV and a common-mode error of up to 0.62 mV (the CAL
+    edge's injection at ss with vcm 1.1 V); R_TG 75-390 Ohm. The earlier crossing runs of the
+    three peripheral blocks were made before this change.
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
