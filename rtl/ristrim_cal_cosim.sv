@@ -1,15 +1,6 @@
 `timescale 1ns/100ps
-// ristrim_cal_cosim: ristrim_cal for ngspice's d_cosim (Icarus, simulation="ivlng"), one input
-// vector and one output vector. Both are ascending, so index 0 is the first node in the d_cosim
-// instance's bracket:
-//   din  = [CLK RST_N EN OUT_I]
-//   dout = [DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL CMP_EN SR_RST]
-// The logic has no delays: give the d_cosim model delay=10p (its default output delay is 1 ns)
-// and the bridges delays of tens of ps. The time precision is 100 ps: Icarus's shim reports a
-// "time reversal" error whenever ngspice backs up a rejected step by more than one precision
-// tick after VVP has advanced, and at 1 ps that happened in 4 of 24 channel runs (2.4 ps back);
-// the logic has no delays, so its function does not depend on the precision.
-// Build: iverilog -g2012 -o build/rtl/ristrim_cal_cosim.vvp rtl/ristrim_cal.sv rtl/ristrim_cal_cosim.sv
+// ristrim_cal_cosim: ristrim_cal for d_cosim, din = [CLK RST_N EN OUT_I],
+// dout = [DONE TRIM5..TRIM0 CAL CMP_EN SR_RST]; 100 ps precision (1 ps gave time reversals)
 /* verilator lint_off ASCRANGE */
 module ristrim_cal_cosim (
     input  wire [0:3] din,

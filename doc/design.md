@@ -1,0 +1,158 @@
+# ristrim: design description
+
+This is the design of one ristrim channel: what each block does, why its devices have the sizes
+they have, and how the calibration logic times its work. Block files carry one short reason
+beside each device; the reasoning behind those reasons is here. The failures met on the way,
+with their runs, are in the design notes (DESIGN-NOTES.md).
+
+## Comparator core
+
+The core is a double-tail dynamic comparator. While CK is low, the PMOS precharge devices hold
+the intermediate nodes FN and FP at VDDA. When CK rises, the NMOS tail turns on and the input
+pair M1 and M2 discharge FN and FP at rates set by the input: CINP above CINN makes FN fall
+first. Once the faster node is one PMOS threshold below VDDA, the cross-coupled control
+transistors act: Mc1, gated by FN, pulls FP back towards VDDA, and Mc2, gated by FP, does the
+same for FN, so the node that falls more slowly returns to VDDA and the difference between the
+nodes grows exponentially. The NMOS switches under the input pair then cut the path that this
+would leave conducting: the switch under M2, which discharges FP, is gated by FN, and the one
+under M1 by FP, so the side whose node returns to VDDA loses its path to the tail and no static
+current flows after the decision.
+
+The latch stage works on CKB. Its NMOS reset devices Mr1 and Mr2, gated by FN and FP, hold OUTP
+and OUTN low while FN and FP are precharged. When FN falls first, Mr1 releases OUTP, the
+cross-coupled inverters regenerate from the PMOS tail, and OUTP rises: OUT becomes 1.
+
+**Input pair.** Each device is 32 um by 0.2 um (6.4 um2), which gives the pair a threshold
+mismatch sigma of about 2.4 mV in the kit's mismatch model, against the untrimmed budget of
+4 mV. It is wide so that the 100 to 150 uA a side that flows during integration keeps it in
+moderate inversion (gm/I of 20 /V at slow_cold, 17 at tt and 14 at fast_hot at mid-integration):
+the trim step then follows n kT/q rather than the overdrive. It is drawn as four fingers of 8 um
+with the drains inside, so that only two drain strips load FN and FP: the drain junction is part
+of the node capacitance that dilutes the trim step.
+
+**Switches under the pair.** They are 24 um at minimum length, so that in triode, with the gate
+at VDDA, they drop about 10 mV and hardly degenerate gm. Their threshold mismatch reaches the
+input at about one eighth (a 10 mV shift moved the trip point by 1.25 mV).
+
+**Tail.** A small device in triode with its gate at VDDA: its conductance, not the pair's
+overdrive, sets the integration current (about 250 uA at tt, 140 uA at slow_cold) and with it the
+integration time. 2.5/0.3 um brings CLK-to-OUTP at 1 mV to about 0.95 ns at slow_cold; 1.5/0.3 um
+gave 1.15 ns.
+
+**Precharge and control transistors.** The 3 um precharge PMOS return FN and FP (about 90 fF
+each, and the pair's source nodes through the pair) from ground to VDDA and equalise them to well
+under 1 mV inside the 2.5 ns low half of CK; at 1 um the node that had fallen was still 17 mV low
+at the next decision, a 1 mV memory of the last one. The 2 um control PMOS are strong enough to
+pull the slower node back against one side's integration current.
+
+**Latch stage.** Its devices have twice the area they first had. With 0.5/0.15 and 1/0.15 um
+devices the latch's own mismatch, referred to the input through the first stage's gain, gave most
+of an untrimmed sigma of 6.7 mV at slow_cold. Four times the area gave 3.4 mV but 163 uA of supply
+current: the latch tail turns on while FN and FP are still high, and a crowbar current flows
+through the tail, the PMOS and the reset devices until FN and FP fall, in proportion to their
+size. The reset devices are 1 um, which puts about 1.3 fF of gate on each of FN and FP.
+
+**Trim array.** For bit i, 2^i identical nfet_01v8 gate-capacitor units sit on FN and 2^i on
+FP, each its own instance (never `m`, whose copies share one mismatch draw). A unit's source and
+drain are driven to VSSA (inverted channel, full gate capacitance) or to VDDA (no channel:
+overlap and depletion only). Bit i = 1 turns its FN units on and its FP units off, and bit i = 0
+the reverse, so the sum of capacitance on FN and FP is the same for every code. More capacitance
+on FN slows FN and moves the trip point up: the input-referred trip point is
+offset + s (code - 31.5), with s the trim step. The unit is 0.42 um (the kit's minimum width) by
+0.2 um: its on/off difference, about 0.5 fF on a node of about 100 fF, gives a step near 1 mV at
+tt (0.15 um gave 0.64 mV). Dummy units with every terminal at VSSA stand at both ends of each
+node's row; they load neither node.
+
+Each bit's driver is a pair of inverters on VDDA: SDN = not TRIM drives the FN units, SDP = TRIM
+the FP units. The driver's width follows the bit's units (0.42 um of NMOS for up to four units,
+then doubling), so that every bit's S/D node has the same RC and bounces the same while FN and
+FP fall during integration. With an equal driver on every bit, the 32-unit bit's node was pulled
+along by FN and FP, which removed part of its capacitance and made the 31 to 32 carry half a
+step.
+
+## Clock driver
+
+The clock driver makes CK = CLK and CMP_EN, and CKB its complement, from a NAND2 followed by an
+inverter for CK and an always-on transmission gate for CKB. The transmission gate stands in for
+the inverter's delay, so that CK rising and CKB falling leave the NAND's output at the same time
+and cross within a few picoseconds at tt. CMP_EN changes only while CLK is low, so the gate makes
+no glitch; CMP_EN low holds CK low and CKB high, and the comparator rests in precharge. The block
+is static CMOS and draws only its switching charge and leakage.
+
+The CLK pin is driven by a kit clock buffer (clkbuf_4) whose high-threshold pull-up slows by about
+5 ps a femtofarad at slow_cold, so the pin load is held near 21 fF and the chain has two stages:
+the NAND at the pin, then the CK inverter with about 40 fF of gate, into CK's 35 fF. The
+evaluation edge (CLK rising) passes an NMOS (the NAND's pull-down) and then a PMOS (CK's
+pull-up), so the NAND's clock NMOS is wide and the CK inverter is skewed towards its PMOS (a PMOS
+gives about 110 uA/um at slow_cold against 380 for an NMOS). CMP_EN is static while CLK toggles,
+so its series NMOS is wide (its gate loads only CMP_EN) and its parallel PMOS minimum. A third
+PMOS holds the NAND's stack node at VDDA while the clock is gated: without it, the first gated
+clock edge shared that node's charge with the output and dipped CKB to 89 %.
+
+## SR latch
+
+The SR latch holds the decision through the comparator's precharge: OUTP high sets OUT, OUTN
+high or SR_RST clears it, and with both inputs low it holds. It is a pair of cross-coupled
+inverters (Q, QB) with NMOS pull-downs from the inputs: OUTP pulls QB low, OUTN and SR_RST pull Q
+low, and OUT is QB inverted. This is the NOR latch without the input-gated PMOS of each NOR's
+series pull-up: the inputs see NMOS gates only (about 1.8 fF a pin), and QB rises through one
+PMOS instead of two in series. With static NOR gates at the same pin load, the clear path took
+300 ps at slow_cold against the 200 ps budget.
+
+Each input NMOS overcomes the opposing latch PMOS by 3 times at slow_cold (2.3 times at tt) at
+full gate drive. At a common-mode rise of a few hundred millivolts on both inputs the NMOS are
+barely on: OUT first moves by 10 % only at 1.1 to 1.2 V of common level. Once the latch has
+flipped, the PMOS that faces a held-low node is off, so no static current flows. SR_RST forces
+OUT to 0 while OUTP is low, which reset guarantees (CMP_EN low holds the comparator in
+precharge), so the state after reset never comes from an operating point.
+
+## Calibration logic
+
+Every register of rtl/ristrim_cal.sv works on the falling edge of CLK. The comparator decides
+at a rising edge when CMP_EN is high; OUT carries that decision within 1.5 ns, and the logic
+samples it at the next falling edge, half a period later, and changes TRIM there, while the
+comparator precharges. So every vote is a decision taken with the code on TRIM, and a vote is
+counted only when CMP_EN was high during the high phase just before the falling edge (CMP_EN
+changes only at falling edges, so its value at a falling edge says whether the rising edge
+before it clocked the comparator).
+
+**Search.** The code is 100000 (32) after reset. For bit 5 down to 0, the logic sets the bit,
+takes 16 votes, keeps the bit if at least 9 are 1 (the trip point is still below zero) and
+clears it otherwise; a tie of 8 clears it. TRIM changes at the falling edge of the 16th vote, so
+the next rising edge already uses the next trial code. CAL falls at the falling edge of the 96th
+vote (the code is frozen); DONE rises at the falling edge after the first clocked decision on the
+signal, so OUT holds a decision on the signal at every falling edge with DONE = 1.
+
+**Timing from reset release**, with EN high: falling edges 1 and 2 release the reset
+synchroniser, 3 and 4 pass EN through its synchroniser (CMP_EN rises and SR_RST falls at edge
+4), edges 5 to 100 count the 96 votes (CAL falls at edge 100), and DONE rises at edge 101: 100 to
+101 periods after RST_N rises, against the limit of 120 cycles. Every falling edge with CMP_EN
+low adds one.
+
+**EN restart.** CMP_EN follows EN through a two-flop synchroniser, so it rises at the second
+falling edge after EN rises, and the first rising edge that clocks the comparator is the third
+after EN rises at worst (EN rising in the low phase of CLK, or just missing a falling edge) and
+the second at best. Until then OUT holds the last decision taken before EN fell. DONE never
+falls; it says that the code is final and that OUT is the signal's, never a vote, and the
+three-edge rule says when that decision is fresh after EN restarts the comparator.
+
+**Modes.** RST_N low (asynchronous assert through the reset synchroniser, synchronous release)
+gives TRIM = 32, DONE = 0, CAL = 1, CMP_EN = 0 and SR_RST = 1. EN low stops the comparator in
+precharge and pauses the search, which resumes where it stopped. SR_RST falls when the comparator
+first runs (at the same edge as CMP_EN, since both take the first stage of the EN synchroniser)
+and stays low until the next reset. After DONE the search's clock is gated off until the next
+reset; the reset and EN synchronisers keep CLK. RST_N and EN are asynchronous, and their paths
+into the synchronisers' first flops are not timed.
+
+**Clock gate.** The search registers take the rising edge of gclk_b = not CLK and gate_q, where
+gate_q = not DONE passes a latch that is open while CLK is high. gate_q therefore changes only
+while the gated clock is held low, and gclk_b rises only with a falling edge of CLK: the gate
+makes no glitch. In cells this is a latch transparent while CLK is high (sky130_fd_sc_hd__dlxtp)
+and an AND, the function of the integrated clock gate sky130_fd_sc_hd__dlclkp on the inverted
+clock, which may stand in its place.
+
+**Co-simulation.** In the channel bench the logic runs in ngspice's d_cosim through Icarus
+(rtl/ristrim_cal_cosim.sv, one input vector and one output vector). Its time precision is 100 ps:
+Icarus's shim reports a time-reversal error whenever ngspice backs up a rejected step by more
+than one precision tick after the logic has advanced, and at 1 ps that happened in 4 of 24
+channel runs. The logic has no delays, so its function does not depend on the precision.
