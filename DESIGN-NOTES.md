@@ -74,6 +74,27 @@ the run is named with each.
    until the decision, were tried on the core alone and gave non-monotonic trip searches; not
    resolved.
 
+21. **Trim step 1.41-1.52 mV at ff, 1.62 V, 85 C with vcm 1.1 V** (crossing e above; 1.20 mV
+    at fast_hot itself, 0.99 mV at the same supply with vcm 0.9 V). The step is larger on every
+    carry alike, so it is the unit's weight against I/gm, the spread of design review R3; the
+    input pair's gm/I at mid-integration (noise deck's held state) is 11.3 /V there against
+    11.6 /V at fast_hot, which explains little of it. Cause not established. Open (signoff/pending).
+22. **Reversed and non-monotonic decisions near the trip point.** At ff, 1.98 V, 85 C with vcm
+    0.9 V (crossing g) the trim bench's 31->32 carry was 0.217 mV against 0.78 mV for the others.
+    A sweep in 40 uV steps at codes 31 and 32 showed the final decision not monotonic in the
+    input (code 32: 0 up to +0.08 mV, 1 from +0.12 to +0.44, 0 from +0.48 to +0.64, 1 from
+    +0.68), so the bisection lands on an inner transition; with 8 fF more on FP (balance moved
+    to code 39/40) the carries were 0.72-0.75 mV, so the MSB's weight is not the cause. Probing
+    OUTP/OUTN in 5 uV ramps of 162 decisions: the latch stage resolves first (~0.8 ns after CLK)
+    and 1.0-1.3 ns later the first stage's own resolution returns the other node to VDDA, whose
+    Mr device pulls the winning output down; OUT then carries a full-swing pulse of 0.8-1.4 ns
+    and its last edge comes 1.8-2.5 ns after CLK, against the logic's sampling edge at 2.5 ns.
+    Reversed: 17 of 162 at tt, 19 at ff/1.62 V/vcm 1.1, 41 at ff/1.62 V/vcm 0.9, 70 at crossing
+    g; none at the delay bench's 1 mV. Reading: at balance FN and FP fall together until both
+    Mr devices release OUTP and OUTN, so the latch regenerates on its own before the first stage
+    gives it a difference, and the first stage overturns it later (item 9 met the same
+    mechanism as non-monotonic searches). Open (signoff/pending: decision_monotonic).
+
 ### Front end (analog/ristrim_frontend.sp)
 
 10. **Standard-threshold switches did not conduct at mid-rail at slow_cold**: with the bodies on
@@ -136,6 +157,61 @@ the run is named with each.
     a concatenation as unknown. Fix: test a packed 10-bit wire of the outputs. Two bench races
     (DONE read before it was recorded; an edge just before reset release counted as idle) were
     fixed by a 1 ps later read and by requiring RST_N high at the edge.
+
+## Crossings of the ranges
+
+The core's benches once at each crossing, outside CI, on the schematic (with its 5 fF estimates
+on FN and FP, before the core was drawn), nominal devices. Corners: slow_cold = ss, 1.62 V,
+-20 C, vcm 0.9 V; fast_hot = ff, 1.98 V, 85 C, vcm 1.1 V; VDDD equal to VDDA wherever the supply
+was set. Trim: the average step and the 15->16, 31->32, 47->48 carries (each 0.6-1.4 mV); delay:
+both edges (1.5 ns; stretch 1.0); noise: the .noise estimate (600 uV; stretch 400). The noise
+deck has no VDDD, so its runs set vdd, temp and vcm only. The front end, clock driver and SR
+latch were run at their crossings before (item 13).
+
+| Crossing | Trim step (mV) | Delay (ns) | Noise (uV) | Status |
+|---|---|---|---|---|
+| a. ss, 1.62 V, -20 C, vcm 1.1 V | 1.11 / 1.18 / 1.15 / 1.17 | 0.856 / 0.838 | 169 | met |
+| b. ss, 1.62 V, 85 C, vcm 0.9 V | 1.00 / 1.07 / 1.12 / 1.07 | 1.077 / 1.035 | 212 | met (stretch delay missed); project row delay_slow_hot |
+| c. ss, 1.98 V, 85 C, vcm 1.1 V | 1.17 / 1.09 / 1.10 / 1.19 | 0.753 / 0.723 | 226 | met |
+| d. ff, 1.62 V, 85 C, vcm 0.9 V | 0.99 / 0.99 / 0.73 / 0.99 | 0.871 / 0.834 | 235 | met; centre carry 27 % short |
+| e. ff, 1.62 V, 85 C, vcm 1.1 V | **1.44 / 1.41 / 1.52 / 1.41** | 0.726 / 0.702 | 245 | trim step missed (item 21) |
+| f. ff, 1.62 V, -20 C, vcm 0.9 V | 0.80 / 0.80 / 0.80 / 0.80 | 0.761 / 0.769 | 162 | met |
+| g. ff, 1.98 V, 85 C, vcm 0.9 V (design review R3) | 0.78 / 0.78 / **0.217** / 0.78 | 0.803 / 0.800 | 241 | centre carry missed (item 22) |
+
+Commands: `signoff sim signoff/ristrim.toml BENCH --corner C --samples 0 --at KEY=V ...`, with
+BENCH trim, delay, noise and C and the settings of the row: a `--corner slow_cold --at vcm=1.1`;
+b `--corner slow_cold --at temp=85`; c `--corner slow_cold --at temp=85 --at vdd=1.98 --at
+vddd=1.98 --at vcm=1.1`; d `--corner fast_hot --at vdd=1.62 --at vddd=1.62 --at vcm=0.9`; e
+`--corner fast_hot --at vdd=1.62 --at vddd=1.62 --at vcm=1.1`; f `--corner fast_hot --at
+temp=-20 --at vdd=1.62 --at vddd=1.62 --at vcm=0.9`; g `--corner fast_hot --at vcm=0.9`.
+
+The whole channel with its 8 mismatch samples at the worst crossings, g (the largest trim miss,
+at the centre codes where calibration lands; R3's vcm crossing) and e (the coarsest step):
+`signoff sim signoff/ristrim.toml channel --corner fast_hot --samples 8 --at vcm=0.9` and the
+same with `--at vdd=1.62 --at vddd=1.62 --at vcm=1.1`. Both met: cal_done 1 and cal_cycles 101
+in all nine runs of each, residual offset 0.02-0.58 mV at g (codes 29-36) and 0.58-0.98 mV at e
+(codes 29-34), against 2 mV.
+
+The losing latch output during a small-overdrive decision, at ff, 1.62 V, 85 C: it peaks at
+0.44-0.79 V, against the SR latch's input levels there (OUT first moves at 0.93 V on OUTN and
+1.04 V on OUTP, with the latch alone and one input ramped); in every single decision OUT moved by
+at most 1 mV. The reversed decisions of item 22 do move OUT.
+
+VDDD against VDDA (supply bench, `signoff sim signoff/ristrim.toml supply --corner C --samples 0
+[--at vddd=V]`, schematic): mean VDDA current at codes 0 / 32 / 63.
+
+| Corner | VDDA | VDDD | Stopped (uA) | Running (uA) |
+|---|---|---|---|---|
+| fast_hot | 1.98 | 1.98 | 2.19 / 2.19 / 2.19 | 143.3 / 142.2 / 143.4 |
+| fast_hot | 1.98 | 1.88 | 2.19 / 2.93 / 3.72 | 144.0 / 143.7 / 145.7 |
+| fast_hot | 1.98 | 1.62 | 2.19 / 23.2 / 45.3 | 158.3 / 178.4 / 201.5 |
+| tt | 1.80 | 1.80 | 0.006 / 0.006 / 0.006 | 116.1 / 116.1 / 116.3 |
+| tt | 1.80 | 1.70 | 0.006 / 0.010 / 0.017 | 116.1 / 116.0 / 116.2 |
+
+The channel at tt with VDDD at 1.70 V (`signoff sim signoff/ristrim.toml channel --corner tt
+--samples 0 --at vddd=1.7`): cal_done 1, 101 cycles, code 31, residual 0.4988 mV, idd 125.25 uA,
+against 0.4989 mV and 125.30 uA with VDDD = VDDA. So VDDD and VDDA are one supply on two pins
+(README, Interface notes).
 
 ## Design review: the test or run for each finding
 

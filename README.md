@@ -90,6 +90,10 @@ installs the Python packages.
   the signal's from the falling edge that follows the third rising edge after EN rose (two to
   three rising edges, depending on EN's phase; logic bench, tests/logic).
 - During calibration OUT carries the votes; in reset OUT = 0, DONE = 0, TRIM = 32.
+- VDDD and VDDA are one supply (1.62-1.98 V) on two pins: the logic's outputs and the clock
+  arrive at VDDD levels and drive PMOS gates on VDDA. With VDDD 0.1 V below VDDA the analog
+  current rises by at most 2.3 uA at ff, 85 C and not measurably at tt; VDDD at 1.62 V under a
+  1.98 V VDDA costs up to 58 uA (supply bench, schematic; DESIGN-NOTES, Crossings of the ranges).
 
 ## Files
 
