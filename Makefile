@@ -4,6 +4,9 @@
 #   make test   the measurement scripts' pytest tests and the logic's Icarus bench
 #   make check  make test, then `signoff run` on each configuration in signoff/, then the
 #               pending list
+#   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
+#               at each corner and calgap at slow_cold with vcm 1.1 V (build/mc/), then their
+#               mean, sigma and worst (about 50 minutes on 3 cores)
 # `signoff` is the project's sign-off tool (not part of this repository); only a last line
 # SIGNOFF PASS is signed off.
 
@@ -11,7 +14,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest
+.PHONY: all sim test check pytest mc
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -37,3 +40,26 @@ check: rtl test
 	done; \
 	echo "== signoff/pending (open items):"; cat signoff/pending; \
 	exit $$status
+
+# mismatch records outside CI: one --out folder a run under build/mc/
+MC_SAMPLES ?= 100
+MC_JOBS    ?= 3
+MC_DIR     := build/mc
+# trim step of each run's corner (trim bench, schematic, average over the range; slow_cold
+# at vcm 1.1 V from `--at vcm=1.1`): the quantisation share of calgap
+MC_STEPS   := --step tt=0.96 --step slow_cold=0.73 --step fast_hot=1.20 --step slow_cold_vcm1.1=1.12
+
+mc: rtl
+	@mkdir -p $(MC_DIR)
+	@set -e; for b in offset calgap; do for c in tt slow_cold fast_hot; do \
+	  echo "== $$b $$c, $(MC_SAMPLES) samples"; \
+	  $(SIGNOFF) sim signoff/ristrim.toml $$b --corner $$c --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	    --out $(MC_DIR)/$${b}_$$c > $(MC_DIR)/$${b}_$$c.log 2>&1; \
+	done; done
+	@echo "== calgap slow_cold vcm 1.1 V, $(MC_SAMPLES) samples"
+	@$(SIGNOFF) sim signoff/ristrim.toml calgap --corner slow_cold --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	  --at vcm=1.1 --out $(MC_DIR)/calgap_slow_cold_vcm1.1 > $(MC_DIR)/calgap_slow_cold_vcm1.1.log 2>&1
+	$(PYTHON) benches/mc_summary.py --samples $(MC_SAMPLES) $(MC_STEPS) \
+	  $(MC_DIR)/offset_tt $(MC_DIR)/offset_slow_cold $(MC_DIR)/offset_fast_hot \
+	  $(MC_DIR)/calgap_tt $(MC_DIR)/calgap_slow_cold $(MC_DIR)/calgap_fast_hot \
+	  $(MC_DIR)/calgap_slow_cold_vcm1.1

@@ -1,8 +1,9 @@
 ristrim calgap bench: the signal's trip point at the code that calibration finds
 * The calibration finds its code with both comparator inputs at VCM through the front end's
-* calibration switches; the signal reaches the comparator through the signal switches and the
+* calibration legs; the signal reaches the comparator through the signal switches and the
 * 1 kOhm source. Whatever differs between the two paths (the switches' mismatch acting on the
-* input pair's kick) is an offset that the code does not remove. This deck runs the search of
+* input pair's kick; the input impedance through which the kick of FN and FP feeds back) is an
+* offset that the code does not remove. This deck runs the search of
 * the calibration logic on transistors, without its votes (a noiseless transient gives the same
 * decision every time): CAL = 1, code 32, each bit from 5 down kept if one decision is 1. Then
 * CAL = 0, the code held, and a binary search of the signal's trip point (design review R7).

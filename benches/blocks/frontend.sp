@@ -12,8 +12,9 @@ ristrim_frontend block bench: input settling and switch resistance
 * Figures: settle_err_mv, the largest error of CINP, CINN or their difference against the
 * source at a decision instant (calibration, first decision on the signal, after the step);
 * settle_diff_mv, the largest error of the difference alone, which is what a decision sees;
-* r_tg_ohm and r_tg_cal_ohm, the signal and calibration switch resistances (2 uA through
-* static copies); tau_ps, the input time constant (1 kOhm + R_TG) * C from a 10 mV step.
+* r_tg_ohm, the signal switch's resistance, and r_tg_cal_ohm, the calibration leg's (resistor and
+* switch) (2 uA through static copies); tau_ps, the input time constant (1 kOhm + R_TG) * C from
+* a 10 mV step.
 * The deck keeps reltol at 1e-5: at the default the settled levels scatter by 0.1 mV.
 
 xdut inp inn vcm cal cinp cinn vdda 0 ristrim_frontend

@@ -73,6 +73,11 @@ The planted circuit fault (tests/faults/trim_unit_length.patch, the trim unit's 
   residual_offset_mv and idd_ua.
 - `make check`: the measurement scripts' pytest tests, the logic's Icarus bench, then
   `signoff run` on each configuration in signoff/, then the pending list (CI runs this).
+- `make mc` (outside CI, about 50 minutes on 3 cores): the offset and calgap benches with 100
+  fixed-seed mismatch samples at each corner, and calgap at slow_cold with vcm 1.1 V, each run in
+  its own folder under build/mc/; then `benches/mc_summary.py` prints mean, sigma and worst of
+  offset_mv and cal_trip_signed_mv for each run, and the calibration gap's sigma (the record's
+  variance less the quantisation's, step^2/12, with the trim step of that corner).
 
 The project needs **`signoff`**, its sign-off tool, on the PATH (it is not part of this
 repository; `signoff help` describes it). Its last line is the verdict, and only `SIGNOFF PASS`
@@ -97,7 +102,7 @@ installs the Python packages.
 |---|---|
 | analog/ | one block a file: ristrim_frontend, ristrim_clkdrv, ristrim_core, ristrim_srlatch; ristrim_analog wires them |
 | rtl/ | ristrim_cal.sv (calibration logic), ristrim_cal_cosim.sv (its d_cosim wrapper), rtl.mk |
-| benches/ | ngspice decks: channel, offset, trim, delay, noise (and benches/blocks/ for each block alone); the measurement scripts in Python |
+| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap (and benches/blocks/ for each block alone); the measurement scripts in Python, and mc_summary.py for `make mc` |
 | tests/ | pytest tests of the measurement scripts, the logic bench (tests/logic), planted faults (tests/faults) |
 | signoff/ | ristrim.toml (kind models), the locked limits' copy, pending |
 | doc/ | design_review.rst: cases of the second review of the plan |
