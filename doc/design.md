@@ -5,6 +5,107 @@ they have, and how the calibration logic times its work. Block files carry one s
 beside each device; the reasoning behind those reasons is here. The failures met on the way,
 with their runs, are in the design notes (DESIGN-NOTES.md).
 
+## Front end
+
+The front end (analog/ristrim_frontend.sp) connects the comparator's inputs CINP and CINN either
+to the signal or to the common mode. With CAL low, two signal switches connect INP to CINP and
+INN to CINN. With CAL high, two calibration legs connect VCM to CINP and to CINN, so that the
+calibration logic finds the trim code with both inputs at the common mode. CAL changes once
+after reset, when the search ends; it is low in normal operation.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | in | differential signal, from a 1 kOhm source in each leg |
+| VCM | in | common mode, 0.9 to 1.1 V, from the bench reference |
+| CAL | in | 1 during calibration (from the calibration logic through a kit cell) |
+| CINP, CINN | out | the comparator's inputs (the input pair's gates) |
+| VDDA, VSSA | supply | analog supply and ground; the switches' bodies |
+
+### CAL buffer
+
+CAL drives one small inverter (2/4 um), so that the pin loads the driving standard cell with
+about 8 fF. A second inverter makes CALD, a third makes CALB from CALD; each is 8/16 um and
+drives the gates of four switches, about 400 fF. When CAL falls, CALD falls first and turns the
+signal PMOS on and the calibration NMOS off; CALB follows and turns the signal NMOS on and the
+calibration PMOS off. The first decision on the signal comes 1.7 ns after CALD falls at
+slow_cold (block bench, schematic), and the common-mode disturbance of the CAL edge has settled
+to 0.15 mV or less by then.
+
+### Switch devices
+
+The inputs sit at 0.9 to 1.1 V, mid-rail on a 1.62 to 1.98 V supply, and the switches' bodies
+are on the rails (NMOS on VSSA, PMOS on VDDA). With that body bias the standard nfet_01v8 and
+pfet_01v8 have thresholds of 0.96 and 1.0 V at slow_cold, above their gate drive, and conduct
+only a few microamperes (0.4 to 4 MOhm um). Each switch is therefore a low-threshold pair:
+pfet_01v8_lvt at its minimum length of 0.35 um carries the current at slow_cold and tt, and
+nfet_01v8_lvt helps at the fast corner. At slow_cold with vcm 0.9 V the lvt NMOS is below its
+threshold, and a transistor in weak inversion changes its resistance exponentially with its
+threshold; the NMOS is therefore narrow and long (6/0.3 um), where its threshold mismatch moves
+the trip point least. The signal switch's resistance is 0.35 kOhm at slow_cold, 0.16 kOhm at tt
+and 0.12 kOhm at fast_hot (block bench, schematic).
+
+### What the calibration sees
+
+The calibration can remove only the offset that it sees, and every offset that acts in signal
+mode must act in the same way during calibration. Two effects differ between the two paths.
+
+The first is the switches' threshold mismatch. At each rising clock edge the input pair kicks
+both inputs by a common charge, and the kick current flows through the switches. Through two
+switches of unequal resistance the common kick becomes a differential error. In signal mode the
+signal switches' mismatch acts, in calibration the calibration switches', and the two are
+independent. The error falls with the width W as W^-1.5, because the resistance falls as 1/W and
+its relative spread as 1/sqrt(W). A sensitivity study on the schematic at slow_cold (a 10 mV
+threshold shift on one switch, no mismatch elsewhere) gave 0.060 mV of trip point per mV of
+threshold for the former 36/0.35 um signal PMOS and 0.034 for its 12/0.15 um NMOS, which with
+the kit's mismatch model is a gap sigma of 0.50 mV. At 60/0.35 and 6/0.3 um the same study gives
+0.047 and 0.007 mV per mV, a gap sigma of 0.23 mV. The width is limited by the input
+capacitance: the switch's channel and junctions load CINP, and twice the former width
+(72/0.35 um) took the input time constant to 0.45 ns and the differential settling error to
+0.15 mV, beyond the front end's 0.1 mV row.
+
+The second effect is the input impedance. While the comparator integrates, FN and FP separate,
+and through the input pair's gate-drain capacitance they kick CINP and CINN differentially. In
+signal mode that kick acts through the 1 kOhm source and the signal switch, in calibration
+through the calibration leg alone. The differential kick feeds back on the input, so the gain
+from the input to the latch, and with it the input-referred share of the latch's offset,
+depends on the impedance. With switches alone in the calibration legs, a 30 mV threshold shift
+on one latch reset device gave 2.05 mV of offset in calibration and 0.43 mV more in signal mode
+(slow_cold, schematic). Each calibration leg therefore has a kit high_po resistor of 8/12 um,
+0.6 kOhm, in series with its switch, between VCM and the switch, which gives the calibration the
+source's share of the input impedance. With 1 kOhm the calibration overcorrected
+(the same shift gave -0.15 mV), with 0.45 kOhm it undercorrected slightly (+0.10 mV). The
+resistor is 8 um wide and 12 um long, so that its mismatch, 0.2 % with the kit's model, adds
+less than the switches do. It sits on the VCM side of the switch, so in signal mode it does not
+load the inputs. The calibration legs use the signal switches' devices, so that both modes see
+the same switch loading and the same kick division.
+
+A switch that shorts CINP to CINN during calibration was tried and rejected: it removes the
+calibration legs' own differential error, but it also removes the input impedance that the
+signal mode has, and the gap then grew with the distance of the code from 32 (0.23 mV per code,
+sigma 1.9 mV at slow_cold, 30 samples).
+
+### Settling
+
+The input time constant is (1 kOhm + R_TG) * C_in, 0.35 to 0.36 ns at the three corners (block
+bench, schematic), against the architecture's 0.1 ns budget. What a decision sees is the
+differential error 2.5 ns after a step, a kick or CAL falling: at most 0.050 mV at the three
+corners (block bench, settle_diff_mv, schematic; the row holds it to 0.1 mV). The common-mode
+error at the first decision after CAL falls is at most 0.15 mV; a common-mode error does not move
+a decision. The clock-to-output delay at slow_cold with this front end is 1.00 ns (delay bench,
+slow_cold, schematic).
+
+### Results
+
+| Figure | slow_cold | tt | fast_hot | Run |
+|---|---|---|---|---|
+| Signal switch resistance | 352 Ohm | 162 Ohm | 118 Ohm | `signoff sim signoff/ristrim.toml frontend --corner C --samples 0`, schematic |
+| Calibration leg resistance (resistor and switch) | 955 Ohm | 702 Ohm | 594 Ohm | same |
+| Input time constant | 355 ps | 364 ps | 356 ps | same |
+| Differential settling error at a decision | 0.045 mV | 0.050 mV | 0.045 mV | same |
+| Time from CALD falling to the first decision on the signal | 1.71 ns | 1.98 ns | 2.09 ns | same |
+| Clock-to-output delay, 1 mV | 0.99-1.00 ns | 0.71-0.73 ns | 0.61-0.62 ns | `signoff sim signoff/ristrim.toml delay --corner C --samples 0`, schematic |
+| Trim step (average and major carries) | 0.72-0.75 mV | 0.90-1.00 mV | 1.19-1.20 mV | `signoff sim signoff/ristrim.toml trim --corner C --samples 0`, schematic |
+
 ## Comparator core
 
 The core is a double-tail dynamic comparator. While CK is low, the PMOS precharge devices hold
