@@ -130,6 +130,46 @@ the run is named with each.
     edge's injection at ss with vcm 1.1 V); R_TG 75-390 Ohm. The earlier crossing runs of the
     three peripheral blocks were made before this change.
 
+23. **The calibrated code missed the signal's trip point by up to 1.65 mV at slow_cold, with a gap
+    sigma of 0.56 mV** (calgap, slow_cold, 100 samples: -1.65 to +0.73 mV, mean -0.33, sigma
+    0.60 mV, of which the 0.73 mV step's quantisation is 0.21 mV; mean - 3 sigma -2.1 mV, about
+    one channel in 400 beyond the 2 mV residual-offset limit). Cause, in two parts, found by the
+    sensitivity study (slow_cold): (1) the switches' threshold mismatch, 0.060 mV of trip point per
+    mV of threshold for the 36/0.35 um signal PMOS, 0.034 for its 12/0.15 um NMOS (in weak
+    inversion at vcm 0.9 V, where its resistance moves exponentially with the threshold), 0.066
+    and 0.041 for the calibration switches: a gap sigma of 0.50 mV with the kit's mismatch model;
+    (2) the input impedance, which differs between the modes: the differential kick of FN and FP
+    through the pair's gate-drain capacitance feeds back through 1 kOhm + R_TG in signal mode but
+    through R_TG alone in calibration, so the latch offset is referred to the input with a gain
+    that differs by about 20 % (30 mV on the latch reset device Mr1: 2.20 mV in calibration,
+    0.52 mV more in signal mode; on the switch Msw1 under the pair: -1.72 mV and 0.42 mV). Fix:
+    signal and calibration switches 60/0.35 um PMOS with 6/0.3 um NMOS (study: gap sigma from
+    threshold mismatch 0.23 mV), and a kit high_po resistor of 8/12 um (0.6 kOhm at slow_cold,
+    0.2 % mismatch) in series with each calibration switch on its VCM side, so that the
+    calibration sees the source's share of the input impedance (Mr1: 2.38 mV and +0.10 mV with
+    0.45 kOhm, 2.64 mV and -0.15 mV with 1 kOhm; at fast_hot with 0.6 kOhm, Msw1: -4.61 mV and
+    -0.06 mV). CAL buffer: a third inverter (8/16 um) so that the CAL pin keeps its one small
+    inverter while CALD and CALB each drive about 400 fF. Result: calgap, slow_cold, 30 samples,
+    -0.75 to +0.19 mV, sigma 0.22 mV (the record of `make mc` is under Mismatch depth).
+24. **A switch that shorts CINP to CINN in calibration made the gap four times larger**
+    (calgap, slow_cold, 30 samples: -4.34 to +2.79 mV, sigma 1.88 mV; signal switches 54/0.35 and
+    6/0.3 um, calibration switches 12/1.0 and 2/0.5 um, short 48/0.35 with 4/0.15 um). The
+    gap grew with the code's distance from 32, 0.23 mV per code. Cause: the short removes the
+    input impedance that the signal path has (item 23, part 2), and the narrow calibration
+    switches left the common mode of the inputs to recover through several kOhm after each kick,
+    so the latch's and pair's offsets were referred to the input differently in the two modes.
+    Fix: no short; calibration legs of the signal path's impedance (item 23).
+25. **Twice the switch width (72/0.35 and 24/0.15 um) failed the front end's settling row**:
+    input time constant 445-452 ps, differential settling error 0.146-0.158 mV at the three
+    corners (block bench, limit 0.1 mV). Cause: the switch's channel, on, and its junctions load
+    CINP; the time constant grows with the width although R_TG falls. Fix: 60/0.35 um PMOS and a
+    6/0.3 um NMOS: 355-364 ps and 0.045-0.050 mV (block bench, three corners).
+26. **Wider switches alone left the gap sigma at about 0.42 mV at slow_cold** (60/0.35 and
+    6/0.3 um, no resistor: calgap, slow_cold, 30 samples, -1.33 to +0.39 mV, sigma 0.47 mV; with
+    the front end's mismatch switched off by `mult=1e6` on its eight switches, the same samples
+    gave sigma 0.44 mV). Cause: item 23, part 2, now the larger part (Mr1: 2.05 mV in calibration,
+    0.43 mV more in signal mode). Fix: the calibration legs' resistors (item 23).
+
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
 14. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB
