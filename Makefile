@@ -1,5 +1,7 @@
 # ristrim: build, simulate and sign off.
-#   make        the logic image that the channel bench runs in d_cosim (build/rtl/)
+#   make        the logic image that the channel bench runs in d_cosim (build/rtl/) and the
+#               core's layout (build/gds/ristrim_core.gds, from layout/ristrim_core.py)
+#   make layout-png  the picture of the drawn core, doc/ristrim_core_layout.png
 #   make sim    the whole channel at the typical corner: calibration and residual offset
 #   make test   the measurement scripts' pytest tests and the logic's Icarus bench
 #   make check  make test, then `signoff run` on each configuration in signoff/, then the
@@ -8,15 +10,27 @@
 # SIGNOFF PASS is signed off.
 
 PYTHON  ?= python3
+# KLayout's Python (with the klayout module)
+PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest
+.PHONY: all sim test check pytest layout layout-png
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
 
-all: rtl
+all: rtl layout
+
+layout: build/gds/ristrim_core.gds
+
+build/gds/ristrim_core.gds: layout/ristrim_core.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (KLayout's Python) is not set"; exit 1; }
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/ristrim_core.py $@
+
+layout-png: build/gds/ristrim_core.gds
+	$(PYTHON_EXE) layout/ristrim_core_png.py $< doc/ristrim_core_layout.png
 
 sim: rtl
 	$(SIGNOFF) sim signoff/ristrim.toml channel --corner tt --samples 0
@@ -26,7 +40,7 @@ pytest:
 
 test: pytest test-logic
 
-check: rtl test
+check: rtl layout test
 	@status=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$c > build/$$(basename $$c .toml).signoff.log 2>&1; rc=$$?; \

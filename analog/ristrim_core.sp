@@ -63,10 +63,6 @@ XMp2 FP CK VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XMc1 FP FN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMc2 FN FP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire load of FN and FP
-Cwfn FN VSSA 5f
-Cwfp FP VSSA 5f
-
 * trim drivers
 * NMOS 0.42 um a four units, at least the minimum; PMOS twice
 Xd5 TRIM5 SDN5 SDP5 VDDA VSSA ristrim_trimdrv wn=3.36 wp=6.72
