@@ -1,9 +1,9 @@
 * ristrim_core: double-tail comparator with control transistors and 6-bit trim array
 
 * trim unit: gate capacitor, S and D joined
-* 0.42/0.2 um: ~0.5 fF step on ~100 fF node, ~1 mV at tt
+* 0.42/0.25 um: ~1 mV a step at tt extracted (0.2 um gave 0.57 mV at slow_cold)
 .subckt ristrim_trimunit G SD VSSA
-XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 .ends ristrim_trimunit
 
 * 2^i units, each its own instance (own mismatch draw)
@@ -41,13 +41,13 @@ XMp2 SDP SDN VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp
 
 * input pair
 * 32/0.2 um, 4 fingers, drains inside: 2.4 mV sigma(dVth), gm/I 14-20 /V, half the drain junction
-XM1 FN CINP SN VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.2 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.16
-XM2 FP CINN SP VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.2 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.16
+XM1 FN CINP SN VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.2 nf=4 ad=4.64 as=9.28 pd=33.16 ps=66.32
+XM2 FP CINN SP VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.2 nf=4 ad=4.64 as=9.28 pd=33.16 ps=66.32
 
 * switches under the pair, gated crosswise
 * 24/0.15 um: ~10 mV in triode, their dVth reaches the input at ~1/8
-XMsw1 SN FP TAIL VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.16
-XMsw2 SP FN TAIL VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.16
+XMsw1 SN FP TAIL VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMsw2 SP FN TAIL VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * tail, in triode
 * 2.5/0.3 um: CLK to OUTP 0.95 ns at slow_cold at 1 mV (1.5/0.3 gave 1.15 ns)
@@ -96,17 +96,17 @@ Xdp2 VSSA VSSA VSSA ristrim_trimunit
 
 * latch tail
 * 3 um: twice the first size, as the inverters below
-XMl LT CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMl LT CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 
 * cross-coupled inverters
 * 2 um / 1 um: twice the area for offset; four times cost 163 uA
 XMlp1 OUTP OUTN LT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMln1 OUTP OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMln1 OUTP OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 XMlp2 OUTN OUTP LT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMln2 OUTN OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMln2 OUTN OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
 * reset and input devices, gated by FN/FP
 * 1 um: ~1.3 fF of gate on each of FN/FP
-XMr1 OUTP FN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr2 OUTN FP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr1 OUTP FN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XMr2 OUTN FP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 .ends ristrim_core

@@ -4,6 +4,11 @@ ristrim trim bench: trip points across the code range, the trim step and its maj
 * trim_step_mv four times: the average step over the range, (trip(63) - trip(0))/63, and the
 * step at each major carry, 15->16, 31->32 and 47->48 (design review R4).
 .include analog/ristrim_analog.sp
+* the blocks: signoff drops these copies of the cells that it supplies
+.include analog/ristrim_frontend.sp
+.include analog/ristrim_clkdrv.sp
+.include analog/ristrim_core.sp
+.include analog/ristrim_srlatch.sp
 .include benches/ristrim_fixture.sp
 * the analog top first (design review R5)
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog

@@ -92,8 +92,8 @@ def mos(kind, x0, y1, w, l, nets, m1=True, ext=(0.13, 0.13)):
     (NDIFF if kind == "n" else PDIFF).insert(db.Box(g(x0), g(y1), g(x1), g(y1 + w)))
     xs = [x0 + SD / 2 + i * (SD + l) for i in range(nf + 1)]
     gx = [x0 + SD + l / 2 + i * (SD + l) for i in range(nf)]
-    for x in xs:
-        strip(x, y1, y1 + w, m1)
+    for x, m in zip(xs, m1 if isinstance(m1, list) else [m1] * len(xs)):
+        strip(x, y1, y1 + w, m)
     for x in gx:
         box("poly", x - l / 2, y1 - ext[0], x + l / 2, y1 + w + ext[1])
     return xs, gx, x1
@@ -135,6 +135,9 @@ class Channel:
         via1(x, y)
         self.xs[net].append(x)
 
+    def extend(self, net, x):
+        self.xs[net].append(x)
+
     def trunk(self, net, x):
         via2(x, self.y[net])
         self.xs[net].append(x)
@@ -164,6 +167,7 @@ def stack(x, y, m1=True):
 
 # ================= floor plan: axis x = 0, FN side left, FP side right =================
 XFN, XVS, XVD = 6.9, 7.6, 8.3          # met3 trunks: FN/FP, VSSA, VDDA (mirrored)
+XE = 22.5                              # half width of the trim array
 
 # --- PMOS row: precharge, control, latch tail and PMOS (n-well) ---
 YP = 17.2
@@ -234,16 +238,19 @@ c3 = Channel(-0.8, ["FP", "SP", "FN", "SN"])
 
 
 def pair_side(s):
-    for x0, src, drn, gate, pad in ((0.35, "SP", "FP", "CINN", 2.12), (2.62, "SN", "FN", "CINP", 4.39)):
+    for x0, src, drn, gate, pad in ((0.295, "SP", "FP", "CINN", 2.12), (2.62, "SN", "FN", "CINP", 4.39)):
         if s < 0:
             x0 = -x0 - 1.27
-        xs, gx, _ = mos("n", x0, 0, 8, 0.2, [src, drn, src])
+        # drain strip on li alone: less FN/FP capacitance
+        xs, gx, _ = mos("n", x0, 0, 8, 0.2, [src, drn, src], m1=[True, False, True])
         for x in gx:
             box("poly", x - 0.1, 8, x + 0.1, 8.35)
         gate_bar(gx, 0.2, 8.35, [s * pad])
         c2.pin(gate, s * pad, 8.35)
+        yd = cols(0, 8, 0.17, 0.34, 0.06)[0]
+        mcon(xs[1], yd)
         for x, n in zip(xs, [src, drn, src]):
-            c3.pin(n, x, 0)
+            c3.pin(n, x, yd if n == drn else 0)
     dummy(s * 5.28, 0, 8, 0.2, s)
 
 
@@ -275,7 +282,7 @@ for s in (-1, 1):
 
 # --- switches: T SN T SP T SP T SN T; FP gates the SN fingers (ends), FN the SP fingers (middle) ---
 YS = -8.7
-c4 = Channel(-9.4, ["TAIL", "FN", "CK", "VSSA"])
+c4 = Channel(-9.4, ["TAIL", "FN", "FP", "CK"])
 nets = ["TAIL", "SN", "TAIL", "SP", "TAIL", "SP", "TAIL", "SN", "TAIL"]
 xs, gx, _ = mos("n", -1.905, YS, 6, 0.15, nets)
 for x in gx[:2] + gx[6:]:
@@ -296,8 +303,9 @@ for x, n in zip(xs, nets):
         c3.pin(n, x, YS + 6)
 for s in (-1, 1):
     d = dummy(s * 3.77, YS, 6, 0.15, s)
-    mcon(d[0] if s < 0 else d[1], YS + 3)
-    c4.pin("VSSA", d[0] if s < 0 else d[1], YS + 3)
+    x = d[0] if s < 0 else d[1]
+    mcon(x, YS + 3)
+    box("m1", x - 0.13, -13.1, x + 0.13, YS + 3)
 
 # --- tail: one finger, gate horizontal, drain (TAIL) above, source (VSSA) below ---
 YT = -11.7
@@ -311,7 +319,7 @@ for yc, net in ((YT - 0.145, "TAIL"), (YT - 0.735, "VSSA")):
     for x in xm:
         cbox("mcon", x, yc, 0.17, 0.17)
     box("m1", xm[0] - 0.145, yc - 0.13, xm[-1] + 0.145, yc + 0.13)
-for x in (-0.8, 0, 0.8):
+for x in (-0.88, 0, 0.88):
     c4.pin("TAIL", x, YT - 0.145)
 box("poly", -1.9, YT - 0.59, 1.9, YT - 0.29)
 for s in (-1, 1):
@@ -320,20 +328,23 @@ for s in (-1, 1):
 box("m1", -0.13, YT - 0.735, 0.13, -13.1)
 
 # --- VSSA rail with substrate tap between the core and the trim array ---
-tap("p", -20.6, -13.3, 20.6, -12.9)
-for x in cols(-20.6, 20.6, 0.17, 0.51, 0.2):
+tap("p", -XE, -13.3, XE, -12.9)
+for x in cols(-XE, XE, 0.17, 0.51, 0.2):
     cbox("mcon", x, -13.1, 0.17, 0.17)
-box("m1", -20.6, -13.23, 20.6, -12.97)
+box("m1", -XE, -13.23, XE, -12.97)
 label("m1", "VSSA", 0, -13.1)
 
 # --- trunks ---
 for s in (-1, 1):
     c1.trunk("FN" if s < 0 else "FP", s * XFN)
     c3.trunk("FN" if s < 0 else "FP", s * XFN)
+# FN and FP tracks of equal length: mirror images
 c4.trunk("FN", -XFN)
+c4.trunk("FP", XFN)
+c4.extend("FP", -2.905)
+c3.extend("FP", -3.255)
 for s in (-1, 1):
     c2.trunk("VSSA", s * XVS)
-    c4.trunk("VSSA", s * XVS)
     stack_m1 = (s * XVS, -13.1)
     via1(*stack_m1)
     via2(*stack_m1)
@@ -354,12 +365,13 @@ label("m3", "CK", 0, 0)
 
 # ================= trim array: FN units left, FP units mirrored right =================
 # two rows a side share the FN (FP) poly bar between them; dummies end each row
+LU = 0.25                           # unit length, as in the schematic
 YU, YLO = -14.67, -15.69            # bottoms of the upper and lower rows (0.42 um units)
 YBAR = -14.97
 SDY = {"U": -13.9, "L": -16.04}     # S/D li bars above the upper row and below the lower row
 ROWS = {"U": ["d", 5, 0, "d"], "L": ["d", 1, 2, 3, 4, "d"]}
-DRV = {0: (18.7, 1, 0.42, 0.84), 1: (2.6, 1, 0.42, 0.84), 2: (4.8, 1, 0.42, 0.84),
-       3: (9.2, 1, 0.84, 1.68), 4: (15.0, 1, 1.68, 3.36), 5: (12.0, 2, 1.68, 3.36)}
+DRV = {0: (20.4, 1, 0.42, 0.84), 1: (2.6, 1, 0.42, 0.84), 2: (4.8, 1, 0.42, 0.84),
+       3: (9.2, 1, 0.84, 1.68), 4: (15.5, 1, 1.68, 3.36), 5: (12.5, 2, 1.68, 3.36)}
 YN, YPD, YPAD = -17.3, -19.78, -19.38   # driver NMOS top, PMOS top, gate pads between
 
 
@@ -372,17 +384,17 @@ def trim_side(s):
         a = 0.8
         for seg in segs:
             n = 1 if seg == "d" else 2 ** seg
-            length = (n + 1) * SD + n * 0.2
+            length = (n + 1) * SD + n * LU
             x0 = a if s > 0 else -(a + length)
             if seg == "d":
                 xc = x0 + length / 2
-                dummy(xc, y1, 0.42, 0.2, s, up=up)
+                dummy(xc, y1, 0.42, LU, s, up=up)
                 yp = y1 + 0.42 + 0.35 if up else y1 - 0.35
                 mcon(xc, yp)
                 box("m1", xc - 0.13, yp, xc + 0.13, -13.1 if up else -16.7)
             else:
                 ext = (0.3, 0.13) if up else (0.13, 0.3)
-                xs, gx, _ = mos("n", x0, y1, 0.42, 0.2, ["SD"] * (n + 1), m1=False, ext=ext)
+                xs, gx, _ = mos("n", x0, y1, 0.42, LU, ["SD"] * (n + 1), m1=False, ext=ext)
                 gates += gx
                 for x in xs:
                     box("li", x - 0.085, min(SDY[row], y1 + 0.21), x + 0.085, max(SDY[row], y1 + 0.21))
@@ -393,7 +405,8 @@ def trim_side(s):
     for x in xl:
         cbox("licon", x, YBAR, 0.17, 0.17)
         cbox("mcon", x, YBAR, 0.17, 0.17)
-    box("li", xl[0] - 0.17, YBAR - 0.085, xl[-1] + 0.17, YBAR + 0.085)
+    for x in xl:
+        cbox("li", x, YBAR, 0.35, 0.17)
     box("m1", xl[0] - 0.17, YBAR - 0.13, xl[-1] + 0.17, YBAR + 0.13)
     via1(s * XFN, YBAR)
     via2(s * XFN, YBAR)
@@ -445,12 +458,12 @@ for s in (-1, 1):
     trim_side(s)
     for bit in range(6):
         driver(s, bit)
-tap("p", -20.6, -16.9, 20.6, -16.5)
-tap("n", -20.6, -23.9, 20.6, -23.5)
+tap("p", -XE, -16.9, XE, -16.5)
+tap("n", -XE, -23.9, XE, -23.5)
 for y in (-16.7, -23.7):
-    for x in cols(-20.6, 20.6, 0.17, 0.51, 0.2):
+    for x in cols(-XE, XE, 0.17, 0.51, 0.2):
         cbox("mcon", x, y, 0.17, 0.17)
-    box("m1", -20.6, y - 0.13, 20.6, y + 0.13)
+    box("m1", -XE, y - 0.13, XE, y + 0.13)
 for s in (-1, 1):
     for x, y in ((XVS, -16.7), (XVD, -23.7)):
         via1(s * x, y)
@@ -465,7 +478,7 @@ def closed(r, d):
 
 nsdm = closed(NDIFF.sized(g(0.125)) + NTAP.sized(g(0.125)), 0.19)
 psdm = closed(PDIFF.sized(g(0.125)) + PTAP.sized(g(0.125)), 0.19)
-nwell = db.Region([db.Box(g(-5.78), g(17.02), g(5.78), g(21.18)), db.Box(g(-20.78), g(-24.08), g(20.78), g(-19.6))])
+nwell = db.Region([db.Box(g(-5.78), g(17.02), g(5.78), g(21.18)), db.Box(g(-XE - 0.18), g(-24.08), g(XE + 0.18), g(-19.6))])
 for name, r in (("diff", NDIFF + PDIFF), ("tap", PTAP + NTAP), ("nsdm", nsdm), ("psdm", psdm),
                 ("nwell", nwell), ("npc", closed(NPC, 0.14))):
     top.shapes(L[name]).insert(r.merged())
