@@ -405,6 +405,7 @@ def trim_side(s):
     for x in xl:
         cbox("licon", x, YBAR, 0.17, 0.17)
         cbox("mcon", x, YBAR, 0.17, 0.17)
+        NPC.insert(db.Box(g(x - 0.185), g(YBAR - 0.185), g(x + 0.185), g(YBAR + 0.185)))
     for x in xl:
         cbox("li", x, YBAR, 0.35, 0.17)
     box("m1", xl[0] - 0.17, YBAR - 0.13, xl[-1] + 0.17, YBAR + 0.13)
