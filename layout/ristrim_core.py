@@ -166,7 +166,7 @@ def stack(x, y, m1=True):
 
 
 # ================= floor plan: axis x = 0, FN side left, FP side right =================
-XFN, XVS, XVD = 6.9, 7.6, 8.3          # met3 trunks: FN/FP, VSSA, VDDA (mirrored)
+XFN, XVS, XVD = 3.3, 7.6, 8.3          # met3 trunks: FN/FP, VSSA, VDDA (mirrored)
 XE = 22.5                              # half width of the trim array
 
 # --- PMOS row: precharge, control, latch tail and PMOS (n-well) ---
@@ -241,16 +241,16 @@ def pair_side(s):
     for x0, src, drn, gate, pad in ((0.295, "SP", "FP", "CINN", 2.12), (2.62, "SN", "FN", "CINP", 4.39)):
         if s < 0:
             x0 = -x0 - 1.27
-        # drain strip on li alone: less FN/FP capacitance
-        xs, gx, _ = mos("n", x0, 0, 8, 0.2, [src, drn, src], m1=[True, False, True])
+        # strips on li alone: less FN/FP capacitance
+        xs, gx, _ = mos("n", x0, 0, 8, 0.2, [src, drn, src], m1=False)
         for x in gx:
             box("poly", x - 0.1, 8, x + 0.1, 8.35)
         gate_bar(gx, 0.2, 8.35, [s * pad])
         c2.pin(gate, s * pad, 8.35)
         yd = cols(0, 8, 0.17, 0.34, 0.06)[0]
-        mcon(xs[1], yd)
         for x, n in zip(xs, [src, drn, src]):
-            c3.pin(n, x, yd if n == drn else 0)
+            mcon(x, yd)
+            c3.pin(n, x, yd)
     dummy(s * 5.28, 0, 8, 0.2, s)
 
 
@@ -282,25 +282,28 @@ for s in (-1, 1):
 
 # --- switches: T SN T SP T SP T SN T; FP gates the SN fingers (ends), FN the SP fingers (middle) ---
 YS = -8.7
-c4 = Channel(-9.4, ["TAIL", "FN", "FP", "CK"])
+c4 = Channel(-9.4, ["TAIL", "CK"])
 nets = ["TAIL", "SN", "TAIL", "SP", "TAIL", "SP", "TAIL", "SN", "TAIL"]
-xs, gx, _ = mos("n", -1.905, YS, 6, 0.15, nets)
+xs, gx, _ = mos("n", -1.905, YS, 6, 0.15, nets, m1=False)     # strips on li: less coupling
+ysw = cols(YS, YS + 6, 0.17, 0.34, 0.06)
 for x in gx[:2] + gx[6:]:
     box("poly", x - 0.075, YS + 6, x + 0.075, YS + 6.45)
 for x in gx[2:6]:
     box("poly", x - 0.075, YS - 0.45, x + 0.075, YS)
 gate_bar(gx[:2], 0.15, YS + 6.45, [-2.3])
 gate_bar(gx[6:], 0.15, YS + 6.45, [2.3])
-gate_bar(gx[2:6], 0.15, YS - 0.45, [-2.905, 2.905])
+gate_bar(gx[2:6], 0.15, YS - 0.45, [-XFN])
 for x in (-2.3, 2.3):
     c3.pin("FP", x, YS + 6.45)
-for x in (-2.905, 2.905):
-    c4.pin("FN", x, YS - 0.45)
+via1(-XFN, YS - 0.45)
+via2(-XFN, YS - 0.45)
 for x, n in zip(xs, nets):
     if n == "TAIL":
-        c4.pin("TAIL", x, YS)
+        mcon(x, ysw[0])
+        c4.pin("TAIL", x, ysw[0])
     else:
-        c3.pin(n, x, YS + 6)
+        mcon(x, ysw[-1])
+        c3.pin(n, x, ysw[-1])
 for s in (-1, 1):
     d = dummy(s * 3.77, YS, 6, 0.15, s)
     x = d[0] if s < 0 else d[1]
@@ -339,9 +342,6 @@ for s in (-1, 1):
     c1.trunk("FN" if s < 0 else "FP", s * XFN)
     c3.trunk("FN" if s < 0 else "FP", s * XFN)
 # FN and FP tracks of equal length: mirror images
-c4.trunk("FN", -XFN)
-c4.trunk("FP", XFN)
-c4.extend("FP", -2.905)
 c3.extend("FP", -3.255)
 for s in (-1, 1):
     c2.trunk("VSSA", s * XVS)
@@ -411,7 +411,7 @@ def trim_side(s):
     box("m1", xl[0] - 0.17, YBAR - 0.13, xl[-1] + 0.17, YBAR + 0.13)
     via1(s * XFN, YBAR)
     via2(s * XFN, YBAR)
-    trunk(s * XFN, YBAR, 13.3 if s < 0 else 13.8)
+    trunk(s * XFN, YBAR, c1.y[node])
 
 
 def driver(s, bit):
