@@ -49,6 +49,12 @@ XM2 FP CINN SP VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.2 nf=4 ad=4.64 as=9.28 pd=3
 XMsw1 SN FP TAIL VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMsw2 SP FN TAIL VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
+* dummy fingers, ends of the pair and of the switch rows
+XMd1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMd3 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMd4 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * tail, in triode
 * 2.5/0.3 um: CLK to OUTP 0.95 ns at slow_cold at 1 mV (1.5/0.3 gave 1.15 ns)
 XMt TAIL CK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -88,11 +94,15 @@ Xtp2 FP SDP2 VSSA ristrim_trim4
 Xtp1 FP SDP1 VSSA ristrim_trim2
 Xtp0 FP SDP0 VSSA ristrim_trimunit
 
-* dummy units, row ends
+* dummy units, both ends of each of the two rows a side
 Xdn1 VSSA VSSA VSSA ristrim_trimunit
 Xdn2 VSSA VSSA VSSA ristrim_trimunit
+Xdn3 VSSA VSSA VSSA ristrim_trimunit
+Xdn4 VSSA VSSA VSSA ristrim_trimunit
 Xdp1 VSSA VSSA VSSA ristrim_trimunit
 Xdp2 VSSA VSSA VSSA ristrim_trimunit
+Xdp3 VSSA VSSA VSSA ristrim_trimunit
+Xdp4 VSSA VSSA VSSA ristrim_trimunit
 
 * latch tail
 * 3 um: twice the first size, as the inverters below
