@@ -158,13 +158,6 @@ def mirror(f):
         f(s)
 
 
-def stack(x, y, m1=True):
-    """li to met3 at one point"""
-    mcon(x, y)
-    via1(x, y)
-    via2(x, y)
-
-
 # ================= floor plan: axis x = 0, FN side left, FP side right =================
 XFN, XVS, XVD = 3.3, 7.6, 8.3          # met3 trunks: FN/FP, VSSA, VDDA (mirrored)
 XE = 22.5                              # half width of the trim array
