@@ -170,6 +170,64 @@ the run is named with each.
     gave sigma 0.44 mV). Cause: item 23, part 2, now the larger part (Mr1: 2.05 mV in calibration,
     0.43 mV more in signal mode). Fix: the calibration legs' resistors (item 23).
 
+### Layout of the core (layout/ristrim_core.py)
+
+27. **The extracted trim step fell under its window at slow_cold.** First placement with its
+   wiring (trim units 0.42/0.2 um, as in the schematic): `signoff sim signoff/ristrim_core.toml
+   trim --corner slow_cold` (extracted) gave 0.567 to 0.586 mV against the 0.6 mV floor
+   (schematic, with its 5 fF wire estimates: 0.73 mV). Cause: the drawn FN and FP carry about
+   30 fF of wiring each (pex of that layout: fn 30.9 fF, fp 28.6 fF; of it 12.5 fF to VSSA
+   from the met3 trunk, the channel tracks and the trim array's poly bar, and 6.6 fF to SN from
+   the pair's metal-covered strips), against the 5 fF estimate. Fix: trim unit length 0.2 ->
+   0.25 um, in the schematic and the layout script (same device); the pair's drain strips on
+   li alone. Extracted: 0.705 to 0.726 mV at slow_cold, 1.003 to 1.010 mV at tt, 1.178 to
+   1.190 mV at fast_hot (`signoff sim signoff/ristrim_core.toml trim --corner C`, each major
+   carry and the average), so the spread sits about the window's geometric middle
+   (sqrt(0.71 x 1.19) = 0.92 mV).
+28. **FN and FP did not have the same wiring.** In the first wiring the switch row's FN bar
+   reached its trunk by a track of its own that FP did not have: fn 28.5 fF against fp 26.1 fF
+   (pex), by estimate (about 0.5 fF a unit step) some four trim steps of systematic offset. Fix: FN and FP tracks of equal length on
+   the same layers (an FP track drawn as the mirror of each FN track), later the FN bar taken
+   straight up to its trunk by a via stack; now fn 23.9 fF, fp 23.8 fF.
+29. **Poly contacts without npc.** `signoff run signoff/ristrim_core.toml` (lvs) reported 38
+   poly contacts open for want of npc: the trim array's bar contacts, drawn without the npc
+   that the device contacts had. Magic's DRC and the kit's KLayout deck were clean. Fix: npc
+   over each bar contact.
+30. **Overlapping via1 of one net** (KLayout deck, via.1a_b, 8 places): a pair strip and a
+   switch strip 0.05 um apart dropped to the same track. Fix: the inner pair groups moved so
+   that their SP strips stand over the switch's, and the tail's drain drops over the switch's
+   TAIL strips; the vias coincide.
+31. **Open: the analog supply current exceeds its limit with the extracted core.** Channel
+   bench at tt (`signoff sim signoff/ristrim.toml channel --corner tt --samples 0`): idd
+   156.9 uA (first layout with 0.25 um units), 156.3 uA (FN/FP wiring 28.5 -> 24 fF), 155.4 uA
+   (final layout, strips on li), against 150 uA; the same bench with `--schematic` gives
+   125.7 uA. Cause, found with a short deck of the analog top clocked at 200 MHz for 50 ns
+   (trim deck's fixture, tt, 1 mV input): extracted core 148.5 uA, the same netlist without its
+   wiring capacitors 124.4 uA, schematic 124.5 uA (so the devices agree and the excess is the
+   wiring); leaving out the capacitors of one group of nets at a time lowered it by 17.3 uA
+   (FN/FP), 7.2 uA (CK, CKB), 3.7 uA (SN, SP, TAIL), 2.5 uA (trim S/D), 2.4 uA (latch nodes),
+   1.3 uA (CINP/CINN): the groups overlap, the FN/FP wiring is most of it (about 0.7 uA a fF
+   on each node). Not fixed: the floor plan (the trim array below the stack, joined by a
+   28 um met3 trunk and 7 to 10 um channel tracks on FN and FP) carries about 24 fF on each
+   node, and meeting 150 uA with margin needs about 9 fF less on each, or a circuit change.
+   Listed in signoff/pending as ristrim:spec:idd.
+32. **Open: the residual offset misses 2 mV in two slow_cold samples with the extracted core.**
+   `signoff run signoff/ristrim.toml -j 3`: residual_offset 2.378 mV (slow_cold sample 1,
+   code 46) and 2.218 mV (sample 6, code 32); the other 22 samples 0.019 to 1.66 mV; calgap
+   stays within 2 mV (worst 1.062 mV, fast_hot sample 5). Cause not found; not verified: FN and
+   FP are about 24 fF heavier than in the schematic, and the 3 um precharge devices were sized
+   to leave no memory of the last decision on the lighter nodes (design notes, core item 3).
+   Listed in signoff/pending as ristrim:spec:residual_offset.
+33. **The untrimmed offset sigma doubled at slow_cold.** Same run:
+   7.64 mV at slow_cold (30 samples, from -17.5 to +13.4 mV), 3.38 mV at tt, 3.43 mV at
+   fast_hot, against 3.3 mV at slow_cold on the schematic core (design notes, core item 7).
+   It meets the 8 mV limit, but 5 sigma (38 mV) exceeds the trim range at slow_cold
+   (32 x 0.73 = 23 mV each way), which the architecture's budget asks to cover. Cause, found
+   on the schematic core with capacitors added on FN and FP (offset bench, slow_cold, the same
+   8 samples, `--schematic`): 5 fF 3.2 mV, 12 fF 4.6 mV, 24 fF 6.8 mV; the extracted core 7.5 mV.
+   A slower CKB edge (60 fF on CKB) left it at 6.8 mV; the latch tail at 2 um instead of 3 um
+   gave 6.3 mV. So the FN/FP wiring itself raises the offset at slow_cold.
+
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
 14. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB

@@ -257,3 +257,42 @@ clock, which may stand in its place.
 Icarus's shim reports a time-reversal error whenever ngspice backs up a rejected step by more
 than one precision tick after the logic has advanced, and at 1 ps that happened in 4 of 24
 channel runs. The logic has no delays, so its function does not depend on the precision.
+
+## Layout of the core
+
+The core is drawn by one KLayout script, layout/ristrim_core.py, from the kit's layers and
+rules; `make layout` writes build/gds/ristrim_core.gds, and doc/ristrim_core_layout.png shows
+it (`make layout-png`). The block is mirror-symmetric about a vertical axis: every device that
+belongs to the FN side lies on the left and its FP twin at the mirrored place on the right. It
+measures about 46 by 50 um (2303 um2 of bounding box, signoff's area figure).
+
+From the top down, the PMOS row sits in one n-well with an n-tap strip and the VDDA rail above
+it: the latch tail in two fingers on the axis, the latch PMOS beside it, then the control
+transistors and the precharge devices, each pair mirrored about the axis. Below a routing
+channel lies the latch's NMOS row, where the reset device and the inverter NMOS of each side
+share their output strip. The input pair follows inside a p-tap guard ring: each device has
+four fingers of 8 um drawn as two-finger groups with the drain in the middle, placed ABBA
+(M1, M2, M2, M1) so that both devices have the same centroid on the axis, with a dummy finger
+tied to VSSA at each end. Under the pair, the eight switch fingers share one diffusion in the
+same ABBA order (the switch under M1 at the ends, the one under M2 in the middle), again with
+a dummy at each end, and below them the tail device lies across the axis with its gate
+horizontal.
+
+The trim array fills the bottom: FN's units on the left and FP's units in the mirrored places
+on the right. Each side has two rows of 0.42/0.25 um units that share one poly bar, FN's or
+FP's, between them; the upper row holds bit 5 and bit 0, the lower row bits 4 to 1, and each
+row ends in a dummy unit at both ends. Each bit's units share their source/drain strips, tied
+by a local-interconnect bar to the bit's driver, which stands in a row of drivers under the
+array: the inverter that makes SDN under the FN bits, the one that makes SDP under the FP bits
+at the mirrored place, joined by a met3 line under the drivers. A p-tap rail runs between the
+core and the array and between the array and its drivers; the drivers' PMOS share an n-well
+with its own n-tap rail.
+
+The wiring runs in channels between the rows: met1 drops from the strips and gate contacts to
+horizontal met2 tracks, and met3 trunks join the channels. FN and FP each have a trunk at the
+mirrored place, tracks of equal length on the same layers and the same contacts into the
+array, so the two nodes are mirror images in their wiring; the extracted wiring is 23.9 fF on
+FN and 23.8 fF on FP. The pair's and the switches' strips are on local interconnect alone,
+which keeps the coupling between FN/FP and the source nodes low. Every port is labelled on
+metal in the top cell: CINP, CINN, CKB, OUTP and OUTN on their met2 tracks, CK on its met3
+trunk, VDDA and VSSA on their met1 rails, TRIM5 to TRIM0 on met2 at the bottom edge.
