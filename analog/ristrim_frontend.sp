@@ -22,7 +22,7 @@ XMSNP INN cald CINN VDDA sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4
 XMSNN INN calb CINN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * calibration legs, on when CAL = 1
-* high_po 8/12 um: 0.6 kOhm, the source's share of the input impedance; 0.2 % matching
+* high_po 8/12 um: 0.53 kOhm at tt, the source's share of the input impedance
 XRCP VCM vcmp VSSA sky130_fd_pr__res_high_po w=8 l=12
 XRCN VCM vcmn VSSA sky130_fd_pr__res_high_po w=8 l=12
 * the signal switches' devices

@@ -40,3 +40,81 @@ since), OUT is the decision on the signal taken at the rising edge just before. 
 edges, best case 2, and checks the rule at every such edge; the sign-off configuration holds the
 worst case to 3 as a row of its own (en_restart_latency). The number is given in the README's
 interface notes for the datasheet.
+
+Review of the front end's calibration legs
+==========================================
+
+One reviewer read only the specification and the change to the front end (a kit high_po
+resistor, 8/12 um, between VCM and each calibration switch; switches of 60/0.35 um lvt PMOS and
+6/0.3 um lvt NMOS; a CAL buffer of three inverters). Its runs were on the schematic, 4 mismatch
+samples each, with a scratch copy of the calgap bench (not committed) that finds the
+calibration-mode trip point at the searched code without quantisation, by a differential DC
+current into the two calibration legs, and prints the gap: the signal-mode trip point less the
+calibration-mode one at the same code. Command form: ``signoff sim CONFIG calgap2 --corner C
+--schematic --samples 4 [--at rvcm=R | --at rsrc=R]``, about 40 s a sample.
+
+Case 3: the calibration depends on the VCM reference's impedance
+----------------------------------------------------------------
+
+*Open: stated in the interface; the legs are not yet made independent of it.*
+
+At slow_cold, raising the bench's VCM series resistance from 200 Ohm to 1 kOhm moved the
+calibration-mode trip point by up to 0.8 mV per kOhm, with a sign that depends on the sample
+(seed 3 at code 33: -0.05 / -0.25 / -0.85 mV for 0 / 200 / 1000 Ohm), while the signal-mode trip
+point stayed put; the gap reached +0.63 and -0.66 mV at 1 kOhm against -0.27 to +0.03 mV at
+200 Ohm. At fast_hot the same change moved it by 0.02 to 0.10 mV. Both calibration legs meet at
+the VCM pin, so the input pair's common-mode kick returns through the shared VCM impedance, and
+in a column-parallel array every column calibrates on the same clock edges from one VCM line.
+The resistor was chosen with the bench's 200 Ohm in place, and may have absorbed it. The README's
+interface notes now state the VCM source impedance that the calibration assumes (200 Ohm per
+channel, held at the clock rate); making the legs independent of it (a local decoupling
+capacitor on VCM in the front end, then the resistor chosen again) is listed in signoff/pending
+(vcm_impedance), with a calgap case at 0 Ohm and at the largest impedance the interface allows.
+
+Case 4: the legs match a 1 kOhm source only
+--------------------------------------------
+
+*Held for the specification's 1 kOhm source; the sensitivity goes into the datasheet.*
+
+At slow_cold with the codes that calibration found, the gap was -0.27 to +0.03 mV with a 1 kOhm
+source, -0.39 to +0.37 mV with 0.5 kOhm and -0.83 to +0.38 mV with 2 kOhm: about 0.5 mV per kOhm
+of source error. The specification names 1 kOhm, so no row is missed; the datasheet (listed in
+signoff/pending) gives the source condition and this sensitivity beside the residual offset.
+
+Case 5: the resistor's value, model and mismatch
+------------------------------------------------
+
+*Mended in the description; the kit's fixed-width device waits for the front end's layout.*
+
+An operating point of sky130_fd_pr__res_high_po at w = 8, l = 12 um gives 528 Ohm at tt and
+27 C (520 Ohm at -20 C, 544 Ohm at 85 C; ngspice applies the body's temperature coefficient),
+with a +-12.5 % process corner; the calibration leg with its switch is 955 / 702 / 594 Ohm at
+slow_cold / tt / fast_hot (frontend bench). ngspice ignores the generic model's width and length
+fit terms with warnings, and 8 um is none of the kit's characterised high_po widths (0.35 to
+5.73 um). The model's body mismatch is 0.36 % a resistor (0.51 % between the legs), not 0.2 %, of
+the same order as the switches' share; its effect was estimated at about 0.1 mV and not run.
+doc/design.md now gives these figures. The passives' crossing moved the gap by up to -0.12 mV
+(slow_cold with resistors low). A kit fixed-width device (res_high_po_5p73) comes with the front
+end's layout (signoff/pending: front end resistor).
+
+Case 6: noise during calibration
+--------------------------------
+
+*Open, for the model.*
+
+The resistor's thermal noise is modelled (2.96 nV/sqrt(Hz), 4kTR for 528 Ohm); with it the
+calibration legs have about three times their former resistance, close to the signal path's
+1 kOhm. The model's noise parameter comes from the signal-mode .noise deck only. A .noise point
+with CAL = 1 belongs to the model's noisy-calibration record (signoff/pending).
+
+What held. The front end's block bench at the three corners and six crossings (both passives'
+crossings, vcm 0.9 and 1.1 V, the low supply at ff and 85 C): differential settling error at most
+0.065 mV (row: 0.1 mV), common-mode error after CAL falls at most 0.15 mV, first decision 1.70 to
+2.09 ns after CALD falls, input time constant 351 to 369 ps. The gap with the project's source
+and reference (4 samples): slow_cold -0.27 to +0.03, fast_hot -0.03 to +0.07, ff at 1.62 V with
+vcm 0.9 V and resistors high -0.03 to +0.07, ss with resistors low -0.38 to +0.03 mV. The CAL
+buffer's edges make before they break, which is harmless with a 1 kOhm source; leakage through the
+off switches is negligible (estimate, not run). Outside the change: at fast_hot, seed 4, the
+search stopped at code 30 with a calibration-mode trip point 1.56 mV below zero, more than one
+trim step; the core's decision near its trip point (DESIGN-NOTES, item 22) is the likely cause,
+not checked.

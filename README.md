@@ -95,6 +95,10 @@ installs the Python packages.
   the signal's from the falling edge that follows the third rising edge after EN rose (two to
   three rising edges, depending on EN's phase; logic bench, tests/logic).
 - During calibration OUT carries the votes; in reset OUT = 0, DONE = 0, TRIM = 32.
+- The calibration assumes the specification's source, 1 kOhm in each input leg, and a VCM
+  reference of 200 Ohm per channel held at the clock rate: at slow_cold the gap between the
+  calibrated code and the signal's trip point moves by about 0.5 mV per kOhm of source error and
+  by up to 0.8 mV per kOhm of VCM impedance (schematic, 4 samples; design review, cases 3-4).
 - VDDD and VDDA are one supply (1.62-1.98 V) on two pins: the logic's outputs and the clock
   arrive at VDDD levels and drive PMOS gates on VDDA. With VDDD 0.1 V below VDDA the analog
   current rises by at most 2.3 uA at ff, 85 C and not measurably at tt; VDDD at 1.62 V under a

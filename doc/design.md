@@ -70,12 +70,12 @@ through the calibration leg alone. The differential kick feeds back on the input
 from the input to the latch, and with it the input-referred share of the latch's offset,
 depends on the impedance. With switches alone in the calibration legs, a 30 mV threshold shift
 on one latch reset device gave 2.05 mV of offset in calibration and 0.43 mV more in signal mode
-(slow_cold, schematic). Each calibration leg therefore has a kit high_po resistor of 8/12 um,
-0.6 kOhm, in series with its switch, between VCM and the switch, which gives the calibration the
+(slow_cold, schematic). Each calibration leg therefore has a kit high_po resistor of 8/12 um
+(0.53 kOhm at tt and 27 C, 0.6 kOhm at slow_cold with its process corner), in series with its switch, between VCM and the switch, which gives the calibration the
 source's share of the input impedance. With 1 kOhm the calibration overcorrected
 (the same shift gave -0.15 mV), with 0.45 kOhm it undercorrected slightly (+0.10 mV). The
-resistor is 8 um wide and 12 um long, so that its mismatch, 0.2 % with the kit's model, adds
-less than the switches do. It sits on the VCM side of the switch, so in signal mode it does not
+resistor is 8 um wide and 12 um long; its mismatch in the kit's model is 0.36 % a resistor
+(0.51 % between the legs), of the same order as the switches' share (about 0.1 mV, estimated). It sits on the VCM side of the switch, so in signal mode it does not
 load the inputs. The calibration legs use the signal switches' devices, so that both modes see
 the same switch loading and the same kick division.
 
