@@ -169,6 +169,12 @@ the run is named with each.
     the front end's mismatch switched off by `mult=1e6` on its eight switches, the same samples
     gave sigma 0.44 mV). Cause: item 23, part 2, now the larger part (Mr1: 2.05 mV in calibration,
     0.43 mV more in signal mode). Fix: the calibration legs' resistors (item 23).
+35. **Front-end crossings rerun with the final front end** (`signoff sim signoff/ristrim.toml
+    frontend --corner C --samples 0 --at ...`): ff 1.62 V 85 C vcm 1.1 V, ss 1.62 V -20 C vcm
+    1.1 V, ss 1.62 V 85 C vcm 0.9 V, ff 1.98 V -20 C vcm 0.9 V gave a differential settling error
+    of 0.049, 0.065, 0.067 and 0.033 mV (row limit 0.1 mV) and a common-mode error of up to
+    0.25 mV (ss, 85 C); R_TG 129-263 Ohm, calibration leg 581-895 Ohm. Not a failure; it replaces
+    the crossing figures of item 13.
 
 ### Layout of the core (layout/ristrim_core.py)
 
@@ -255,6 +261,72 @@ the run is named with each.
     a concatenation as unknown. Fix: test a packed 10-bit wire of the outputs. Two bench races
     (DONE read before it was recorded; an edge just before reset release counted as idle) were
     fixed by a 1 ps later read and by requiring RST_N high at the edge.
+
+## Mismatch depth
+
+The record below was made on the **schematic core** (with its former 5 fF estimates on FN and
+FP, before the core was drawn) and the final front end. Since the core is drawn, `make mc` runs
+the extracted core; the record on the extracted core is not made yet (signoff/pending).
+
+### The `make mc` record
+
+Command: `make mc` (MC_SAMPLES = 100, MC_JOBS = 3), final front end, schematic, fixed seeds 1 to
+100; each run `signoff sim signoff/ristrim.toml BENCH --corner C --samples 100 -j 3 --out
+build/mc/BENCH_C` (calgap at slow_cold with vcm 1.1 V: `--at vcm=1.1 --out
+build/mc/calgap_slow_cold_vcm1.1`), then `python3 benches/mc_summary.py --samples 100 --step
+tt=0.96 --step slow_cold=0.73 --step fast_hot=1.20 --step slow_cold_vcm1.1=1.12 build/mc/...`.
+Wall time 68 minutes on 3 cores (15:11 to 16:19). Worst is the value of largest magnitude, signed.
+The gap sigma is the record's variance less the quantisation's, step^2/12, with the trim step
+of that corner (trim bench, schematic: 0.72-0.75 / 0.90-1.00 / 1.19-1.20 mV at slow_cold / tt /
+fast_hot, unchanged by the front end; 1.12-1.19 mV at slow_cold with vcm 1.1 V, `signoff sim
+signoff/ristrim.toml trim --corner slow_cold --samples 0 --at vcm=1.1`, average 1.12 mV).
+
+| Run | Bench | Samples | Mean, mV | Sigma, mV | Worst, mV | Mean - 3 sigma | Mean + 3 sigma | Gap sigma, mV (step) |
+|---|---|---|---|---|---|---|---|---|
+| tt | offset | 100 | +0.372 | 2.511 | +8.508 | -7.160 | +7.904 |  |
+| slow_cold | offset | 100 | +0.297 | 3.650 | +7.400 | -10.653 | +11.246 |  |
+| fast_hot | offset | 100 | +0.469 | 2.521 | +8.601 | -7.095 | +8.032 |  |
+| tt | calgap | 100 | -0.511 | 0.301 | -1.101 | -1.413 | +0.391 | 0.117 (0.96 mV) |
+| slow_cold | calgap | 100 | -0.342 | 0.248 | -0.974 | -1.087 | +0.402 | 0.131 (0.73 mV) |
+| fast_hot | calgap | 100 | -0.586 | 0.371 | -1.252 | -1.698 | +0.526 | 0.132 (1.2 mV) |
+| slow_cold_vcm1.1 | calgap | 100 | -0.539 | 0.330 | -1.248 | -1.528 | +0.450 | 0.064 (1.12 mV) |
+
+Before the change (calgap, 100 samples, from the design review of the built channel): slow_cold
+-1.65 to +0.73 mV, mean -0.33, sigma 0.60 mV (gap 0.56 mV); tt sigma 0.35 mV; fast_hot sigma
+0.39 mV. At fast_hot the quantisation alone (step 1.2 mV: mean -0.6, sigma 0.35 mV) puts mean - 3
+sigma at -1.64 mV, so that corner's margin to 1.8 mV is set by the trim step, not by the gap.
+
+CI's calgap row (cal_to_signal, 8 samples, <= 2 mV) takes samples 1 to 8 of these same seeds:
+worst 0.92 / 0.75 / 1.17 mV at tt / slow_cold / fast_hot (read from the records above).
+
+Other runs with the final front end (schematic): `make sim` (channel, tt): cal_done 1, cal_cycles
+101, trim_code 31, residual_offset_mv 0.419 (limit 1.5), idd_ua 124.2. Block bench
+(frontend_settling, three corners): settle_diff_mv 0.050 / 0.045 / 0.045 (tt / slow_cold /
+fast_hot). Delay bench at slow_cold: 0.989 / 1.001 ns. The channel's residual_offset row with
+8 samples at every corner was not rerun.
+
+### Attempts at the calgap target (front end)
+
+Target: from 100 samples at tt, slow_cold, fast_hot and at slow_cold with vcm 1.1 V, mean +- 3
+sigma of cal_trip_signed_mv within +-1.8 mV and the worst sample within 1.5 mV. Iterations at
+slow_cold with 30 samples, each `signoff sim signoff/ristrim.toml calgap --corner slow_cold
+--samples 30 -j 3 --out build/it/NAME` with the front end named:
+
+| # | Front end | Mean, mV | Sigma, mV | Least, greatest, mV | Mean - 3 sigma |
+|---|---|---|---|---|---|
+| 0 | before: 36/0.35 and 12/0.15 um in both modes | -0.306 | 0.528 | -1.555, +0.466 | -1.89 |
+| 1 | CINP-CINN short in calibration (item 24) | -0.304 | 1.876 | -4.338, +2.786 | -5.93 |
+| 2 | 60/0.35 and 6/0.3 um in both modes, CAL buffer of three inverters (item 26) | -0.410 | 0.468 | -1.326, +0.388 | -1.82 |
+| 2b | as 2, the front end's mismatch off (`mult=1e6`, a diagnosis) | -0.411 | 0.444 | -1.204, +0.325 | -1.74 |
+| 3 | as 2, with 8/12 um high_po resistors in the calibration legs (final) | -0.410 | 0.223 | -0.750, +0.193 | -1.08 |
+| 3f | final, fast_hot, 30 samples | -0.659 | 0.379 | -1.189, -0.002 | -1.80 |
+
+Sensitivity study, slow_cold, nominal deck: predicted gap sigma from the switches' threshold
+mismatch alone: before 0.50 mV; switches twice as wide 0.17 mV; short with equal switches 0.31
+mV; final 0.23 mV. At fast_hot (final) the switches' share is under 0.05 mV.
+
+Target met with attempt 3 (the record above): mean +- 3 sigma within -1.70 to +0.53 mV at every run, worst
+sample 1.25 mV.
 
 ## Crossings of the ranges
 
