@@ -95,6 +95,24 @@ the run is named with each.
     gives it a difference, and the first stage overturns it later (item 9 met the same
     mechanism as non-monotonic searches). Open (signoff/pending: decision_monotonic).
 
+34. **A study of the reversed decisions of item 22** (schematic, outside CI; a copy of the core
+    with its widths as parameters, the 5 uV ramp of 162 decisions about the trip point at tt and
+    at ff, 1.98 V, 85 C, vcm 0.9 V, "fh09"). Mechanism: FN and FP fall together and stall at
+    0.755 V (tt) and 0.887 V (fh09), where the control PMOS balance the pair's current; the 1 um
+    Mr devices release the latch above that level, so the latch regenerates on less than 1 mV of
+    FN - FP; its rising output then lifts the F node that gates its own Mr through Mr's
+    gate-drain capacitance (FN - FP from +0.40 to +5.47 mV in 0.1 ns at tt), which pushes the
+    first stage against the latch, and where the input's share is smaller than that kick Mr
+    overturns the latch. No single size removes it (Mc 4 um, Mr 2 or 3 um, Ml 1.5 um, switches
+    12 um: 10-22 reversals at tt, 42-79 at fh09). A latch held until the first stage resolves
+    does: Mc 4 / Mr 4 / Ml 1 um gave 0 / 0 reversals but 1.45 ns of delay at slow_cold and
+    decisions after 2.0 ns at fh09 (4-8 undecided when CK falls); Mr 2 um low-threshold with
+    Ml 1.5 um gave 1 / 0 reversals, 1.28 ns at slow_cold, fh09 decisions at 1.39-1.87 ns, trim
+    step 0.71-0.72 mV at slow_cold (all on the schematic core with its 5 fF estimates; the drawn
+    core's wiring adds about 30 % to the delay). Not adopted: with the drawn core's wiring the
+    delay at slow_cold would pass its 1.5 ns limit, and its trim, offset and noise rows are not
+    run. Open (signoff/pending: decision_monotonic).
+
 ### Front end (analog/ristrim_frontend.sp)
 
 10. **Standard-threshold switches did not conduct at mid-rail at slow_cold**: with the bodies on
