@@ -1,9 +1,9 @@
 * ristrim_core: double-tail comparator with control transistors and 6-bit trim array
 
 * trim unit: gate capacitor, S and D joined
-* 0.42/0.25 um: ~1 mV a step at tt extracted (0.2 um gave 0.57 mV at slow_cold)
+* 0.42/0.22 um: step near 0.65 mV at slow_cold extracted, room for ff 1.62 V
 .subckt ristrim_trimunit G SD VSSA
-XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 .ends ristrim_trimunit
 
 * 2^i units, each its own instance (own mismatch draw)
@@ -105,8 +105,8 @@ Xdp3 VSSA VSSA VSSA ristrim_trimunit
 Xdp4 VSSA VSSA VSSA ristrim_trimunit
 
 * latch tail
-* 3 um: twice the first size, as the inverters below
-XMl LT CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* 2 um: 5 uA less supply at tt, delay +6 % at slow_cold
+XMl LT CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * cross-coupled inverters
 * 2 um / 1 um: twice the area for offset; four times cost 163 uA

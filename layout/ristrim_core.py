@@ -164,8 +164,9 @@ XE = 22.5                              # half width of the trim array
 
 # --- PMOS row: precharge, control, latch tail and PMOS (n-well) ---
 YP = 17.2
-c1 = Channel(16.55, ["CK", "CKB", "LT", "OUTP", "OUTN", "FP", "FN"])
-xs, gx, _ = mos("p", -0.585, YP, 1.5, 0.15, ["VDDA", "LT", "VDDA"])      # Ml, two fingers
+c1 = Channel(16.55, ["CK", "CKB", "LT", "OUTP", "OUTN", "FP", "-", "FN"])   # FP, FN a track apart
+WML = 1.0                              # Ml finger width, two fingers
+xs, gx, _ = mos("p", -0.585, YP, WML, 0.15, ["VDDA", "LT", "VDDA"])      # Ml
 gate_bar(gx, 0.15, YP - 0.35, [-0.935, 0.935])
 for x in gx:
     box("poly", x - 0.075, YP - 0.35, x + 0.075, YP)
@@ -173,7 +174,7 @@ c1.pin("LT", 0, YP)
 for x in (-0.935, 0.935):
     c1.pin("CKB", x, YP - 0.35)
 for x in xs[::2]:
-    box("m1", x - 0.13, YP + 1.5, x + 0.13, 20.8)
+    box("m1", x - 0.13, YP + WML, x + 0.13, 20.8)
 
 
 def pmos_side(s):
@@ -358,12 +359,13 @@ label("m3", "CK", 0, 0)
 
 # ================= trim array: FN units left, FP units mirrored right =================
 # two rows a side share the FN (FP) poly bar between them; dummies end each row
-LU = 0.25                           # unit length, as in the schematic
+LU = 0.22                           # unit length, as in the schematic
 YU, YLO = -14.67, -15.69            # bottoms of the upper and lower rows (0.42 um units)
 YBAR = -14.97
-SDY = {"U": -13.9, "L": -16.04}     # S/D li bars above the upper row and below the lower row
+XBAR = (XFN, 7.0, 11.8)             # bar contacts on a met2 strap: no met1 along the bar
+SDY = {"U": -13.72, "L": -16.22}    # S/D li bars above and below the rows, clear of the gate ends
 ROWS = {"U": ["d", 5, 0, "d"], "L": ["d", 1, 2, 3, 4, "d"]}
-DRV = {0: (20.4, 1, 0.42, 0.84), 1: (2.6, 1, 0.42, 0.84), 2: (4.8, 1, 0.42, 0.84),
+DRV = {0: (19.3, 1, 0.42, 0.84), 1: (2.6, 1, 0.42, 0.84), 2: (4.8, 1, 0.42, 0.84),
        3: (9.2, 1, 0.84, 1.68), 4: (15.5, 1, 1.68, 3.36), 5: (12.5, 2, 1.68, 3.36)}
 YN, YPD, YPAD = -17.3, -19.78, -19.38   # driver NMOS top, PMOS top, gate pads between
 
@@ -394,16 +396,18 @@ def trim_side(s):
                 box("li", xs[0] - 0.085, SDY[row] - 0.085, xs[-1] + 0.085, SDY[row] + 0.085)
             a += length + 0.4
     box("poly", min(gates) - 0.1, YBAR - 0.2, max(gates) + 0.1, YBAR + 0.2)
-    xl = cols(min(gates), max(gates), 0.17, 0.98, 0)
+    xl = [s * x for x in XBAR]
     for x in xl:
         cbox("licon", x, YBAR, 0.17, 0.17)
         cbox("mcon", x, YBAR, 0.17, 0.17)
         NPC.insert(db.Box(g(x - 0.185), g(YBAR - 0.185), g(x + 0.185), g(YBAR + 0.185)))
     for x in xl:
         cbox("li", x, YBAR, 0.35, 0.17)
-    box("m1", xl[0] - 0.17, YBAR - 0.13, xl[-1] + 0.17, YBAR + 0.13)
-    via1(s * XFN, YBAR)
+    for x in xl:
+        cbox("m1", x, YBAR, 0.29, 0.29)
+        via1(x, YBAR)
     via2(s * XFN, YBAR)
+    box("m2", min(xl) - 0.16, YBAR - 0.13, max(xl) + 0.16, YBAR + 0.13)
     trunk(s * XFN, YBAR, c1.y[node])
 
 
