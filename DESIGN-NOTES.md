@@ -78,7 +78,11 @@ the run is named with each.
     at fast_hot itself, 0.99 mV at the same supply with vcm 0.9 V). The step is larger on every
     carry alike, so it is the unit's weight against I/gm, the spread of design review R3; the
     input pair's gm/I at mid-integration (noise deck's held state) is 11.3 /V there against
-    11.6 /V at fast_hot, which explains little of it. Cause not established. Open (signoff/pending).
+    11.6 /V at fast_hot, which explains little of it. Cause not established. Fix: the trim
+    unit's length chosen with the drawn core so that slow_cold sits low in the window (0.64 mV)
+    and this crossing fits under 1.4 mV: 1.276-1.311 mV on the extracted core (`signoff sim
+    signoff/ristrim.toml trim --corner fast_hot --samples 0 --at vdd=1.62 --at vddd=1.62 --at
+    vcm=1.1`), held by the project row trim_step_ff_low_supply.
 22. **Reversed and non-monotonic decisions near the trip point.** At ff, 1.98 V, 85 C with vcm
     0.9 V (crossing g) the trim bench's 31->32 carry was 0.217 mV against 0.78 mV for the others.
     A sweep in 40 uV steps at codes 31 and 32 showed the final decision not monotonic in the
@@ -221,7 +225,7 @@ the run is named with each.
    switch strip 0.05 um apart dropped to the same track. Fix: the inner pair groups moved so
    that their SP strips stand over the switch's, and the tail's drain drops over the switch's
    TAIL strips; the vias coincide.
-31. **Open: the analog supply current exceeds its limit with the extracted core.** Channel
+31. **The analog supply current exceeded its limit with the extracted core.** Channel
    bench at tt (`signoff sim signoff/ristrim.toml channel --corner tt --samples 0`): idd
    156.9 uA (first layout with 0.25 um units), 156.3 uA (FN/FP wiring 28.5 -> 24 fF), 155.4 uA
    (final layout, strips on li), against 150 uA; the same bench with `--schematic` gives
@@ -234,7 +238,9 @@ the run is named with each.
    on each node). Not fixed: the floor plan (the trim array below the stack, joined by a
    28 um met3 trunk and 7 to 10 um channel tracks on FN and FP) carries about 24 fF on each
    node, and meeting 150 uA with margin needs about 9 fF less on each, or a circuit change.
-   Listed in signoff/pending as ristrim:spec:idd.
+   Fix (second round, item 36): the latch tail 3 -> 2 um (5 uA less at tt in the short deck),
+   the trim unit 0.25 -> 0.22 um and about 2 fF less wiring on each node: idd 144.0 uA at tt
+   (`signoff sim signoff/ristrim.toml channel --corner tt --samples 0`, extracted).
 32. **Open: the residual offset misses 2 mV in two slow_cold samples with the extracted core.**
    `signoff run signoff/ristrim.toml -j 3`: residual_offset 2.378 mV (slow_cold sample 1,
    code 46) and 2.218 mV (sample 6, code 32); the other 22 samples 0.019 to 1.66 mV; calgap
@@ -250,7 +256,40 @@ the run is named with each.
    on the schematic core with capacitors added on FN and FP (offset bench, slow_cold, the same
    8 samples, `--schematic`): 5 fF 3.2 mV, 12 fF 4.6 mV, 24 fF 6.8 mV; the extracted core 7.5 mV.
    A slower CKB edge (60 fF on CKB) left it at 6.8 mV; the latch tail at 2 um instead of 3 um
-   gave 6.3 mV. So the FN/FP wiring itself raises the offset at slow_cold.
+   gave 6.3 mV. So the FN/FP wiring itself raises the offset at slow_cold. With the second
+   round's layout (item 36): 4.54 mV at slow_cold (`signoff sim signoff/ristrim.toml offset
+   --corner slow_cold --samples 30`, extracted).
+36. **The 12 fF target for FN and FP was not reached.** Extracted wiring (sum of the extracted
+   netlist's capacitors on each net, `signoff extract signoff/ristrim_core.toml ristrim_core`):
+   FN 21.90 fF, FP 21.76 fF (equal within 0.14 fF, mirror images on the same layers), against
+   23.85 / 23.75 fF before. Cause, from Magic's own node report (flat.ext, with the FN trunk
+   cut in a scratch copy so that FN fell into pieces): the trim array's poly (bar, gate ends
+   and contact pads: 17.5 um2 and 119 um of edge on each side) carried 7.0 fF (4.6 fF of it to
+   the substrate, the rest mostly gate-end to S/D coupling); the pair-and-switch piece 6.1 fF,
+   of which about 3 fF is the li of the drain strips beside the SN strips inside each
+   two-finger group (fn-sn 3.74 fF in the full extraction; an empty track between FN and SN
+   in the channel below the pair did not change it); the top-channel piece 5.5 fF (1.6 fF to
+   FP through the crosswise control-transistor gates, 1.4 fF to VDDA); the met3 trunk and its
+   vias about 3 fF. Tried and measured, with their effect on FN: met1 strap along the bar
+   removed, one contact only: -2.0 fF (not kept: 18 um of 0.4 um poly, about 2 kOhm to the far
+   units, which the C-only extraction would not show); three contacts on a met2 strap: -1.1 fF
+   (kept); FN/FP a track apart in the top channel: -0.25 fF (kept); S/D bars away from the
+   gate ends: -0.16 fF (kept); trunk moved off the pair (x = 4.39 or 4.5 um): +0.1 fF (not
+   kept); channel orders FP SP SN FN and SP FP FN SN below the pair: -0.1 and +0.1 fF (not
+   kept); poly bar 0.2 um wide between 0.4 um contact pads plus a 0.3 um trunk: -0.2 fF (not
+   kept, not worth a new set of runs). Not fixed: what is left lies mostly in the devices'
+   own geometry (trim units' poly, the pair's drain strips); halving it needs a different
+   trim-array structure (for example poly gates shared by stacked units) or drain strips
+   shared between groups, which this round did not attempt.
+37. **LVS mismatch after the unit length change.** `signoff extract signoff/ristrim_core.toml
+   ristrim_core` with LU = 0.22: 32 nfet in the layout against 33, sdn5 ... unmatched. Cause:
+   the driver positions are fixed in the script; with the shorter rows bit 0's driver (x =
+   20.4 um) landed on the upper row's end dummy. Fix: bit 0's driver at 19.3 um (inside bit
+   0's S/D bar). Extraction then matched.
+38. **VDDA and VSSA shorted by a met3 strap.** First form of the bar strap, on met3 at the
+   bar's height: extraction reported "the ports VDDA and VSSA are shorted": the strap crossed
+   the VSSA and VDDA met3 trunks at x = 7.6 and 8.3 um. Fix: the strap on met2 with via2 only
+   at the FN (FP) trunk.
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
@@ -362,7 +401,7 @@ latch were run at their crossings before (item 13).
 | b. ss, 1.62 V, 85 C, vcm 0.9 V | 1.00 / 1.07 / 1.12 / 1.07 | 1.077 / 1.035 | 212 | met (stretch delay missed); project row delay_slow_hot |
 | c. ss, 1.98 V, 85 C, vcm 1.1 V | 1.17 / 1.09 / 1.10 / 1.19 | 0.753 / 0.723 | 226 | met |
 | d. ff, 1.62 V, 85 C, vcm 0.9 V | 0.99 / 0.99 / 0.73 / 0.99 | 0.871 / 0.834 | 235 | met; centre carry 27 % short |
-| e. ff, 1.62 V, 85 C, vcm 1.1 V | **1.44 / 1.41 / 1.52 / 1.41** | 0.726 / 0.702 | 245 | trim step missed (item 21) |
+| e. ff, 1.62 V, 85 C, vcm 1.1 V | **1.44 / 1.41 / 1.52 / 1.41** | 0.726 / 0.702 | 245 | trim step missed on the schematic; 1.28-1.31 mV on the drawn core (item 21), project row trim_step_ff_low_supply |
 | f. ff, 1.62 V, -20 C, vcm 0.9 V | 0.80 / 0.80 / 0.80 / 0.80 | 0.761 / 0.769 | 162 | met |
 | g. ff, 1.98 V, 85 C, vcm 0.9 V (design review R3) | 0.78 / 0.78 / **0.217** / 0.78 | 0.803 / 0.800 | 241 | centre carry missed (item 22) |
 

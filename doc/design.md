@@ -146,7 +146,9 @@ under 1 mV inside the 2.5 ns low half of CK; at 1 um the node that had fallen wa
 at the next decision, a 1 mV memory of the last one. The 2 um control PMOS are strong enough to
 pull the slower node back against one side's integration current.
 
-**Latch stage.** Its devices have twice the area they first had. With 0.5/0.15 and 1/0.15 um
+**Latch stage.** The latch tail is 2 um: 3 um drew 5 uA more supply current at tt (with the
+drawn core's wiring) for 6 % less delay at slow_cold. The latch's devices have twice the area
+they first had. With 0.5/0.15 and 1/0.15 um
 devices the latch's own mismatch, referred to the input through the first stage's gain, gave most
 of an untrimmed sigma of 6.7 mV at slow_cold. Four times the area gave 3.4 mV but 163 uA of supply
 current: the latch tail turns on while FN and FP are still high, and a crowbar current flows
@@ -160,8 +162,12 @@ overlap and depletion only). Bit i = 1 turns its FN units on and its FP units of
 the reverse, so the sum of capacitance on FN and FP is the same for every code. More capacitance
 on FN slows FN and moves the trip point up: the input-referred trip point is
 offset + s (code - 31.5), with s the trim step. The unit is 0.42 um (the kit's minimum width) by
-0.2 um: its on/off difference, about 0.5 fF on a node of about 100 fF, gives a step near 1 mV at
-tt (0.15 um gave 0.64 mV). Dummy units with every terminal at VSSA stand at both ends of each
+0.22 um: its on/off difference, about 0.5 fF on a node of about 120 fF with the drawn wiring,
+gives a step of 0.64 to 0.66 mV at slow_cold, 0.92 to 0.93 mV at tt and 1.09 to 1.10 mV at
+fast_hot (trim bench, extracted core), and 1.28 to 1.31 mV at ff, 1.62 V, 85 C with vcm 1.1 V,
+the crossing where the step is largest. On the schematic with 5 fF estimates, 0.2 um gave
+0.73 mV at slow_cold; the drawn core's wiring diluted it to 0.57 mV, and the length was chosen
+again with the layout. Dummy units with every terminal at VSSA stand at both ends of each
 node's row; they load neither node.
 
 Each bit's driver is a pair of inverters on VDDA: SDN = not TRIM drives the FN units, SDP = TRIM
@@ -267,32 +273,38 @@ belongs to the FN side lies on the left and its FP twin at the mirrored place on
 measures about 46 by 50 um (2303 um2 of bounding box, signoff's area figure).
 
 From the top down, the PMOS row sits in one n-well with an n-tap strip and the VDDA rail above
-it: the latch tail in two fingers on the axis, the latch PMOS beside it, then the control
-transistors and the precharge devices, each pair mirrored about the axis. Below a routing
-channel lies the latch's NMOS row, where the reset device and the inverter NMOS of each side
-share their output strip. The input pair follows inside a p-tap guard ring: each device has
-four fingers of 8 um drawn as two-finger groups with the drain in the middle, placed ABBA
-(M1, M2, M2, M1) so that both devices have the same centroid on the axis, with a dummy finger
-tied to VSSA at each end. Under the pair, the eight switch fingers share one diffusion in the
-same ABBA order (the switch under M1 at the ends, the one under M2 in the middle), again with
-a dummy at each end, and below them the tail device lies across the axis with its gate
-horizontal.
+it: the latch tail (two fingers of 1 um) on the axis, the latch PMOS beside it, then the
+control transistors and the precharge devices, each pair mirrored about the axis. Below a
+routing channel lies the latch's NMOS row, where the reset device and the inverter NMOS of
+each side share their output strip. The input pair follows inside a p-tap guard ring: each
+device has four fingers of 8 um drawn as two-finger groups with the drain in the middle,
+placed ABBA (M1, M2, M2, M1) so that both devices have the same centroid on the axis, with a
+dummy finger tied to VSSA at each end. Under the pair, the eight switch fingers share one
+diffusion in the same ABBA order (the switch under M1 at the ends, the one under M2 in the
+middle), again with a dummy at each end, and below them the tail device lies across the axis
+with its gate horizontal.
 
 The trim array fills the bottom: FN's units on the left and FP's units in the mirrored places
-on the right. Each side has two rows of 0.42/0.25 um units that share one poly bar, FN's or
+on the right. Each side has two rows of 0.42/0.22 um units that share one poly bar, FN's or
 FP's, between them; the upper row holds bit 5 and bit 0, the lower row bits 4 to 1, and each
-row ends in a dummy unit at both ends. Each bit's units share their source/drain strips, tied
-by a local-interconnect bar to the bit's driver, which stands in a row of drivers under the
-array: the inverter that makes SDN under the FN bits, the one that makes SDP under the FP bits
-at the mirrored place, joined by a met3 line under the drivers. A p-tap rail runs between the
-core and the array and between the array and its drivers; the drivers' PMOS share an n-well
-with its own n-tap rail.
+row ends in a dummy unit at both ends. The bar is contacted at three places joined by a short
+met2 strap, the first under the node's met3 trunk; no metal runs along the rest of it. Each
+bit's units share their source/drain strips, tied by a local-interconnect bar, held clear of
+the gate ends, to the bit's driver, which stands in a row of drivers under the array: the
+inverter that makes SDN under the FN bits, the one that makes SDP under the FP bits at the
+mirrored place, joined by a met3 line under the drivers. A p-tap rail runs between the core
+and the array and between the array and its drivers; the drivers' PMOS share an n-well with
+its own n-tap rail.
 
 The wiring runs in channels between the rows: met1 drops from the strips and gate contacts to
 horizontal met2 tracks, and met3 trunks join the channels. FN and FP each have a trunk at the
-mirrored place, tracks of equal length on the same layers and the same contacts into the
-array, so the two nodes are mirror images in their wiring; the extracted wiring is 23.9 fF on
-FN and 23.8 fF on FP. The pair's and the switches' strips are on local interconnect alone,
-which keeps the coupling between FN/FP and the source nodes low. Every port is labelled on
-metal in the top cell: CINP, CINN, CKB, OUTP and OUTN on their met2 tracks, CK on its met3
-trunk, VDDA and VSSA on their met1 rails, TRIM5 to TRIM0 on met2 at the bottom edge.
+mirrored place, tracks of equal length on the same layers (in the top channel one empty track
+apart) and the same contacts into the array, so the two nodes are mirror images in their
+wiring; the extracted wiring is 21.9 fF on FN and 21.8 fF on FP (`signoff extract
+signoff/ristrim_core.toml ristrim_core`, sums of the capacitors on each net). Of it about
+7 fF is the trim array's poly, about 3 fF the li of the pair's drain strips beside the source
+strips, and the rest the channels and the trunk. The pair's and the switches' strips are on
+local interconnect alone, which keeps the coupling between FN/FP and the source nodes low.
+Every port is labelled on metal in the top cell: CINP, CINN, CKB, OUTP and OUTN on their met2
+tracks, CK on its met3 trunk, VDDA and VSSA on their met1 rails, TRIM5 to TRIM0 on met2 at the
+bottom edge.
