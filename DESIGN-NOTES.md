@@ -241,13 +241,17 @@ the run is named with each.
    Fix (second round, item 36): the latch tail 3 -> 2 um (5 uA less at tt in the short deck),
    the trim unit 0.25 -> 0.22 um and about 2 fF less wiring on each node: idd 144.0 uA at tt
    (`signoff sim signoff/ristrim.toml channel --corner tt --samples 0`, extracted).
-32. **Open: the residual offset misses 2 mV in two slow_cold samples with the extracted core.**
+32. **The residual offset missed 2 mV in two slow_cold samples with the extracted core.**
    `signoff run signoff/ristrim.toml -j 3`: residual_offset 2.378 mV (slow_cold sample 1,
    code 46) and 2.218 mV (sample 6, code 32); the other 22 samples 0.019 to 1.66 mV; calgap
    stays within 2 mV (worst 1.062 mV, fast_hot sample 5). Cause not found; not verified: FN and
    FP are about 24 fF heavier than in the schematic, and the 3 um precharge devices were sized
    to leave no memory of the last decision on the lighter nodes (design notes, core item 3).
-   Listed in signoff/pending as ristrim:spec:residual_offset.
+   With the front end's calibration legs (item 23) and the second round's layout (item 36),
+   all 8 slow_cold samples gave 0.058-0.738 mV (sample 1: 0.338, sample 6: 0.378 mV;
+   `signoff sim signoff/ristrim.toml channel --corner slow_cold --samples 8`, extracted). The
+   front end alone, with the first round's layout, gave 0.18-1.42 mV (sample 1: 1.42 mV, code
+   37). Which change mended it was not isolated.
 33. **The untrimmed offset sigma doubled at slow_cold.** Same run:
    7.64 mV at slow_cold (30 samples, from -17.5 to +13.4 mV), 3.38 mV at tt, 3.43 mV at
    fast_hot, against 3.3 mV at slow_cold on the schematic core (design notes, core item 7).
