@@ -68,6 +68,9 @@ The planted circuit fault (tests/faults/trim_unit_length.patch, the trim unit's 
 
 ## Commands
 
+- `make` (`make all`): the logic image for d_cosim and the core's GDS, build/gds/ristrim_core.gds,
+  from layout/ristrim_core.py run by `$PYTHON_EXE` (KLayout's Python); `make layout-png` redraws
+  doc/ristrim_core_layout.png from it.
 - `make sim`: the whole channel on transistors at the typical corner, with the logic in
   d_cosim: reset, calibration, the ramp; prints cal_done, cal_cycles, trim_code,
   residual_offset_mv and idd_ua.
@@ -83,8 +86,9 @@ The project needs **`signoff`**, its sign-off tool, on the PATH (it is not part 
 repository; `signoff help` describes it). Its last line is the verdict, and only `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with
 its reason. ngspice 45 with XSPICE's d_cosim and Icarus's ivlng library, Icarus Verilog 13,
-Python 3 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT` are needed too; `.ci/run`
-installs the Python packages.
+Python 3 with numpy and pytest, KLayout's Python (`$PYTHON_EXE`, with the klayout module),
+Magic and netgen, and the SKY130 kit under `$PDK_ROOT` are needed too; `.ci/run` installs the
+Python packages and fails when a tool is missing.
 
 ## Interface notes
 
@@ -112,6 +116,7 @@ installs the Python packages.
 | rtl/ | ristrim_cal.sv (calibration logic), ristrim_cal_cosim.sv (its d_cosim wrapper), rtl.mk |
 | benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap (and benches/blocks/ for each block alone); the measurement scripts in Python, and mc_summary.py for `make mc` |
 | tests/ | pytest tests of the measurement scripts, the logic bench (tests/logic), planted faults (tests/faults) |
-| signoff/ | ristrim.toml (kind models), the locked limits' copy, pending |
-| doc/ | design_review.rst: cases of the second review of the plan |
-| DESIGN-NOTES.md | each design failure met, its cause and fix; the review table |
+| layout/ | ristrim_core.py (the core drawn with klayout.db; `make layout` writes build/gds/ristrim_core.gds), ristrim_core_png.py (the picture) |
+| signoff/ | ristrim.toml (kind models, every row of the specification), ristrim_core.toml (kind analog, the drawn core), the locked limits' copies, pending |
+| doc/ | design.md (design description), design_review.rst (review cases), ristrim_core_layout.png (generated from the GDS by layout/ristrim_core_png.py) |
+| DESIGN-NOTES.md | each design failure met, its cause and fix; the mismatch record, the crossings, the review table |
