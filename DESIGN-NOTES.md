@@ -407,7 +407,7 @@ latch were run at their crossings before (item 13).
 | d. ff, 1.62 V, 85 C, vcm 0.9 V | 0.99 / 0.99 / 0.73 / 0.99 | 0.871 / 0.834 | 235 | met; centre carry 27 % short |
 | e. ff, 1.62 V, 85 C, vcm 1.1 V | **1.44 / 1.41 / 1.52 / 1.41** | 0.726 / 0.702 | 245 | trim step missed on the schematic; 1.28-1.31 mV on the drawn core (item 21), project row trim_step_ff_low_supply |
 | f. ff, 1.62 V, -20 C, vcm 0.9 V | 0.80 / 0.80 / 0.80 / 0.80 | 0.761 / 0.769 | 162 | met |
-| g. ff, 1.98 V, 85 C, vcm 0.9 V (design review R3) | 0.78 / 0.78 / **0.217** / 0.78 | 0.803 / 0.800 | 241 | centre carry missed (item 22) |
+| g. ff, 1.98 V, 85 C, vcm 0.9 V (design review R3) | 0.78 / 0.78 / **0.217** / 0.78 | 0.803 / 0.800 | 241 | centre carry missed on the schematic (item 22); 0.70-0.72 mV on the drawn core, project row trim_step_ff_vcm_low |
 
 Commands: `signoff sim signoff/ristrim.toml BENCH --corner C --samples 0 --at KEY=V ...`, with
 BENCH trim, delay, noise and C and the settings of the row: a `--corner slow_cold --at vcm=1.1`;
@@ -452,7 +452,7 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 |---|---|---|
 | R1 | The residual bench read a decision left over from calibration | pytest `tests/test_channel_measure.py::test_leftover_vote_then_trip_at_minus_0_52` (OUT is 1 before the ramp; known answer 0.52 mV; reading at the rising edge would give 0.48) and `::test_no_change_in_the_ramp` (no value printed); the channel bench's residual_offset rows |
 | R2 | DONE rose while OUT still held a calibration vote | logic bench `tests/logic/tb_ristrim_cal.sv` (`make test-logic`): OUT is a decision on the signal at every falling edge with DONE = 1 (1155 edges), and the DONE edge is 97 plus the idle edges; the channel bench prints cal_cycles with that edge (101) |
-| R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step): 0.73-0.76 / 0.91-1.02 / 1.20 mV. The vcm crossings (slow_cold at vcm 1.1 V, fast_hot at 0.9 V) outside CI are not run yet (signoff/pending) |
+| R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step, extracted core), and at the crossings ff/1.98 V/85 C/vcm 0.9 V (row trim_step_ff_vcm_low) and ff/1.62 V/85 C/vcm 1.1 V (row trim_step_ff_low_supply), where the step is largest; slow_cold at vcm 1.1 V once outside CI (Crossings of the ranges, a) |
 | R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
 | R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's fingerprint check is part of the model, not built yet (signoff/pending) |
 | R6 | The noise figure measured the source resistors and the .noise stop frequency | noise deck: source legs `noisy=0`, S_i through sinc^2 over T divided by G(0)^2, the source share printed apart; pytest `tests/test_noise_measure.py::test_white_density` (S/(2T) within 1 %), `::test_stop_below_20_over_t` and `::test_garbled_noise_dat` (must fail) |
