@@ -294,6 +294,14 @@ the run is named with each.
    bar's height: extraction reported "the ports VDDA and VSSA are shorted": the strap crossed
    the VSSA and VDDA met3 trunks at x = 7.6 and 8.3 um. Fix: the strap on met2 with via2 only
    at the FN (FP) trunk.
+39. **Supply current with mismatch.** The idd row is held at tt without mismatch (144.0 uA,
+    limit 150). The channel bench's mismatch samples at tt, which the residual-offset row runs,
+    print 151.7, 143.0, 151.4, 158.1, 158.3, 153.7, 145.0 and 156.5 uA (samples 1-8; `signoff
+    run signoff/ristrim.toml`, drawn core extracted): six of eight over 150 uA. Not a missed
+    row (the specification's row is typical), but a yield a converter designer will ask about;
+    the cause (which devices' mismatch, and whether the reversed decisions near the trip point,
+    item 22, draw the extra current while the ramp crosses it) is not found. Listed in
+    signoff/pending (idd_mismatch).
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
