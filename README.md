@@ -26,35 +26,43 @@ RST_N─┤  ristrim_cal (SystemVerilog, negedge CLK) ◄── OUT (decision)  
 
 ## Results
 
-Figures from `signoff run signoff/ristrim.toml` (verdict SIGNOFF OPEN: every miss is on the
-pending list), all on the **schematic** (kit models with junction areas and estimated wire
-loads; no block is drawn yet, so none is extracted, and no figure comes from a model). Corners:
-tt (tt, 1.8 V, 27 C, vcm 1.0 V), slow_cold (ss, 1.62 V, -20 C, vcm 0.9 V), fast_hot (ff,
-1.98 V, 85 C, vcm 1.1 V); "8 samples" are fixed-seed mismatch samples at each corner.
+Figures from `signoff run signoff/ristrim.toml` in a clean clone under `.ci/run` (verdict SIGNOFF
+OPEN: every miss is on the pending list; 1626 s on 8 cores) and `signoff run
+signoff/ristrim_core.toml` (SIGNOFF PASS: Magic and KLayout DRC clean, LVS match, extraction,
+core_trim_step, the layout fault caught). The comparator core is **extracted** from its drawn
+layout (Magic, capacitance only) in every bench; the front end, clock driver and SR latch are
+still **schematics** with junction areas and estimated wire loads, which is why signoff words
+each status "on the schematic". No figure comes from a model. Corners: tt (tt, 1.8 V, 27 C, vcm
+1.0 V), slow_cold (ss, 1.62 V, -20 C, vcm 0.9 V), fast_hot (ff, 1.98 V, 85 C, vcm 1.1 V); "8
+samples" are fixed-seed mismatch samples at each corner.
 
 | Row (specification) | Limit | Result: slow_cold / tt / fast_hot | Bench | Status |
 |---|---|---|---|---|
 | Calibration completes, typical | = 1 | tt: 1 | channel, tt | met |
-| Residual offset after trim, typical | <= 1.5 mV | tt: 0.50 mV | channel, tt | met |
+| Residual offset after trim, typical | <= 1.5 mV | tt: 0.54 mV | channel, tt | met |
 | Cycles from reset release to DONE | <= 120 | 101 in all 24 runs | channel, 8 samples | met |
-| Residual offset after trim, every corner | <= 2 mV | worst 0.74 / 0.66 / 0.98 mV | channel, 8 samples | met |
-| Analog supply current after calibration | <= 150 uA | tt: 125.3 uA | channel, tt | met |
-| Untrimmed offset sigma at code 32 | <= 8 mV | 3.30 / 2.68 / 2.66 mV | offset, 30 samples | met |
-| Trim step, average and major carries | 0.6-1.4 mV | 0.73-0.76 / 0.91-1.02 / 1.20 mV | trim | met (schematic; the row asks the extracted core) |
-| Clock-to-output delay, 1 mV, both edges | <= 1.5 ns | 1.007 / 0.733 / 0.627 ns | delay | met (schematic; extracted asked) |
-| Input-referred noise, .noise estimate | <= 600 uV | 149 / 191 / 248 uV | noise | met (schematic; extracted asked) |
-| Stretch: delay | <= 1.0 ns | 1.007 / 0.733 / 0.627 ns | delay | missed at slow_cold (gates nothing) |
-| Stretch: noise | <= 400 uV | 149 / 191 / 248 uV | noise | met |
+| Residual offset after trim, every corner | <= 2 mV | worst 0.74 / 0.58 / 0.50 mV | channel, 8 samples | met |
+| Analog supply current after calibration | <= 150 uA | tt: 144.0 uA | channel, tt | met (143-158 uA over the 8 tt mismatch samples: pending, idd_mismatch) |
+| Untrimmed offset sigma at code 32 | <= 8 mV | 4.54 / 2.38 / 2.41 mV | offset, 30 samples | met |
+| Trim step, average and major carries | 0.6-1.4 mV | 0.644-0.662 / 0.922-0.931 / 1.093-1.103 mV | trim | met (extracted core) |
+| Clock-to-output delay, 1 mV, both edges | <= 1.5 ns | 1.377 / 0.976 / 0.801 ns | delay | met (extracted core) |
+| Input-referred noise, .noise estimate | <= 600 uV | 139 / 178 / 229 uV | noise | met (extracted first stage) |
+| Stretch: delay | <= 1.0 ns | 1.377 / 0.976 / 0.801 ns | delay | missed at slow_cold (gates nothing) |
+| Stretch: noise | <= 400 uV | 139 / 178 / 229 uV | noise | met |
 | Model and transistors, same code | <= 1 LSB | not built | model | pending |
-| Logic bench failures; unknown outputs after reset | 0; 0 | not yet a sign-off bench (the Icarus bench in `make test`: 262 passed, 0 failed, 0 unknown outputs) | logic | pending |
+| Logic bench failures; unknown outputs after reset | 0; 0 | not yet a sign-off bench around the model (the Icarus bench in `make test`: 262 passed, 0 failed, 0 unknown outputs) | logic | pending |
 | Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | not built | flow | pending |
+| Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.643-1.104 mV | ristrim_core.toml | met |
 
 The project's own rows, from the same run:
 
 | Row (project) | Limit | Result: slow_cold / tt / fast_hot | Bench |
 |---|---|---|---|
-| Signal trip point at the code that the calibration's search finds (no votes, no noise) | <= 2 mV | worst 1.03 / 1.09 / 0.89 mV (8 samples) | calgap |
-| Front end: differential settling error at a decision | <= 0.1 mV | 0.020 / 0.006 / 0.004 mV | frontend |
+| Signal trip point at the code that the calibration's search finds (no votes, no noise) | <= 2 mV | worst 0.34 / 0.66 / 0.63 mV (8 samples) | calgap |
+| Delay at ss, 1.62 V, 85 C (crossing) | <= 1.5 ns | 1.340 / 1.433 ns (both edges) | delay |
+| Trim step at ff, 85 C, 1.62 V, vcm 1.1 V (crossing) | 0.6-1.4 mV | 1.276-1.311 mV | trim |
+| Trim step at ff, 1.98 V, 85 C, vcm 0.9 V (crossing, design review R3) | 0.6-1.4 mV | 0.705-0.720 mV | trim |
+| Front end: differential settling error at a decision | <= 0.1 mV | 0.045 / 0.050 / 0.045 mV | frontend |
 | Clock driver: CLK pin to CK | <= 100 ps | 97.1 / 60.5 / 45.8 ps | clkdrv |
 | Clock driver: CK held while disabled | = 1 | 1 / 1 / 1 | clkdrv |
 | SR latch: set / clear delay | <= 200 ps | 129 / 97 / 79 ps; 169 / 122 / 98 ps | srlatch |
@@ -62,9 +70,15 @@ The project's own rows, from the same run:
 | Logic: failed checks / unknown outputs of its own Icarus bench (behavioural comparator) | 0 / 0 | 0 / 0 (262 checks) | logicrtl (`make test-logic`) |
 | Logic: rising edges from EN rising to the first decision on the signal, worst phase | <= 3 | 3 | logicrtl |
 
-The planted circuit fault (tests/faults/trim_unit_length.patch, the trim unit's length typed
-0.5 um) is caught: the trim step leaves its window. The open items are listed in
-`signoff/pending`, which `make check` prints.
+The planted circuit fault (tests/faults/trim_unit_length.patch: the trim unit's length typed
+0.52 um for 0.22 um in the core's schematic and layout script alike) is caught: the trim step
+leaves its window. The planted layout fault (tests/faults/trim_driver_row.patch: bits 4 and 5's
+drivers on each other's units) is caught by LVS. The crossings of the ranges, the mismatch record
+of `make mc` and every design failure are in DESIGN-NOTES.md; the open items are listed in
+`signoff/pending`, which `make check` prints. The core's layout, generated from the GDS by
+layout/ristrim_core_png.py:
+
+![ristrim_core layout](doc/ristrim_core_layout.png)
 
 ## Commands
 
