@@ -464,7 +464,7 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 | R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
 | R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's fingerprint check is part of the model, not built yet (signoff/pending) |
 | R6 | The noise figure measured the source resistors and the .noise stop frequency | noise deck: source legs `noisy=0`, S_i through sinc^2 over T divided by G(0)^2, the source share printed apart; pytest `tests/test_noise_measure.py::test_white_density` (S/(2T) within 1 %), `::test_stop_below_20_over_t` and `::test_garbled_noise_dat` (must fail) |
-| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall time; one channel transient at tt took 3.4 minutes at reltol 1e-4 (1.4 minutes at the default); the whole `signoff run signoff/ristrim.toml` took 18 minutes on 8 cores (25 channel transients, 90 offset searches, the fault's three trim runs) |
+| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall time. With the core drawn and extracted, a clean-clone `.ci/run` on 8 cores took 1769 s for `make check` (signoff/ristrim.toml 1626 s, signoff/ristrim_core.toml 119 s); one extracted channel transient took 390-400 s of CPU at tt (`/usr/bin/time signoff sim signoff/ristrim.toml channel --corner tt --samples 0`), about twice the schematic's 195 s, so the 25 channel runs are about 2.7 of the whole run's CPU-hours and a 2-core machine will come near CI's 120 minutes |
 
 ## Second review of the plan
 
