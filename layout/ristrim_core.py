@@ -92,8 +92,8 @@ def mos(kind, x0, y1, w, l, nets, m1=True, ext=(0.13, 0.13)):
     (NDIFF if kind == "n" else PDIFF).insert(db.Box(g(x0), g(y1), g(x1), g(y1 + w)))
     xs = [x0 + SD / 2 + i * (SD + l) for i in range(nf + 1)]
     gx = [x0 + SD + l / 2 + i * (SD + l) for i in range(nf)]
-    for x, m in zip(xs, m1 if isinstance(m1, list) else [m1] * len(xs)):
-        strip(x, y1, y1 + w, m)
+    for x in xs:
+        strip(x, y1, y1 + w, m1)
     for x in gx:
         box("poly", x - l / 2, y1 - ext[0], x + l / 2, y1 + w + ext[1])
     return xs, gx, x1
