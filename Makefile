@@ -59,9 +59,10 @@ check: rtl layout test
 MC_SAMPLES ?= 100
 MC_JOBS    ?= 3
 MC_DIR     := build/mc
-# trim step of each run's corner (trim bench, schematic, average over the range; slow_cold
-# at vcm 1.1 V from `--at vcm=1.1`): the quantisation share of calgap
-MC_STEPS   := --step tt=0.96 --step slow_cold=0.73 --step fast_hot=1.20 --step slow_cold_vcm1.1=1.12
+# trim step of each run's corner (trim bench, drawn core extracted, over the range; slow_cold
+# at vcm 1.1 V from `--at vcm=1.1`): the quantisation share of calgap. The record in the
+# design notes was made on the schematic core with 0.96 / 0.73 / 1.20 / 1.12 mV.
+MC_STEPS   := --step tt=0.93 --step slow_cold=0.65 --step fast_hot=1.10 --step slow_cold_vcm1.1=0.99
 
 mc: rtl
 	@mkdir -p $(MC_DIR)
