@@ -33,11 +33,15 @@ module ristrim_cal (
 
     // ---- binary search, vote counter, CAL, DONE, SR_RST (gated clock) ----
     logic [5:0] bit_q;    // one-hot: the bit under trial
-    logic [3:0] n_vote;   // votes taken on this bit, 0..15
+    logic [3:0] n_vote;   // votes counted on this bit, 0..15
     logic [3:0] n_one;    // ones among them, 0..15
+    logic       vote_q;   // OUT_I at this edge: the only flop that reads it
+    logic       vote_v;   // vote_q is a decision of the code under trial
+    logic       last;     // this edge counts the 16th vote of a bit
     logic       keep;     // at the 16th vote: at least 9 of 16 were 1
 
-    assign keep = (n_one >= 4'd9) | ((n_one == 4'd8) & OUT_I);
+    assign last = CAL & vote_v & (n_vote == 4'd15);
+    assign keep = (n_one >= 4'd9) | ((n_one == 4'd8) & vote_q);
 
     always_ff @(posedge gclk_b or negedge rst_n_i)
         if (!rst_n_i) begin
@@ -48,25 +52,29 @@ module ristrim_cal (
             CAL    <= 1'b1;
             DONE   <= 1'b0;
             SR_RST <= 1'b1;
+            vote_q <= 1'b0;
+            vote_v <= 1'b0;
         end else begin
             // SR latch free at the first clocked edge
             if (en_meta) SR_RST <= 1'b0;
-            if (CMP_EN) begin                    // the comparator was clocked: OUT_I is new
-                if (CAL) begin
-                    if (n_vote == 4'd15) begin   // 16th vote: decide this bit, try the next
-                        TRIM   <= (TRIM & ~bit_q) | (keep ? bit_q : 6'b0) | (bit_q >> 1);
-                        bit_q  <= bit_q >> 1;
-                        n_vote <= 4'd0;
-                        n_one  <= 4'd0;
-                        if (bit_q[0]) CAL <= 1'b0;   // last bit decided: freeze, inputs to signal
-                    end else begin
-                        n_vote <= n_vote + 4'd1;
-                        n_one  <= n_one + {3'b0, OUT_I};
-                    end
+            // the vote: one flop samples OUT_I; a decision taken before a code change is dropped
+            vote_q <= OUT_I;
+            vote_v <= CMP_EN & CAL & ~last;
+            // the search counts the vote registered one edge earlier
+            if (CAL & vote_v) begin
+                if (last) begin                  // 16th vote: decide this bit, try the next
+                    TRIM   <= (TRIM & ~bit_q) | (keep ? bit_q : 6'b0) | (bit_q >> 1);
+                    bit_q  <= bit_q >> 1;
+                    n_vote <= 4'd0;
+                    n_one  <= 4'd0;
+                    if (bit_q[0]) CAL <= 1'b0;   // last bit decided: freeze, inputs to signal
                 end else begin
-                    DONE <= 1'b1;                // first clocked decision on the signal is on OUT
+                    n_vote <= n_vote + 4'd1;
+                    n_one  <= n_one + {3'b0, vote_q};
                 end
             end
+            // first clocked decision on the signal is on OUT
+            if (CMP_EN & ~CAL) DONE <= 1'b1;
         end
 
 endmodule

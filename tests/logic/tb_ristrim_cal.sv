@@ -14,7 +14,8 @@ module tb_ristrim_cal;
 
     localparam int  T         = 5000;  // ps, 200 MHz
     localparam int  T_CQ      = 1000;  // ps, comparator clock to OUT (sampled at T/2)
-    localparam int  DONE_EDGE = 101;   // falling edges from reset release to DONE, EN high
+    localparam int  DONE_EDGE = 107;   // falling edges from reset release to DONE, EN high
+    localparam int  N_CAL_DEC = 102;   // clocked decisions with CAL=1: 6 bits x (16 + 1 dropped)
     localparam int  LIMIT     = 120;   // cycles, specification
     localparam int  N_EN      = 3;     // rising edges from EN rising to the first fresh decision
     localparam real S_MV      = 1.0;   // trim step
@@ -66,9 +67,10 @@ module tb_ristrim_cal;
             last_clk_edge = e;
             c_cal = (CAL === 1'b1);
             if (SR_RST !== 1'b0) sr_at_clock++;
-            if (pat_mode && c_cal && n_cal_dec < 96) begin
-                b = 5 - n_cal_dec / 16;
-                d = pat[b][n_cal_dec % 16];
+            if (pat_mode && c_cal && n_cal_dec < N_CAL_DEC) begin
+                // 17 decisions a bit: the 17th, taken before the code changes, is not counted
+                b = 5 - n_cal_dec / 17;
+                d = (n_cal_dec % 17 == 16) ? ~pat[b][15] : pat[b][n_cal_dec % 17];
             end else
                 d = ((c_cal ? 0.0 : vin_mv) - trip_mv(TRIM)) > 0.0;
             if (c_cal) n_cal_dec++;
@@ -174,7 +176,7 @@ module tb_ristrim_cal;
             if (p_sr === 1'b0 && SR_RST !== 1'b0) note(v_sr, "SR_RST rose without reset");
             if (CMP_EN === 1'b1) cmp_ever = 1;
             // CAL falls once, only at the 96th counted vote
-            if (p_cal === 1'b1 && CAL === 1'b0 && n_cal_dec != 96)
+            if (p_cal === 1'b1 && CAL === 1'b0 && n_cal_dec != N_CAL_DEC)
                 note(v_done_rule, $sformatf("CAL fell after %0d votes", n_cal_dec));
             if (p_cal === 1'b0 && CAL === 1'b1) note(v_done_rule, "CAL rose without reset");
             // DONE rises at the falling edge after the first clocked decision on the signal
@@ -184,8 +186,8 @@ module tb_ristrim_cal;
                 done_seen     = 1;
                 if (!(p_cal === 1'b0 && p_cmp === 1'b1 && dec_valid && !dec_cal && dec_edge == r_edges))
                     note(v_done_rule, "DONE rose without a fresh decision on the signal");
-                if (done_edge != 97 + n_idle)
-                    note(v_done_rule, $sformatf("DONE at edge %0d, expected 97 + %0d idle edges",
+                if (done_edge != DONE_EDGE - 4 + n_idle)
+                    note(v_done_rule, $sformatf("DONE at edge %0d, expected 103 + %0d idle edges",
                                                 done_edge, n_idle));
             end
             if (p_done === 1'b0 && DONE === 1'b0 && p_cal === 1'b0 && p_cmp === 1'b1)
@@ -252,7 +254,7 @@ module tb_ristrim_cal;
         end else
             $display("%s: DONE at falling edge %0d after reset release, %0d edges without a decision",
                      what, done_edge, n_idle);
-        check(n_cal_at_done == 96, $sformatf("%s: %0d votes", what, n_cal_at_done));
+        check(n_cal_at_done == N_CAL_DEC, $sformatf("%s: %0d decisions with CAL=1", what, n_cal_at_done));
         check(CAL === 1'b0, {what, ": CAL low at DONE"});
         check(TRIM == exp_code, $sformatf("%s: code %0d, expected %0d", what, TRIM, exp_code));
     endtask
