@@ -6,6 +6,10 @@
 #   make test   the measurement scripts' pytest tests and the logic's Icarus bench
 #   make check  make test, then `signoff run` on each configuration in signoff/, then the
 #               pending list
+#   make datasheet  outside CI: the overdrive and kickback benches at the three corners
+#               (build/datasheet/), then doc/datasheet_plots.py draws the datasheet's curves into
+#               doc/ from them, from the last `make check` (build/signoff/ristrim), `make mc` and
+#               `make record`
 #   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
 #               at each corner and calgap at slow_cold with vcm 1.1 V (build/mc/), then their
 #               mean, sigma and worst (about 50 minutes on 3 cores)
@@ -18,7 +22,7 @@ PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest mc layout layout-png
+.PHONY: all sim test check pytest mc layout layout-png datasheet
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -78,3 +82,18 @@ mc: rtl
 	  $(MC_DIR)/offset_tt $(MC_DIR)/offset_slow_cold $(MC_DIR)/offset_fast_hot \
 	  $(MC_DIR)/calgap_tt $(MC_DIR)/calgap_slow_cold $(MC_DIR)/calgap_fast_hot \
 	  $(MC_DIR)/calgap_slow_cold_vcm1.1
+
+# the datasheet's curves, outside CI: one --out folder a run under build/datasheet/
+DS_DIR     := build/datasheet
+DS_JOBS    ?= 3
+RECORD_DIR ?= build/record
+
+datasheet: rtl
+	@mkdir -p $(DS_DIR)
+	@for b in overdrive kickback; do for c in tt slow_cold fast_hot; do echo "$$b $$c"; done; done | \
+	  xargs -P $(DS_JOBS) -L 1 sh -c 'echo "== $$0 $$1"; $(SIGNOFF) sim signoff/ristrim.toml $$0 \
+	    --corner $$1 --samples 0 --out $(DS_DIR)/$${0}_$$1 > $(DS_DIR)/$${0}_$$1.log 2>&1 || \
+	    { echo "$$0 $$1 failed: $(DS_DIR)/$${0}_$$1.log"; exit 1; }'
+	@grep -h "kickback:" $(DS_DIR)/kickback_*/spec/kickback/*/run.log
+	$(PYTHON) doc/datasheet_plots.py --signoff build/signoff/ristrim --overdrive $(DS_DIR) \
+	  --mc $(MC_DIR) --record $(RECORD_DIR) --out doc
