@@ -4,6 +4,7 @@
 #   make layout-png  the picture of the drawn core, doc/ristrim_core_layout.png
 #   make sim    the whole channel at the typical corner: calibration and residual offset
 #   make test   the measurement scripts' pytest tests and the logic's Icarus bench
+#   make model  the real-number model's one-calibration runner, build/model/ristrim_model_cal.vvp
 #   make check  make test, then `signoff run` on each configuration in signoff/, then the
 #               pending list
 #   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
@@ -22,6 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
+include model/model.mk
 
 all: rtl layout
 
