@@ -1,6 +1,7 @@
 # ristrim: build, simulate and sign off.
-#   make        the logic image that the channel bench runs in d_cosim (build/rtl/) and the
-#               core's layout (build/gds/ristrim_core.gds, from layout/ristrim_core.py)
+#   make        the logic image that the channel bench runs in d_cosim (build/rtl/), the
+#               core's layout (build/gds/ristrim_core.gds, from layout/ristrim_core.py) and the
+#               model's runner that the model bench runs (build/model/)
 #   make layout-png  the picture of the drawn core, doc/ristrim_core_layout.png
 #   make sim    the whole channel at the typical corner: calibration and residual offset
 #   make test   the measurement scripts' pytest tests and the logic's Icarus bench
@@ -29,7 +30,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include rtl/rtl.mk
 include model/model.mk
 
-all: rtl layout
+all: rtl layout model
 
 layout: build/gds/ristrim_core.gds
 
@@ -49,7 +50,7 @@ pytest:
 
 test: pytest test-logic
 
-check: rtl layout test
+check: rtl layout model test
 	@status=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$c > build/$$(basename $$c .toml).signoff.log 2>&1; rc=$$?; \

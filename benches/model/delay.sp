@@ -1,0 +1,47 @@
+ristrim model bench, delay: clock-to-output 1 mV beyond the trip point at code 32
+* The delay bench's last transient, at the trip point of the trips deck: trip + 1 mV for the
+* decision at 2.5 ns, trip - 1 mV for the one at 7.5 ns; CLK pin 50 % to OUT pin 50 %.
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/analog/ristrim_analog.sp
+.include @ROOT@/benches/ristrim_fixture.sp
+* the analog top first (design review R5)
+xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
+xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+Vcm cms 0 {vcm}
+Rvcm cms vcmp 200
+* each leg: half of trip + 1 mV, then of trip - 1 mV from 5 ns
+Vdp sp cms PULSE(@VHI@ @VLO@ 5n 50p 50p 4.95n 10n)
+Vdn cms sn PULSE(@VHI@ @VLO@ 5n 50p 50p 4.95n 10n)
+Rsp sp inp 1k
+Rsn sn inn 1k
+* the clock: rising edges at 2.5 ns + k 5 ns (50 ps edges)
+Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
+* the logic's levels: code 32, CAL = 0, comparator enabled, SR latch cleared in the first 1 ns
+Ven en_s 0 {vddd}
+Vcal cal_s 0 0
+Vt5 t5_s 0 {vddd}
+Vt4 t4_s 0 0
+Vt3 t3_s 0 0
+Vt2 t2_s 0 0
+Vt1 t1_s 0 0
+Vt0 t0_s 0 0
+Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
+.save v(out) v(vdda) v(clk)
+.control
+set num_threads=1
+option reltol=1e-5
+let vth = 0
+let fingerprint_uv = 0
+tran 100p 10n
+* fingerprint of the mismatch draw (design review R5): instance parameters, the same at every point
+let fingerprint_uv = @FINGERPRINT@
+echo "fingerprint_uv = $&fingerprint_uv"
+let vth = v(vdda)[0]/2
+meas tran delay_rise trig v(clk) val=$&vth rise=1 targ v(out) val=$&vth rise=1
+meas tran delay_fall trig v(clk) val=$&vth rise=2 targ v(out) val=$&vth fall=1
+.endc
+.end

@@ -331,6 +331,25 @@ the run is named with each.
     (DONE read before it was recorded; an edge just before reset release counted as idle) were
     fixed by a 1 ps later read and by requiring RST_N high at the edge.
 
+### Model bench (benches/model_bench.py)
+
+40. **The channel deck's logic never ran: TRIM stayed 0.** The deck first took an operating point
+    for its fingerprint, then the transient. Cause: d_cosim's Icarus image runs once; the
+    operating point used it ("This VVP simulation has already run and can not be reused", then
+    co-simulator port counts 0). Fix: the channel deck reads the fingerprint after its transient
+    (delvto is an instance parameter, the same at every point), and the script fails on either
+    message in any deck's log.
+41. **The transistor code was one below the noiseless search's code** (tt and slow_cold, sample
+    1: 30 against 31, 34 against 35; `signoff sim signoff/ristrim.toml model --corner C
+    --samples 2`). The channel's 17 votes at code 31 (tt) were all 0, where one decision from the
+    operating point gives 1 (calibration trip -0.207 mV at 31). Cause: a memory of the last
+    decision. Eight decisions at a fixed input (tt, seed 1, a deck outside the bench): the first
+    turns at about -0.2 mV, the later ones between 0 and +0.2 mV, in both paths at code 31; trips
+    with the second of two decisions read moved by +0.14 mV at code 32, +0.89 mV at code 0 and
+    -0.29 mV at code 48. Not fixed: the bench measures first decisions, as the trim and calgap
+    benches do; the model has no memory term, and the difference stays within the 1 LSB of
+    model_agreement in the runs so far (signoff/pending, decision_memory).
+
 ## Mismatch depth
 
 The record below was made on the **schematic core** (with its former 5 fF estimates on FN and
@@ -462,7 +481,7 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 | R2 | DONE rose while OUT still held a calibration vote | logic bench `tests/logic/tb_ristrim_cal.sv` (`make test-logic`): OUT is a decision on the signal at every falling edge with DONE = 1 (1155 edges), and the DONE edge is 97 plus the idle edges; the channel bench prints cal_cycles with that edge (101) |
 | R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step, extracted core), and at the crossings ff/1.98 V/85 C/vcm 0.9 V (row trim_step_ff_vcm_low) and ff/1.62 V/85 C/vcm 1.1 V (row trim_step_ff_low_supply), where the step is largest; slow_cold at vcm 1.1 V once outside CI (Crossings of the ranges, a) |
 | R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
-| R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's fingerprint check is part of the model, not built yet (signoff/pending) |
+| R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's five decks (benches/model/) each print a fingerprint of the draw, the input pair's mean delvto on CINP less that on CINN, and benches/model_bench.py exits 1, with no code_diff_lsb, if two differ by more than 0.1 uV: pytest `tests/test_model_bench.py::test_a_reordered_deck_fails` (the recorded delay deck of tt seed 1 with the fixture before the analog top, 1470.83 uV, against 1533.47 uV in the other four decks) and `::test_end_to_end_reordered_deck_fails` (exit 1). Real run: the delay deck that the bench wrote for tt sample 1 (`signoff sim signoff/ristrim.toml model --corner tt --samples 2`), with `xfix` moved before `xdut` and run by `ngspice -b` in that folder, gave fingerprint 1470.83 uV and delays 0.948 / 0.932 ns, against 1533.47 uV and 0.873 / 1.756 ns as written: another die |
 | R6 | The noise figure measured the source resistors and the .noise stop frequency | noise deck: source legs `noisy=0`, S_i through sinc^2 over T divided by G(0)^2, the source share printed apart; pytest `tests/test_noise_measure.py::test_white_density` (S/(2T) within 1 %), `::test_stop_below_20_over_t` and `::test_garbled_noise_dat` (must fail) |
 | R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall time. With the core drawn and extracted, a clean-clone `.ci/run` on 8 cores took 1769 s for `make check` (signoff/ristrim.toml 1626 s, signoff/ristrim_core.toml 119 s); one extracted channel transient took 390-400 s of CPU at tt (`/usr/bin/time signoff sim signoff/ristrim.toml channel --corner tt --samples 0`), about twice the schematic's 195 s, so the 25 channel runs are about 2.7 of the whole run's CPU-hours and a 2-core machine will come near CI's 120 minutes |
 

@@ -308,3 +308,69 @@ local interconnect alone, which keeps the coupling between FN/FP and the source 
 Every port is labelled on metal in the top cell: CINP, CINN, CKB, OUTP and OUTN on their met2
 tracks, CK on its met3 trunk, VDDA and VSSA on their met1 rails, TRIM5 to TRIM0 on met2 at the
 bottom edge.
+
+## Model bench
+
+The command bench `model` (benches/model_bench.py, its decks in benches/model/) holds the
+real-number model to the transistors at one corner and one mismatch sample: the locked row
+model_agreement, code_diff_lsb = |model code - transistor code| at most 1 LSB. signoff runs it
+once for each corner and sample and gives it a header (kit models, corner, seed) and a netlist
+(the front end, clock driver and SR latch as schematics, the core extracted, the kit cells). The
+script writes five decks that include both, each with the analog top first, runs them, takes the
+model's parameters from them, and runs the model (`make model`, build/model/ristrim_model_cal.vvp)
+with those parameters and the sample's seed for its noise.
+
+| Deck | What it runs | What it gives |
+|---|---|---|
+| trips | trip points of the signal path at codes 32, 33, 34, 36, 40, 48 and 0, one decision a trial | offset_mv = trip(32); w_i = trip(bit i set) - trip(bit i clear), from code 32 with bit i flipped |
+| gap | the noiseless search with CAL = 1 (one decision a bit, as the calgap bench), then at its code c the trip point of the calibration path and of the signal path | gap_mv = calibration trip(c) - the model's trip(c) |
+| delay | the delay bench's last transient at trip(32) + 1 mV, then - 1 mV | delay_ns, the worse of the two edges |
+| noise | the noise bench's method on this sample's analog top | noise_uv, an estimate from .noise |
+| channel | the channel bench's circuit and logic (d_cosim) from reset to 560 ns | the transistor code, one period after DONE |
+
+**Trip searches.** Each trial is one decision from the operating point (5 ns, one rising edge
+at 2.5 ns, OUT read at 4.9 ns) at reltol 1e-5 and a 100 ps maximum step, the input stepped by
+`alter`, as in the trim bench. Each search starts in a bracket about the trip point that the
+results so far predict (+-20 mV at code 32; 0.3 to 2.0 mV above it for bit 0; then the lower
+weights plus w0, +-(4 % + 0.2 mV)) and halves it to 20 uV, so the midpoint is within 10 uV:
+47 to 50 trials for the seven trip points. A search whose bracket edge never moved takes one
+decision at that edge and, if the trip lies beyond it, moves the bracket past it.
+
+**Gap.** The calibration path takes no input, so the deck drives one: an ideal current source
+from the calibration legs' inner node vcmn to vcmp (xdut.xfe.vcmn, xdut.xfe.vcmp). Its current
+flows through both legs' resistors to VCM and sets a differential DC level on CINP and CINN, I
+times the two resistors, which an operating point at 10 uA measures (1077 ohm at tt); the
+source's infinite impedance leaves every device and source of the channel, and the path of the
+input pair's kick, as they are. A search over this current gives the calibration path's trip
+point at the code c that the search reaches, to 10 uV, where the two signal trips at c and c + 1
+give it only to within half a step. gap_mv is that trip less the model's trip at c, so the
+model's calibration decision, (-gap - trip(TRIM) + noise) > 0, is the transistors' at c; it
+also carries the weights' additivity error at c. The bench prints the measured difference of the
+two paths at c (path_gap_mv), the signal trip at c less the model's (additivity_mv, up to 0.2 mV
+at the 31/32 carry) and the half-step estimate -(trip(c) + trip(c + 1))/2 (gap_halfstep_mv).
+
+**Noise.** The noise bench simulates the core alone; this deck keeps the analog top, so that the
+seed draws this sample's devices, with CAL = 0, code 32, CLK held high through the clock driver
+and FN/FP held at mid-integration (xdut.xco.fn, xdut.xco.fp). The front end's signal switches
+add their noise: 184.5 uV at tt, seed 1, against 178.2 uV from the noise bench on the core alone.
+
+**Fingerprint.** Every deck prints fingerprint_uv: the mean threshold shift (the kit's per-device
+delvto) of the input pair's CINP devices less that of its CINN devices, in uV. delvto holds the
+device's mismatch draw, AGAUSS over sqrt(WL), plus a corner term that is equal for equal devices
+and cancels; it does not depend on the operating point, so the decks read the same quantity
+whatever their state (CAL = 1, CK held high). The extracted core's devices are renumbered, so the
+script finds the pair in signoff's netlist by its gate nets and builds the probes from the
+extracted names (four devices a side). The channel deck reads it after its transient, because
+d_cosim's Icarus image runs only once and an operating point before the transient would use it
+up. Seeds 1 and 2 give 1533.47 and -667.88 uV; the script exits 1 if any two decks of a sample
+differ by more than 0.1 uV. A deck with the fixture placed before the analog top draws another
+die: 1470.83 uV (design notes, review table, R5).
+
+**Memory of the last decision.** The trips are first decisions from an operating point; the
+channel's votes each follow a decision. At tt, seed 1, a deck outside the bench that clocked the
+comparator eight times at a fixed input gave, in both paths at code 31, a first decision that
+turns at about -0.2 mV and later decisions that turn between 0 and +0.2 mV; with a trial of two
+decisions (the second one read) the trip points moved by +0.14 mV at code 32, +0.89 mV at code 0
+and -0.29 mV at code 48. So where the calibration trip at c lies just below zero, the channel's
+votes clear the bit that the single decision keeps, and the transistor code is one lower than the
+model's (tt and slow_cold, sample 1). The model has no memory term.
