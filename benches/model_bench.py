@@ -17,7 +17,8 @@ Parameters (mV unless named): offset_mv = trip(32); w_i = trip(bit i set) - trip
 from code 32 with bit i flipped; gap_mv = cal trip(c) - the model's trip(c), so that the
 model's calibration decision (-gap - trip(TRIM) + noise) > 0 is the transistors' at c (the
 measured gap between the paths, cal trip(c) - signal trip(c), is printed as path_gap_mv);
-noise_uv; delay_ns, the worse of the two edges.
+noise_uv; delay_ns, the worse of the two edges (the rising edge's where the decision at
+trip + 1 mV fell back within its cycle, so that OUT had no falling edge to make).
 
 Prints those parameters, transistor_code, model_code, code_diff_lsb = |model - transistor|,
 each deck's fingerprint of the mismatch draw (the input pair's threshold shift) and CPU time,
@@ -230,13 +231,25 @@ def halfstep_gap(c_cal, sig, offset, w):
 
 
 def delay_of(log):
-    """The worse (longer) of the two edges' delays, ns."""
-    rise = value(log, "delay_rise", "delay")
-    fall = value(log, "delay_fall", "delay")
-    for edge, seconds in (("rise", rise), ("fall", fall)):
+    """{rise, fall, reversal, delay} in ns from the delay deck's log; delay is the worse edge.
+
+    Where the decision at trip + 1 mV fell back within its cycle (the deck prints `reversal`,
+    CLK to that fall), OUT is already low at the second edge and the falling edge has no delay
+    of its own: fall is None and delay is the rising edge's.
+    """
+    def within(name):
+        seconds = value(log, name, "delay")
         if not 0 < seconds < PERIOD:
-            raise MeasureError(f"delay: delay_{edge} = {seconds:.6g} s is outside one clock period")
-    return rise * 1e9, fall * 1e9, max(rise, fall) * 1e9
+            raise MeasureError(f"delay: {name} = {seconds:.6g} s is outside one clock period")
+        return seconds * 1e9
+
+    found = {"rise": within("delay_rise"), "fall": None, "reversal": None}
+    if re.search(NAME_VALUE.format(name="reversal"), log, re.M):
+        found["reversal"] = within("reversal")
+    else:
+        found["fall"] = within("delay_fall")
+    found["delay"] = max(v for v in (found["rise"], found["fall"]) if v is not None)
+    return found
 
 
 def channel_code(folder, vdd):
@@ -318,8 +331,11 @@ def bench(args, say):
     volts = {"OFFSET": f"{offset / 1e3:.9g}"}
     volts.update({f"W{i}": f"{wi / 1e3:.9g}" for i, wi in enumerate(w)})
     gap = gap_of(deck("gap", volts), offset, w)
-    rise, fall, delay = delay_of(deck("delay", {"VHI": f"{(offset + 1) / 2e3:.9g}",
-                                                "VLO": f"{(offset - 1) / 2e3:.9g}"}))
+    delay = delay_of(deck("delay", {"VHI": f"{(offset + 1) / 2e3:.9g}",
+                                    "VLO": f"{(offset - 1) / 2e3:.9g}"}))
+    if delay["reversal"] is not None:
+        say(f"{PROG}: the decision at trip + 1 mV fell back {delay['reversal']:.3f} ns after its clock "
+            "edge: delay_ns is the rising edge's")
     deck("noise")
     noise_lines = noise_measure.measure(argparse.Namespace(dir=str(Path(folder) / "noise"), temp=temp))
     noise = dict(line for line in noise_lines if isinstance(line, tuple))
@@ -329,7 +345,7 @@ def bench(args, say):
 
     params = {"offset_mv": offset}
     params.update({f"w{i}_mv": wi for i, wi in enumerate(w)})
-    params.update({"gap_mv": gap["gap"], "noise_uv": noise["noise_uv"], "delay_ns": delay})
+    params.update({"gap_mv": gap["gap"], "noise_uv": noise["noise_uv"], "delay_ns": delay["delay"]})
     model = run_model(args.vvp, args.model_image, params, seed)
     model_code = int(model["model_code"])
 
@@ -340,8 +356,9 @@ def bench(args, say):
     lines += [("cal_code", c_cal), ("cal_trip_mv", gap["cal_trip"]), ("cal_signal_trip_mv", sig_trip),
               ("path_gap_mv", gap["path_gap"]), ("gap_halfstep_mv", halfstep_gap(c_cal, sig_trip, offset, w)),
               ("additivity_mv", sig_trip - model_trip(c_cal, offset, w)),
-              ("delay_rise_ns", rise), ("delay_fall_ns", fall),
-              ("noise_source_uv", noise["noise_source_uv"])]
+              ("delay_rise_ns", delay["rise"])]
+    lines += [(f"delay_{edge}_ns", delay[edge]) for edge in ("fall", "reversal") if delay[edge] is not None]
+    lines.append(("noise_source_uv", noise["noise_source_uv"]))
     lines += [(f"fingerprint_{name}_uv", v) for name, v in prints.items()]
     lines += [("transistor_code", transistor_code), ("transistor_cycles", transistor_cycles),
               ("model_code", model_code), ("model_cycles", int(model["model_cycles"])),

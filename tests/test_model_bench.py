@@ -3,7 +3,8 @@
 Recorded-style logs in tests/cases/model/ are trimmed from the model bench's decks at tt, seed 1
 (extracted core): trips, gap, delay, noise (with noise.dat) and channel. delay_reordered.log is
 the delay deck of the same seed with the fixture placed before the analog top (design review R5):
-its fingerprint differs. Made-up records give the other known answers. The end-to-end tests run
+its fingerprint differs. delay_reversed.log is the delay deck at slow_cold, seed 4, whose decision
+at trip + 1 mV fell back within its cycle. Made-up records give the other known answers. The end-to-end tests run
 the script with stand-ins for ngspice (replaying the recorded logs) and for the model's runner.
 """
 
@@ -109,18 +110,34 @@ def delay_log(rise, fall):
 
 
 def test_delay_takes_the_worse_edge_in_both_orders():
-    assert mb.delay_of(case("delay.log"))[2] == pytest.approx(1.756481)
-    assert mb.delay_of(delay_log(0.8e-9, 1.3e-9))[2] == pytest.approx(1.3)
-    assert mb.delay_of(delay_log(1.3e-9, 0.8e-9))[2] == pytest.approx(1.3)
+    assert mb.delay_of(case("delay.log"))["delay"] == pytest.approx(1.756481)
+    assert mb.delay_of(delay_log(0.8e-9, 1.3e-9))["delay"] == pytest.approx(1.3)
+    assert mb.delay_of(delay_log(1.3e-9, 0.8e-9))["delay"] == pytest.approx(1.3)
+    both = mb.delay_of(delay_log(0.8e-9, 1.3e-9))
+    assert (both["rise"], both["fall"], both["reversal"]) == (pytest.approx(0.8), pytest.approx(1.3), None)
+
+
+def test_delay_after_a_decision_that_fell_back():
+    # slow_cold, seed 4: OUT rose 1.366 ns after the first edge and fell 2.824 ns after it
+    found = mb.delay_of(case("delay_reversed.log"))
+    assert found["rise"] == pytest.approx(1.366495)
+    assert found["fall"] is None
+    assert found["reversal"] == pytest.approx(2.823811)
+    assert found["delay"] == pytest.approx(1.366495)
 
 
 def test_delay_garbled_or_missing_fails():
     with pytest.raises(MeasureError, match="delay_fall"):
         mb.delay_of(delay_log(0.8e-9, 1.3e-9).splitlines()[0])
+    with pytest.raises(MeasureError, match="delay_rise"):
+        mb.delay_of(case("delay_reversed.log").replace("delay_rise", "delay_up"))
     with pytest.raises(MeasureError, match="outside one clock period"):
         mb.delay_of(delay_log(0.8e-9, 6e-9))
     with pytest.raises(MeasureError, match="outside one clock period"):
         mb.delay_of(delay_log(-0.8e-9, 1e-9))
+    # the delay bench's fall measure where the first decision fell back: negative
+    with pytest.raises(MeasureError, match="outside one clock period"):
+        mb.delay_of(delay_log(1.366495e-9, -2.176123e-9))
 
 
 # --- fingerprints (design review R5) --------------------------------------------------------
@@ -213,7 +230,7 @@ def test_every_deck_has_its_fields():
 
 
 def test_recorded_logs_pass_the_log_check():
-    for name in ("trips.log", "gap.log", "delay.log", "noise.log", "channel.log"):
+    for name in ("trips.log", "gap.log", "delay.log", "delay_reversed.log", "noise.log", "channel.log"):
         mb.check_log(name, case(name))
 
 

@@ -1,6 +1,7 @@
 ristrim model bench, delay: clock-to-output 1 mV beyond the trip point at code 32
 * The delay bench's last transient, at the trip point of the trips deck: trip + 1 mV for the
-* decision at 2.5 ns, trip - 1 mV for the one at 7.5 ns; CLK pin 50 % to OUT pin 50 %.
+* decision at 2.5 ns, trip - 1 mV for the one at 7.5 ns; CLK pin 50 % to OUT pin 50 %, each edge
+* where OUT makes it.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/ristrim_analog.sp
@@ -42,6 +43,14 @@ let fingerprint_uv = @FINGERPRINT@
 echo "fingerprint_uv = $&fingerprint_uv"
 let vth = v(vdda)[0]/2
 meas tran delay_rise trig v(clk) val=$&vth rise=1 targ v(out) val=$&vth rise=1
-meas tran delay_fall trig v(clk) val=$&vth rise=2 targ v(out) val=$&vth fall=1
+* each decision's OUT just before the next rising edge
+meas tran out_end1 find v(out) at=7.4n
+meas tran out_end2 find v(out) at=9.9n
+if out_end1 > vth
+  meas tran delay_fall trig v(clk) val=$&vth rise=2 targ v(out) val=$&vth fall=1
+else
+* the first decision fell back within its cycle: OUT is low before the second edge
+  meas tran reversal trig v(clk) val=$&vth rise=1 targ v(out) val=$&vth fall=1
+end
 .endc
 .end
