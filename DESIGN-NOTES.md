@@ -349,6 +349,14 @@ the run is named with each.
     -0.29 mV at code 48. Not fixed: the bench measures first decisions, as the trim and calgap
     benches do; the model has no memory term, and the difference stays within the 1 LSB of
     model_agreement in the runs so far (signoff/pending, decision_memory).
+42. **The model bench found no delay at slow_cold, seed 4: delay_fall = -2.18 ns**
+    (`signoff sim signoff/ristrim.toml model --corner slow_cold --samples 4`). Cause: the
+    decision at trip + 1 mV rose 1.37 ns after its clock edge and fell back 2.82 ns after it,
+    after the logic's sampling edge (signoff/pending, decision_monotonic), so the delay bench's
+    measure of OUT's first fall found that fall, before the second edge. The delay bench's own
+    rows run without mismatch and do not meet this sample. Fix: the model bench's delay deck reads
+    OUT before each next edge and measures the falling edge only where OUT is still high there;
+    otherwise delay_ns is the rising edge's and the fall-back time is printed (delay_reversal_ns).
 
 ## Mismatch depth
 

@@ -32,7 +32,8 @@ signoff/ristrim_core.toml` (SIGNOFF PASS: Magic and KLayout DRC clean, LVS match
 core_trim_step, the layout fault caught). The comparator core is **extracted** from its drawn
 layout (Magic, capacitance only) in every bench; the front end, clock driver and SR latch are
 still **schematics** with junction areas and estimated wire loads, which is why signoff words
-each status "on the schematic". No figure comes from a model. Corners: tt (tt, 1.8 V, 27 C, vcm
+each status "on the schematic". No figure comes from a model but the model row's code
+difference, which compares the real-number model with the transistors. Corners: tt (tt, 1.8 V, 27 C, vcm
 1.0 V), slow_cold (ss, 1.62 V, -20 C, vcm 0.9 V), fast_hot (ff, 1.98 V, 85 C, vcm 1.1 V); "8
 samples" are fixed-seed mismatch samples at each corner.
 
@@ -49,7 +50,7 @@ samples" are fixed-seed mismatch samples at each corner.
 | Input-referred noise, .noise estimate | <= 600 uV | 139 / 178 / 229 uV | noise | met (extracted first stage) |
 | Stretch: delay | <= 1.0 ns | 1.377 / 0.976 / 0.801 ns | delay | missed at slow_cold (gates nothing) |
 | Stretch: noise | <= 400 uV | 139 / 178 / 229 uV | noise | met |
-| Model and transistors, same code | <= 1 LSB | not built | model | pending |
+| Model and transistors, same code | <= 1 LSB | 0-1 / 0-1 / 0 LSB (4 samples) | model | met (`signoff sim signoff/ristrim.toml model --corner C --samples 4`, not yet in a whole run) |
 | Logic bench failures; unknown outputs after reset | 0; 0 | not yet a sign-off bench around the model (the Icarus bench in `make test`: 262 passed, 0 failed, 0 unknown outputs) | logic | pending |
 | Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | not built | flow | pending |
 | Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.643-1.104 mV | ristrim_core.toml | met |
@@ -128,8 +129,8 @@ Python packages and fails when a tool is missing.
 |---|---|
 | analog/ | one block a file: ristrim_frontend, ristrim_clkdrv, ristrim_core, ristrim_srlatch; ristrim_analog wires them |
 | rtl/ | ristrim_cal.sv (calibration logic), ristrim_cal_cosim.sv (its d_cosim wrapper), rtl.mk |
-| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap (and benches/blocks/ for each block alone); the measurement scripts in Python, and mc_summary.py for `make mc` |
-| tests/ | pytest tests of the measurement scripts, the logic bench (tests/logic), planted faults (tests/faults) |
+| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap (and benches/blocks/ for each block alone); the measurement scripts in Python, and mc_summary.py for `make mc`; model_bench.py, the model bench, with its decks in benches/model/ |
+| tests/ | pytest tests of the measurement scripts, the logic bench (tests/logic), planted faults (tests/faults), recorded-style logs of the model bench's decks (tests/cases/model) |
 | layout/ | ristrim_core.py (the core drawn with klayout.db; `make layout` writes build/gds/ristrim_core.gds), ristrim_core_png.py (the picture) |
 | signoff/ | ristrim.toml (kind models, every row of the specification), ristrim_core.toml (kind analog, the drawn core), the locked limits' copies, pending |
 | doc/ | design.md (design description), design_review.rst (review cases), ristrim_core_layout.png (generated from the GDS by layout/ristrim_core_png.py) |

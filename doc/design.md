@@ -324,7 +324,7 @@ with those parameters and the sample's seed for its noise.
 |---|---|---|
 | trips | trip points of the signal path at codes 32, 33, 34, 36, 40, 48 and 0, one decision a trial | offset_mv = trip(32); w_i = trip(bit i set) - trip(bit i clear), from code 32 with bit i flipped |
 | gap | the noiseless search with CAL = 1 (one decision a bit, as the calgap bench), then at its code c the trip point of the calibration path and of the signal path | gap_mv = calibration trip(c) - the model's trip(c) |
-| delay | the delay bench's last transient at trip(32) + 1 mV, then - 1 mV | delay_ns, the worse of the two edges |
+| delay | the delay bench's last transient at trip(32) + 1 mV, then - 1 mV | delay_ns, the worse of the two edges; the rising edge's where the first decision falls back within its cycle |
 | noise | the noise bench's method on this sample's analog top | noise_uv, an estimate from .noise |
 | channel | the channel bench's circuit and logic (d_cosim) from reset to 560 ns | the transistor code, one period after DONE |
 
@@ -374,3 +374,19 @@ decisions (the second one read) the trip points moved by +0.14 mV at code 32, +0
 and -0.29 mV at code 48. So where the calibration trip at c lies just below zero, the channel's
 votes clear the bit that the single decision keeps, and the transistor code is one lower than the
 model's (tt and slow_cold, sample 1). The model has no memory term.
+
+**Results** (`signoff sim signoff/ristrim.toml model --corner C --samples 4 -j 3`; core
+extracted, front end, clock driver and SR latch schematic; codes as transistor / model):
+
+| Corner | Seed 1 | Seed 2 | Seed 3 | Seed 4 | code_diff_lsb |
+|---|---|---|---|---|---|
+| slow_cold | 34 / 35 | 32 / 32 | 27 / 27 | 38 / 38 | 1, 0, 0, 0 |
+| tt | 30 / 31 | 32 / 32 | 32 / 32 | 32 / 32 | 1, 0, 0, 0 |
+| fast_hot | 31 / 31 | 32 / 32 | 32 / 32 | 32 / 32 | 0, 0, 0, 0 |
+
+Seed 1's parameters (slow_cold / tt / fast_hot): offset_mv -2.061 / 0.791 / 0.479, w0_mv 0.652 /
+0.931 / 1.117, w5_mv 20.68 / 29.45 / 35.30, gap_mv 0.101 / 0.077 / 0.082, noise_uv 146.8 / 184.5 /
+236.4, delay_ns 1.368 / 1.756 / 0.905. One sample took 126 to 176 s of CPU with three samples
+running at once on the shared machine (load 4 to 8 on 8 cores), and 130 and 144 s at tt with
+two: the channel deck 75 to 113 s, trips 29 to 47 s, gap 12 to 20 s, delay 2 to 4 s, noise 1 to
+2 s. signoff's `--samples` takes 0 or at least 2, so no single-sample run was made.
