@@ -352,7 +352,8 @@ at the 31/32 carry) and the half-step estimate -(trip(c) + trip(c + 1))/2 (gap_h
 **Noise.** The noise bench simulates the core alone; this deck keeps the analog top, so that the
 seed draws this sample's devices, with CAL = 0, code 32, CLK held high through the clock driver
 and FN/FP held at mid-integration (xdut.xco.fn, xdut.xco.fp). The front end's signal switches
-add their noise: 184.5 uV at tt, seed 1, against 178.2 uV from the noise bench on the core alone.
+add their noise: 184.5 uV at tt, seed 1 (the run under Results), against 178.2 uV from the noise
+bench on the core alone (`signoff sim signoff/ristrim.toml noise --corner tt --samples 2`, seed 1).
 
 **Fingerprint.** Every deck prints fingerprint_uv: the mean threshold shift (the kit's per-device
 delvto) of the input pair's CINP devices less that of its CINN devices, in uV. delvto holds the
@@ -362,7 +363,7 @@ whatever their state (CAL = 1, CK held high). The extracted core's devices are r
 script finds the pair in signoff's netlist by its gate nets and builds the probes from the
 extracted names (four devices a side). The channel deck reads it after its transient, because
 d_cosim's Icarus image runs only once and an operating point before the transient would use it
-up. Seeds 1 and 2 give 1533.47 and -667.88 uV; the script exits 1 if any two decks of a sample
+up. Seeds 1 to 4 give 1533.47, -667.88, 215.94 and -189.48 uV (the runs under Results); the script exits 1 if any two decks of a sample
 differ by more than 0.1 uV. A deck with the fixture placed before the analog top draws another
 die: 1470.83 uV (design notes, review table, R5).
 
