@@ -1,7 +1,8 @@
 # Calibration logic: the d_cosim image and the self-checking Icarus bench.
 # Included by the top Makefile; paths are from the repository root.
 #   make rtl         build/rtl/ristrim_cal_cosim.vvp (d_cosim, simulation="ivlng")
-#   make test-logic  build and run tests/logic/tb_ristrim_cal.sv; fails on any failed check
+#   make test-logic  build and run tests/logic/tb_ristrim_cal.sv around the model
+#                    (model/ristrim_model.sv); fails on any failed check
 
 # this fragment sets no default goal of its own
 RTL_MK_GOAL := $(.DEFAULT_GOAL)
@@ -23,9 +24,9 @@ $(COSIM_VVP): $(RTL_SRC) rtl/ristrim_cal_cosim.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $(RTL_SRC) rtl/ristrim_cal_cosim.sv
 
-$(LOGIC_VVP): $(RTL_SRC) $(LOGIC_TB)
+$(LOGIC_VVP): $(RTL_SRC) model/ristrim_model.sv $(LOGIC_TB)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $(RTL_SRC) $(LOGIC_TB)
+	$(IVERILOG) -g2012 -o $@ $(RTL_SRC) model/ristrim_model.sv $(LOGIC_TB)
 
 # The bench exits 1 ($fatal) on a failed check; its last line must also read "N passed, 0 failed".
 test-logic: $(LOGIC_VVP)

@@ -216,25 +216,29 @@ precharge), so the state after reset never comes from an operating point.
 ## Calibration logic
 
 Every register of rtl/ristrim_cal.sv works on the falling edge of CLK. The comparator decides
-at a rising edge when CMP_EN is high; OUT carries that decision within 1.5 ns, and the logic
-samples it at the next falling edge, half a period later, and changes TRIM there, while the
-comparator precharges. So every vote is a decision taken with the code on TRIM, and a vote is
-counted only when CMP_EN was high during the high phase just before the falling edge (CMP_EN
-changes only at falling edges, so its value at a falling edge says whether the rising edge
-before it clocked the comparator).
+at a rising edge when CMP_EN is high; OUT carries that decision within 1.5 ns, and one flop of the
+logic (vote_q) registers it at the next falling edge, half a period later, while the comparator
+precharges. The search counts the registered vote one falling edge later, so the vote counter,
+the majority and the kept bit all read that one flop and never OUT itself: a decision that lands
+on OUT at the sampling edge is read one way or the other, but once. A decision is counted only
+when CMP_EN was high during the high phase just before the falling edge that registered it
+(CMP_EN changes only at falling edges, so its value at a falling edge says whether the rising
+edge before it clocked the comparator).
 
 **Search.** The code is 100000 (32) after reset. For bit 5 down to 0, the logic sets the bit,
-takes 16 votes, keeps the bit if at least 9 are 1 (the trip point is still below zero) and
-clears it otherwise; a tie of 8 clears it. TRIM changes at the falling edge of the 16th vote, so
-the next rising edge already uses the next trial code. CAL falls at the falling edge of the 96th
-vote (the code is frozen); DONE rises at the falling edge after the first clocked decision on the
-signal, so OUT holds a decision on the signal at every falling edge with DONE = 1.
+counts 16 registered votes, keeps the bit if at least 9 are 1 (the trip point is still below
+zero) and clears it otherwise; a tie of 8 clears it. TRIM changes at the falling edge that counts
+the 16th vote; by then the comparator has taken a 17th decision with the old code, which that
+edge registers and the search drops (vote_v), so each bit takes 17 clocked decisions and every
+counted vote is a decision taken with the code under trial. CAL falls at the falling edge that
+counts the 96th vote (the code is frozen); DONE rises at the falling edge after the first clocked
+decision on the signal, so OUT holds a decision on the signal at every falling edge with DONE = 1.
 
 **Timing from reset release**, with EN high: falling edges 1 and 2 release the reset
 synchroniser, 3 and 4 pass EN through its synchroniser (CMP_EN rises and SR_RST falls at edge
-4), edges 5 to 100 count the 96 votes (CAL falls at edge 100), and DONE rises at edge 101: 100 to
-101 periods after RST_N rises, against the limit of 120 cycles. Every falling edge with CMP_EN
-low adds one.
+4), edges 5 to 106 register the 102 decisions taken with CAL = 1 (CAL falls at edge 106), and
+DONE rises at edge 107: 106 to 107 periods after RST_N rises, against the limit of 120 cycles.
+Every falling edge with CMP_EN low adds one.
 
 **EN restart.** CMP_EN follows EN through a two-flop synchroniser, so it rises at the second
 falling edge after EN rises, and the first rising edge that clocks the comparator is the third
@@ -263,6 +267,21 @@ clock, which may stand in its place.
 Icarus's shim reports a time-reversal error whenever ngspice backs up a rejected step by more
 than one precision tick after the logic has advanced, and at 1 ps that happened in 4 of 24
 channel runs. The logic has no delays, so its function does not depend on the precision.
+
+## Real-number model
+
+model/ristrim_model.sv is the channel at its pins (VIN, VCM, CLK, EN, RST_N in; OUT, DONE, TRIM
+out) for Icarus: the calibration logic itself, rtl/ristrim_cal.sv, around a comparator of real
+numbers. The trip point of code c is offset_mv + sum_i w_i (c_i - b_i(32)), with the offset at
+the reset code and the weight of each bit, so measured major carries enter as they are. At each
+rising edge with CMP_EN high the model decides d = (v - trip(TRIM) + n) > 0, where v is the
+input in mV on the signal and -gap_mv in calibration (gap: the calibration path's trip point
+less the signal path's at the same code), and n a normal draw of noise_uv from a seeded
+generator, so one seed gives one run. OUT takes d delay_ns later, as the SR latch would, holds
+between decisions, and SR_RST clears it at once. Every parameter is a plusarg with a typical
+default (`make model`; README, Commands). The logic bench (tests/logic) runs the logic inside
+the model, and `make record` runs the model over many seeded noisy calibrations (DESIGN-NOTES,
+Residual offset over noisy calibrations).
 
 ## Layout of the core
 
