@@ -331,6 +331,17 @@ the run is named with each.
     (DONE read before it was recorded; an edge just before reset release counted as idle) were
     fixed by a 1 ps later read and by requiring RST_N high at the edge.
 
+### Real-number model (model/)
+
+40. **A run of the record did not repeat in the one-calibration runner** (`make record`'s first
+    form, 200 runs on the model's typical defaults: run 91 ended on code 31 in the record and on
+    32 in the runner with the offset, gap and printed seed). Causes: the record printed the generator's state after the run
+    in place of the run's seed, and it set the next run's seed before the reset, so that the
+    comparator, still running on the signal after the last DONE, drew one decision's noise from
+    it; the runner starts from reset. Fix: the run's seed printed, and the die's parameters and
+    the seed set while RST_N is low; each of the 9 runs of the first 200 whose code differs from
+    the noiseless search's then repeated its code in the runner.
+
 ## Mismatch depth
 
 The record below was made on the **schematic core** (with its former 5 fF estimates on FN and
@@ -397,6 +408,61 @@ mV; final 0.23 mV. At fast_hot (final) the switches' share is under 0.05 mV.
 Target met with attempt 3 (the record above): mean +- 3 sigma within -1.70 to +0.53 mV at every run, worst
 sample 1.25 mV.
 
+## Residual offset over noisy calibrations (make record)
+
+The **model's** record, not a transistor run: model/ristrim_model.sv (a real-number comparator
+around rtl/ristrim_cal.sv, the logic itself) runs 2000 calibrations at each corner, each on a die
+of its own seed (offset and gap drawn from a normal distribution) and with that seed's noise,
+and beside each the noiseless search of the same die. Command: `make record` (RECORD_RUNS =
+2000; one vvp a corner, build/record/CORNER.txt, then `python3 benches/model_record.py
+build/record/tt.txt build/record/slow_cold.txt build/record/fast_hot.txt`): 23 s wall on one
+core. Each run line can be repeated alone by `vvp -n build/model/ristrim_model_cal.vvp` with
+its offset_mv, gap_mv and seed and the corner's weights and noise.
+
+| Corner | Offset mean, sigma, mV | Gap mean, sigma, mV | Noise, uV | Step, mV | Delay, ns | Seeds |
+|---|---|---|---|---|---|---|
+| tt | +0.372, 2.511 | +0.031, 0.117 | 178 | 0.927 | 0.976 | 100001-102000 |
+| slow_cold | +0.297, 3.650 | -0.023, 0.131 | 139 | 0.653 | 1.377 | 200001-202000 |
+| fast_hot | +0.469, 2.521 | -0.014, 0.132 | 229 | 1.098 | 0.801 | 300001-302000 |
+
+Sources: the offset from the `make mc` offset record (100 samples, schematic core; Mismatch
+depth); the gap from the `make mc` calgap record of the same corner: its sigma the record's
+variance less the quantisation's, its mean the record's mean less the quantisation's -step/2,
+with the sign of the model (gap = calibration trip minus signal trip, so gap mean = -mean -
+step/2, steps 0.96 / 0.73 / 1.20 mV of that record); the noise from the noise bench (.noise
+estimate, extracted first stage; README, Results); the step from the trim bench on the extracted
+core, the middle of its printed average and major carries (0.922-0.931 / 0.644-0.662 /
+1.093-1.103 mV), with binary weights w_i = step x 2^i (the carries, within 3 % of each other,
+taken equal to the step); the delay from the delay bench. The record's generator of seeds gives each
+run's die and noise from its seed scattered over the generator's cycle.
+
+| Corner | Runs | Noise, uV | Step, mV | Mean, mV | Sigma, mV | 99.9 % of abs, mV | Worst, mV | Above 2 mV | Code differs | Excess 99.9 %, mV | Excess worst, mV | Noiseless 99.9 % of abs, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2000 | 178 | 0.927 | -0.511 | 0.300 | 1.240 | -1.262 | 0.00 % | 4.85 % | 0.097 | 0.144 | 1.211 |
+| slow_cold | 2000 | 139 | 0.653 | -0.316 | 0.232 | 0.951 | -1.051 | 0.00 % | 5.60 % | 0.087 | 0.112 | 0.881 |
+| fast_hot | 2000 | 229 | 1.098 | -0.556 | 0.354 | 1.384 | -1.402 | 0.00 % | 5.60 % | 0.138 | 0.181 | 1.360 |
+
+tt: vote errors' part of the residual, 99.9 % of runs, 0.097 mV: within the budget of 0.1 mV
+slow_cold: vote errors' part of the residual, 99.9 % of runs, 0.087 mV: within the budget of 0.1 mV
+fast_hot: vote errors' part of the residual, 99.9 % of runs, 0.138 mV: over the budget of 0.1 mV
+
+Residual: the signal path's trip point at the final code (signed); 99.9 %: nearest rank of its
+magnitude; excess: how far the calibration path's trip point at the final code lies beyond the
+quantisation's interval (-s, 0], the vote errors' part of the residual (0 for every noiseless
+search).
+
+Reading. No run reaches the 2 mV limit (worst -1.26 / -1.05 / -1.40 mV at tt / slow_cold /
+fast_hot) and DONE rose at falling edge 107 in all 6000 noisy runs. A vote error is common: 4.9
+to 5.6 % of the codes differ from the noiseless search's, each by one code (63 / 74 / 73 runs one
+code lower, 34 / 38 / 39 one code higher), where a trial code's trip point lay within a fraction
+of the noise of zero; such an error moves the residual past the quantisation's interval by that
+fraction only. The architecture's budget for the vote errors, 0.1 mV (Budgets, residual offset),
+holds at tt (0.097 mV in 99.9 % of runs) and slow_cold (0.087 mV) and is missed at fast_hot:
+0.138 mV in 99.9 % of runs, worst 0.181 mV (signoff/pending: vote_error_budget). The
+architecture's residual targets (1.0 mV tt, 1.35 mV corners) are passed already without noise
+by 99.9 % of runs at tt (1.211 mV noiseless) and fast_hot (1.360 mV): the quantisation of one
+step plus the gap, which the budget's split does not hold.
+
 ## Crossings of the ranges
 
 The core's benches once at each crossing, outside CI, on the schematic (with its 5 fF estimates
@@ -459,7 +525,7 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 | # | Finding | Test or run that shows it |
 |---|---|---|
 | R1 | The residual bench read a decision left over from calibration | pytest `tests/test_channel_measure.py::test_leftover_vote_then_trip_at_minus_0_52` (OUT is 1 before the ramp; known answer 0.52 mV; reading at the rising edge would give 0.48) and `::test_no_change_in_the_ramp` (no value printed); the channel bench's residual_offset rows |
-| R2 | DONE rose while OUT still held a calibration vote | logic bench `tests/logic/tb_ristrim_cal.sv` (`make test-logic`): OUT is a decision on the signal at every falling edge with DONE = 1 (1155 edges), and the DONE edge is 97 plus the idle edges; the channel bench prints cal_cycles with that edge (101) |
+| R2 | DONE rose while OUT still held a calibration vote | logic bench around the model `tests/logic/tb_ristrim_cal.sv` (`make test-logic`, signoff bench logic): OUT is a decision on the signal at every falling edge with DONE = 1 (1358 edges), DONE waits for a clocked decision on the signal when EN is low as CAL falls, and the DONE edge is 103 plus the falling edges without a decision (107 with EN high); the channel bench prints cal_cycles with that edge (101 in its last recorded run, made before the vote was registered) |
 | R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step, extracted core), and at the crossings ff/1.98 V/85 C/vcm 0.9 V (row trim_step_ff_vcm_low) and ff/1.62 V/85 C/vcm 1.1 V (row trim_step_ff_low_supply), where the step is largest; slow_cold at vcm 1.1 V once outside CI (Crossings of the ranges, a) |
 | R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
 | R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's fingerprint check is part of the model, not built yet (signoff/pending) |
@@ -469,6 +535,7 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 ## Second review of the plan
 
 Its cases and what was done with each are in doc/design_review.rst: case 1 (the model's
-noisy-calibration record and the vote-error budget) held by calculation and waits for the model
-(signoff/pending); case 2 (OUT stale after EN restarts the comparator) held, and the latency,
+noisy-calibration record and the vote-error budget) held by calculation; the model's record is
+now made (Residual offset over noisy calibrations): the budget holds at tt and slow_cold and is
+missed at fast_hot (signoff/pending: vote_error_budget); case 2 (OUT stale after EN restarts the comparator) held, and the latency,
 three rising edges at worst, is stated in the logic and checked by its bench.

@@ -49,8 +49,8 @@ samples" are fixed-seed mismatch samples at each corner.
 | Input-referred noise, .noise estimate | <= 600 uV | 139 / 178 / 229 uV | noise | met (extracted first stage) |
 | Stretch: delay | <= 1.0 ns | 1.377 / 0.976 / 0.801 ns | delay | missed at slow_cold (gates nothing) |
 | Stretch: noise | <= 400 uV | 139 / 178 / 229 uV | noise | met |
-| Model and transistors, same code | <= 1 LSB | not built | model | pending |
-| Logic bench failures; unknown outputs after reset | 0; 0 | not yet a sign-off bench around the model (the Icarus bench in `make test`: 262 passed, 0 failed, 0 unknown outputs) | logic | pending |
+| Model and transistors, same code | <= 1 LSB | the model is built (model/), its bench against the transistors not yet | model | pending |
+| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 (Icarus bench around the model, 463 checks) | logic | met |
 | Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | not built | flow | pending |
 | Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.643-1.104 mV | ristrim_core.toml | met |
 
@@ -67,13 +67,13 @@ The project's own rows, from the same run:
 | Clock driver: CK held while disabled | = 1 | 1 / 1 / 1 | clkdrv |
 | SR latch: set / clear delay | <= 200 ps | 129 / 97 / 79 ps; 169 / 122 / 98 ps | srlatch |
 | SR latch: SR_RST clears OUT | = 1 | 1 / 1 / 1 | srlatch |
-| Logic: failed checks / unknown outputs of its own Icarus bench (behavioural comparator) | 0 / 0 | 0 / 0 (262 checks) | logicrtl (`make test-logic`) |
-| Logic: rising edges from EN rising to the first decision on the signal, worst phase | <= 3 | 3 | logicrtl |
+| Logic: rising edges from EN rising to the first decision on the signal, worst phase | <= 3 | 3 | logic (`make test-logic`) |
 
 The planted circuit fault (tests/faults/trim_unit_length.patch: the trim unit's length typed
 0.52 um for 0.22 um in the core's schematic and layout script alike) is caught: the trim step
 leaves its window. The planted layout fault (tests/faults/trim_driver_row.patch: bits 4 and 5's
-drivers on each other's units) is caught by LVS. The crossings of the ranges, the mismatch record
+drivers on each other's units) is caught by LVS. The planted logic fault
+(tests/faults/logic_majority_threshold.patch: a bit kept at 8 of 16 votes) fails the logic bench. The crossings of the ranges, the mismatch record
 of `make mc` and every design failure are in DESIGN-NOTES.md; the open items are listed in
 `signoff/pending`, which `make check` prints. The core's layout, generated from the GDS by
 layout/ristrim_core_png.py:
@@ -88,13 +88,20 @@ layout/ristrim_core_png.py:
 - `make sim`: the whole channel on transistors at the typical corner, with the logic in
   d_cosim: reset, calibration, the ramp; prints cal_done, cal_cycles, trim_code,
   residual_offset_mv and idd_ua.
-- `make check`: the measurement scripts' pytest tests, the logic's Icarus bench, then
+- `make check`: the measurement scripts' pytest tests, the logic's Icarus bench around the model, then
   `signoff run` on each configuration in signoff/, then the pending list (CI runs this).
 - `make mc` (outside CI, about 50 minutes on 3 cores): the offset and calgap benches with 100
   fixed-seed mismatch samples at each corner, and calgap at slow_cold with vcm 1.1 V, each run in
   its own folder under build/mc/; then `benches/mc_summary.py` prints mean, sigma and worst of
   offset_mv and cal_trip_signed_mv for each run, and the calibration gap's sigma (the record's
   variance less the quantisation's, step^2/12, with the trim step of that corner).
+- `make model`: the real-number model's one-calibration runner, build/model/ristrim_model_cal.vvp
+  (`vvp -n build/model/ristrim_model_cal.vvp +offset_mv=... +w0_mv=... +w5_mv=... +gap_mv=...
+  +noise_uv=... +delay_ns=... +seed=...`); prints model_code, model_cycles and model_residual_mv.
+- `make record` (outside CI, about 25 s): 2000 seeded noisy calibrations of the model at each
+  corner, each beside the noiseless search of the same die, in build/record/; then
+  `benches/model_record.py` prints the residual offset's spread and the vote errors' share
+  (DESIGN-NOTES, Residual offset over noisy calibrations).
 
 The project needs **`signoff`**, its sign-off tool, on the PATH (it is not part of this
 repository; `signoff help` describes it). Its last line is the verdict, and only `SIGNOFF PASS`
@@ -106,13 +113,15 @@ Python packages and fails when a tool is missing.
 
 ## Interface notes
 
-- After reset release with EN high, DONE rises at the 101st falling clock edge (100 to 101
+- After reset release with EN high, DONE rises at the 107th falling clock edge (106 to 107
   periods); each falling edge with the comparator stopped (EN low) adds one. Limit: 120 cycles.
 - DONE never falls and TRIM never changes until the next reset. OUT is a decision on the signal
   at every falling edge with DONE = 1, except after EN has restarted the comparator: then OUT is
   the signal's from the falling edge that follows the third rising edge after EN rose (two to
   three rising edges, depending on EN's phase; logic bench, tests/logic).
-- During calibration OUT carries the votes; in reset OUT = 0, DONE = 0, TRIM = 32.
+- During calibration OUT carries the votes; in reset OUT = 0, DONE = 0, TRIM = 32. The logic
+  registers OUT at the falling edge after each decision and counts that registered vote one edge
+  later: each bit takes 17 clocked decisions, of which the 16 taken with its trial code count.
 - The calibration assumes the specification's source, 1 kOhm in each input leg, and a VCM
   reference of 200 Ohm per channel held at the clock rate: at slow_cold the gap between the
   calibrated code and the signal's trip point moves by about 0.5 mV per kOhm of source error and
@@ -128,8 +137,9 @@ Python packages and fails when a tool is missing.
 |---|---|
 | analog/ | one block a file: ristrim_frontend, ristrim_clkdrv, ristrim_core, ristrim_srlatch; ristrim_analog wires them |
 | rtl/ | ristrim_cal.sv (calibration logic), ristrim_cal_cosim.sv (its d_cosim wrapper), rtl.mk |
-| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap (and benches/blocks/ for each block alone); the measurement scripts in Python, and mc_summary.py for `make mc` |
-| tests/ | pytest tests of the measurement scripts, the logic bench (tests/logic), planted faults (tests/faults) |
+| model/ | ristrim_model.sv (real-number model of the channel around rtl/ristrim_cal.sv), ristrim_model_cal.sv (one calibration, `make model`), ristrim_model_record.sv (many calibrations, `make record`), model.mk |
+| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap (and benches/blocks/ for each block alone); the measurement scripts in Python, mc_summary.py for `make mc` and model_record.py for `make record` |
+| tests/ | pytest tests of the measurement scripts and of the model's runner, the logic bench around the model (tests/logic), planted faults (tests/faults) |
 | layout/ | ristrim_core.py (the core drawn with klayout.db; `make layout` writes build/gds/ristrim_core.gds), ristrim_core_png.py (the picture) |
 | signoff/ | ristrim.toml (kind models, every row of the specification), ristrim_core.toml (kind analog, the drawn core), the locked limits' copies, pending |
 | doc/ | design.md (design description), design_review.rst (review cases), ristrim_core_layout.png (generated from the GDS by layout/ristrim_core_png.py) |
