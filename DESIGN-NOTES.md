@@ -330,15 +330,25 @@ the run is named with each.
     a concatenation as unknown. Fix: test a packed 10-bit wire of the outputs. Two bench races
     (DONE read before it was recorded; an edge just before reset release counted as idle) were
     fixed by a 1 ps later read and by requiring RST_N high at the edge.
+40. **The planted logic fault gave the sign-off no figure.** With the bench logic's command `make
+    -s test-logic`, the patched copy (tests/faults/logic_majority_threshold.patch) ended in the
+    bench's $fatal, and `signoff run signoff/ristrim.toml --only faults` reported for logic_bench
+    "1 of 1 runs gave no value" (the command exited with 2): an error, not a missed row. A target
+    that exited 0 after the same $fatal message was no better: `signoff sim
+    signoff/ristrim.toml logic --corner tt` read the printed FATAL as a run without value. Fix:
+    the sign-off's command is `make -s logic-figures`, which runs the same bench with +report, so
+    that failed checks end the run plainly with failures = N; it still exits 1 on a crash, a hang
+    or a cut-short log. The patched copy then gave logic_bench missed, 11 (at most 0); `make
+    test-logic` still exits 1 on a failed check.
 
 ### Real-number model (model/)
 
-40. **A run of the record did not repeat in the one-calibration runner** (`make record`'s first
+41. **A run of the record did not repeat in the one-calibration runner** (`make record`'s first
     form, 200 runs on the model's typical defaults: run 91 ended on code 31 in the record and on
-    32 in the runner with the offset, gap and printed seed). Causes: the record printed the generator's state after the run
-    in place of the run's seed, and it set the next run's seed before the reset, so that the
-    comparator, still running on the signal after the last DONE, drew one decision's noise from
-    it; the runner starts from reset. Fix: the run's seed printed, and the die's parameters and
+    32 in the runner with the offset, gap and printed seed). Causes: the record printed the
+    generator's state after the run in place of the run's seed, and it set the next run's seed
+    before the reset, so that the comparator, still running on the signal after the last DONE,
+    drew one decision's noise from it; the runner starts from reset. Fix: the run's seed printed, and the die's parameters and
     the seed set while RST_N is low; each of the 9 runs of the first 200 whose code differs from
     the noiseless search's then repeated its code in the runner.
 

@@ -50,7 +50,7 @@ samples" are fixed-seed mismatch samples at each corner.
 | Stretch: delay | <= 1.0 ns | 1.377 / 0.976 / 0.801 ns | delay | missed at slow_cold (gates nothing) |
 | Stretch: noise | <= 400 uV | 139 / 178 / 229 uV | noise | met |
 | Model and transistors, same code | <= 1 LSB | the model is built (model/), its bench against the transistors not yet | model | pending |
-| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 (Icarus bench around the model, 463 checks) | logic | met |
+| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 (Icarus bench around the model, 463 checks; `signoff sim signoff/ristrim.toml logic --corner tt`) | logic | met |
 | Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | not built | flow | pending |
 | Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.643-1.104 mV | ristrim_core.toml | met |
 
