@@ -7,7 +7,7 @@ calculation that shows it. Only the cases that held for the plan are entered.
 Case 1: the noisy-calibration record and the vote-error budget
 --------------------------------------------------------------
 
-*Held (by calculation); the part it needs, the real-number model, is not built yet.*
+*Held (by calculation); the model's record now made (make record): the budget is missed at fast_hot.*
 
 The plan budgets 0.1 mV of residual offset for vote errors and gives the model bench only the
 code difference and its parameters, while the transistor transients are noiseless: nothing
@@ -23,7 +23,14 @@ row, being noiseless, still passes.
 Rule for the model, when it is built: it runs many seeded noisy calibrations at each corner with
 the noise and step that the block benches measure at that corner, records the spread and the
 worst value of the residual, and the vote-error part of the residual budget is set from that
-record. Until then the record stands on the pending list.
+record.
+
+The record (DESIGN-NOTES, Residual offset over noisy calibrations; model, 2000 calibrations a
+corner with the noise bench's 178 / 139 / 229 uV and the trim bench's step at tt / slow_cold /
+fast_hot): 4.9 to 5.6 % of the codes differ from the noiseless search's, each by one code; the
+calibration trip point lies beyond the quantisation's interval by at most 0.097 / 0.087 /
+0.138 mV in 99.9 % of runs, so the 0.1 mV budget holds at tt and slow_cold and is missed at
+fast_hot (signoff/pending: vote_error_budget); the residual stays within 1.40 mV.
 
 Case 2: OUT is stale for some cycles after EN restarts the comparator
 ---------------------------------------------------------------------
