@@ -103,9 +103,24 @@ if (dlo < vth) & (dhi > vth)
       alter @Vqn[pulse] = [ $&h $&h 5n 50p 50p 4.95n 10n ]
       tran 20p 10n
       meas tran tr trig v(clk) val=$&vth rise=1 targ v(out) val=$&vth rise=1
+      meas tran os find v(out) at=5n
+      meas tran of find v(out) at=9.9n
       let tr = tr*1e9
       let x = od*1e3
       echo "overdrive: od_mv = $&x rise_ns = $&tr"
+      echo "balance: above by $&x mV: OUT $&os V at the sampling edge (5 ns), $&of V at 9.9 ns"
+      destroy
+* below the bracket's lower end by od: OUT at the sampling edge and at the end
+      alter Vdp dc = lo/2
+      alter Vdn dc = lo/2
+      alter @Vqp[pulse] = [ -$&h -$&h 5n 50p 50p 4.95n 10n ]
+      alter @Vqn[pulse] = [ -$&h -$&h 5n 50p 50p 4.95n 10n ]
+      tran 20p 10n
+      meas tran os find v(out) at=5n
+      meas tran of find v(out) at=9.9n
+      echo "balance: below by $&x mV: OUT $&os V at the sampling edge (5 ns), $&of V at 9.9 ns"
+      alter Vdp dc = hi/2
+      alter Vdn dc = hi/2
     else
 * rise at 2.5 ns, fall at 7.5 ns, rise at 12.5 ns
       alter @Vqp[pulse] = [ $&h -$&h 5n 50p 50p 4.95n 10n ]

@@ -10,7 +10,8 @@
   --out DIR/overdrive_C` runs; DIR/overdrive_C/spec/overdrive/C/run.log has lines
   "overdrive: od_mv = X rise_ns = Y [fall_ns = Z]".
 --mc: the `make mc` folder (offset_C and calgap_C runs, read as benches/mc_summary.py does).
---record: the `make record` folder; record_C.txt holds one line "residual_mv = X" a calibration.
+--record: the `make record` folder; C.txt as benches/model_record.py reads it (residual_mv of
+  each noisy calibration).
 Each figure names the run that made it. Fails on a missing folder, log or line.
 """
 
@@ -25,7 +26,6 @@ from measure_io import MeasureError, number  # noqa: E402
 CORNERS = ["slow_cold", "tt", "fast_hot"]
 TRIP = re.compile(r"^trip_mv_code_(\d+)\s*=\s*(\S+)\s*$")
 OVERDRIVE = re.compile(r"^overdrive: od_mv = (\S+) rise_ns = (\S+)(?: fall_ns = (\S+))?\s*$")
-RESIDUAL = re.compile(r"^residual_mv\s*=\s*(\S+)\s*$")
 
 
 def read_trips(log):
@@ -64,18 +64,10 @@ def read_overdrive(log):
 
 
 def read_residuals(path):
-    """Residual offsets in mV, one a calibration, from a make record file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    values = []
-    for line in path.read_text().splitlines():
-        m = RESIDUAL.match(line.strip())
-        if m:
-            values.append(number(m.group(1), f"residual in {path}"))
-    if not values:
-        raise MeasureError(f"{path}: no residual_mv lines")
-    return values
+    """Residual offsets in mV of the noisy calibrations in a make record file."""
+    from model_record import read
+    _, _, runs = read(path)
+    return [run["residual_mv"] for run in runs]
 
 
 def _pyplot():
@@ -165,7 +157,7 @@ def plot_mc(mc_dir, out_dir, samples):
 
 
 def plot_record(record_dir, out):
-    values = {c: read_residuals(Path(record_dir) / f"record_{c}.txt") for c in CORNERS}
+    values = {c: read_residuals(Path(record_dir) / f"{c}.txt") for c in CORNERS}
     _hist(values, "residual offset after calibration (mV)",
           "Residual offset over noisy calibrations (model)",
           "make record: the real-number model, parameters from make mc and the benches", out,

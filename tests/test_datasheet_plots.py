@@ -56,10 +56,14 @@ def test_overdrive_missing_garbled_or_negative(tmp_path):
 
 
 def test_residuals(tmp_path):
-    f = tmp_path / "record_tt.txt"
-    f.write_text("residual_mv = -0.25\nresidual_mv = -0.75\n")
+    f = tmp_path / "tt.txt"
+    head = ("record tt runs 2 first_seed 1 offset_mean_mv 0 offset_sigma_mv 1 gap_mean_mv 0 "
+            "gap_sigma_mv 0.1 noise_uv 178 delay_ns 1 w_mv 1 2 4 8 16 32\n")
+    run = ("run {k} seed 5 offset_mv 1 gap_mv 0 code0 31 code 31 residual0_mv {r} residual_mv {r} "
+           "excess0_mv 0 excess_mv 0 cycles 107\n")
+    f.write_text(head + run.format(k=1, r=-0.25) + run.format(k=2, r=-0.75) + "record_runs = 2\n")
     assert dp.read_residuals(f) == [-0.25, -0.75]
-    f.write_text("residual_mv = abc\n")
+    f.write_text(head + run.format(k=1, r="abc") + run.format(k=2, r=-0.75) + "record_runs = 2\n")
     with pytest.raises(MeasureError):
         dp.read_residuals(f)
     with pytest.raises(MeasureError):
