@@ -351,6 +351,42 @@ the run is named with each.
     drew one decision's noise from it; the runner starts from reset. Fix: the run's seed printed, and the die's parameters and
     the seed set while RST_N is low; each of the 9 runs of the first 200 whose code differs from
     the noiseless search's then repeated its code in the runner.
+42. **Votes taken at balance could be read differently by different bits.** rtl/ristrim_cal.sv
+    fed the unregistered OUT_I into n_one, keep and TRIM. Calibration votes are taken exactly at
+    balance, where OUT can come late or change after its first edge (item 22, item 43), so one
+    late edge could be taken as 1 by n_one and as 0 by keep (n_one 0111 read as 1111 or 0000; a
+    trim bit set or cleared by a different reading of the same vote). Fix: one flop (vote_q)
+    samples OUT_I at the falling edge, and the search counts it one edge later; the decision
+    taken while a bit's 16th vote is counted used the old code and is dropped (vote_v), so a bit
+    takes 17 clocked decisions and DONE rises at falling edge 107 (was 101; limit 120). Shown
+    by the logic bench's case "vote at balance" (OUT lands on the sampling edge in 308 votes;
+    the code always follows the registered votes) and by the overdrive bench at slow_cold
+    (item 43).
+43. **At balance the decision is not final at the sampling edge** (`signoff sim
+    signoff/ristrim.toml overdrive --corner slow_cold --samples 0`, extracted core, code 32,
+    trip point -0.4609 mV found to 5 pV). Above the trip point by 3 nV to 1 uV, OUT rises
+    1.86 ns after the CLK pin and the delay no longer grows as the input shrinks (1.84 ns at
+    10 uV, 1.70 ns at 100 uV, 1.39 ns at 1 mV): the latch stage resolves on its own imbalance
+    while the first stage is still balanced. Below the trip point by 1 to 10 uV, OUT is 1 at
+    the sampling edge (5 ns) as well; at 10 uV below it is overturned later in the cycle (OUT at
+    0.45 V at 9.9 ns), and from 100 uV below it is 0 at the sampling edge. So within about
+    10 uV of the trip point OUT at the sampling edge can differ from the decision that the
+    first stage reaches later (item 22). The same run with a 100 ps maximum step gave 1.78 ns
+    and a trip point 14 uV away, and with reltol 1e-7 and vntol 1e-10 1.86 ns again: the
+    flat part is not the solver's tolerance. The registered vote (item 42) makes every bit of
+    the search use the one value that the flop took; the non-monotonic decision itself stays
+    open (signoff/pending, decision_monotonic).
+44. **Kickback leaves a decision-dependent error at the next decision** (`signoff sim
+    signoff/ristrim.toml kickback --corner tt --samples 0`, extracted core, code 32, the
+    specification's 1 kOhm source). A decision kicks the input pins by about 42 mV
+    (differential peak, 49 mV at the comparator's inputs); at the next rising edge
+    +232 uV is left after a 1 and -226 uV after a 0 (at -20 mV, +20 mV and 0 mV input). The
+    residue follows the previous decision, so it acts as a hysteresis of about 0.23 mV through a
+    1 kOhm source: a SAR converter sees it as a code-dependent error of the next bit. Not a
+    row of the specification; stated in the datasheet for converter designers. Cause: the
+    precharge edge swings the decided node by the supply through the input pair's gate-drain
+    capacitance, and 1 kOhm with the input's capacitance settles it with about 0.5 ns, 2.5 ns
+    before the next decision.
 
 ## Mismatch depth
 
