@@ -383,10 +383,10 @@ the run is named with each.
     +232 uV is left after a 1 and -226 uV after a 0 (at -20 mV, +20 mV and 0 mV input). The
     residue follows the previous decision, so it acts as a hysteresis of about 0.23 mV through a
     1 kOhm source: a SAR converter sees it as a code-dependent error of the next bit. Not a
-    row of the specification; stated in the datasheet for converter designers. Cause: the
-    precharge edge swings the decided node by the supply through the input pair's gate-drain
-    capacitance, and 1 kOhm with the input's capacitance settles it with about 0.5 ns, 2.5 ns
-    before the next decision.
+    row of the specification; stated in the datasheet for converter designers. Probable cause,
+    not simulated apart: the precharge edge swings the decided node by the supply through the
+    input pair's gate-drain capacitance, and 1 kOhm with the input's capacitance settles it with
+    about 0.5 ns (the residue's size), 2.5 ns before the next decision.
 
 ## Mismatch depth
 
