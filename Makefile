@@ -17,6 +17,8 @@
 # `signoff` is the project's sign-off tool (not part of this repository); only a last line
 # SIGNOFF PASS is signed off.
 
+# bash: the check target times each configuration with bash's time keyword
+SHELL   := /bin/bash
 PYTHON  ?= python3
 # KLayout's Python (with the klayout module)
 PYTHON_EXE ?=
@@ -50,14 +52,17 @@ pytest:
 test: pytest test-logic
 
 check: rtl layout test
-	@status=0; for c in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$c > build/$$(basename $$c .toml).signoff.log 2>&1; rc=$$?; \
-	  end=$$(date +%s); \
-	  cat build/$$(basename $$c .toml).signoff.log; \
-	  echo "== $$c: exit $$rc, $$((end - start)) s, verdict: $$(tail -n 1 build/$$(basename $$c .toml).signoff.log)"; \
+	@status=0; cpu=0; TIMEFORMAT="%R %U %S"; for c in $(CONFIGS); do \
+	  n=build/$$(basename $$c .toml); \
+	  { time $(SIGNOFF) run $$c > $$n.signoff.log 2>&1; } 2> $$n.time; rc=$$?; \
+	  cat $$n.signoff.log; \
+	  read wall user sys < $$n.time; \
+	  c_cpu=$$(awk -v u=$$user -v s=$$sys 'BEGIN { printf "%.0f", u + s }'); \
+	  cpu=$$((cpu + c_cpu)); \
+	  echo "== $$c: exit $$rc, $${wall%.*} s wall, $$c_cpu s CPU, verdict: $$(tail -n 1 $$n.signoff.log)"; \
 	  [ $$rc -eq 0 ] || status=1; \
 	done; \
+	echo "== signoff, all configurations: $$cpu s CPU ($$(awk -v c=$$cpu 'BEGIN { printf "%.2f", c / 3600 }') CPU-hours)"; \
 	echo "== signoff/pending (open items):"; cat signoff/pending; \
 	exit $$status
 
