@@ -6,6 +6,9 @@
 #   make test   the measurement scripts' pytest tests and the logic's Icarus bench
 #   make check  make test, then `signoff run` on each configuration in signoff/, then the
 #               pending list
+#   make flow   the calibration logic through the stock OpenROAD flow on sky130hd (flow/run.sh,
+#               under build/flow/, about 2 minutes on 2 threads): route and DRC violations and
+#               the worst setup and hold slack at the slow and fast corners
 #   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
 #               at each corner and calgap at slow_cold with vcm 1.1 V (build/mc/), then their
 #               mean, sigma and worst (about 50 minutes on 3 cores)
@@ -18,7 +21,7 @@ PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest mc layout layout-png
+.PHONY: all sim test check pytest mc layout layout-png flow
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -37,6 +40,9 @@ layout-png: build/gds/ristrim_core.gds
 
 sim: rtl
 	$(SIGNOFF) sim signoff/ristrim.toml channel --corner tt --samples 0
+
+flow:
+	flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests

@@ -331,6 +331,33 @@ the run is named with each.
     (DONE read before it was recorded; an edge just before reset release counted as idle) were
     fixed by a 1 ps later read and by requiring RST_N high at the edge.
 
+### Flow (flow/)
+
+40. **Detailed routing took 519 s of a 563 s flow** and sat at four met3 spacing violations for
+    about 30 iterations before it cleared them. Cause: the pin placer put TRIM[0] and TRIM[2] on
+    met3 at the right edge, beside the via stack of a met4 power strap (VDD). Fix: pins on the
+    top and bottom edges only (PLACE_PINS_ARGS `-exclude left:* -exclude right:*`, met2):
+    routing 27 s, 0 violations, the whole flow about 105 s on 2 threads.
+41. **No slack per corner from the flow's report.** The final report gives one worst setup slack
+    over both corners, and this OpenROAD's report_worst_slack takes no corner (STA-0562). Fix:
+    flow/final_slack.tcl (POST_FINAL_REPORT_TCL) writes `report_checks -scenes CORNER -format
+    slack_only` for each corner and delay into 6_corner_slack.rpt; flow/flow_figures.py takes the
+    worst of it and fails unless it equals the final report's worst setup slack.
+42. **CMP_EN changed 0.28 ns after the next rising edge at the slow corner**, a runt CK at the
+    clock driver. Cause: the tree builder balanced the ungated registers (synchronisers, CMP_EN)
+    against the search registers behind the clock gate with two delay buffers, 1.6 ns of latency
+    where 0.7 ns would do. Fix: CTS_ARGS with `-no_insertion_delay`: CMP_EN 0.35 ns before the
+    edge (slack +0.25 ns), hold repaired with margin across the skew between the two branches.
+43. **The search registers' outputs reach the pins after the next rising edge at the slow
+    corner** (setup -2.33 ns; flow_setup_slack in signoff/pending). Cause: the RTL leaves half a
+    period from the falling edge to the next decision, and at ss, 1.60 V, -40 C the clock gate
+    and its tree take 1.7 ns, the flip-flops 0.9-1.3 ns and the port buffer 0.3 ns; TRIM and CAL
+    need 1.5 ns of lead (trimlate bench: a code change 1.07 ns before the edge moves the trip
+    point by 0.93 mV at slow_cold, 1.57 ns by 0.08 mV; doc/design.md, Calibration logic through
+    the flow). No flow setting closes it (without any tree the lead would be 0.3-0.8 ns). Not
+    fixed: the RTL must give TRIM and CAL more than half a period. The channel bench did not
+    show it, since its logic's outputs change about 0.1 ns after the falling edge.
+
 ## Mismatch depth
 
 The record below was made on the **schematic core** (with its former 5 fF estimates on FN and

@@ -51,7 +51,7 @@ samples" are fixed-seed mismatch samples at each corner.
 | Stretch: noise | <= 400 uV | 139 / 178 / 229 uV | noise | met |
 | Model and transistors, same code | <= 1 LSB | not built | model | pending |
 | Logic bench failures; unknown outputs after reset | 0; 0 | not yet a sign-off bench around the model (the Icarus bench in `make test`: 262 passed, 0 failed, 0 unknown outputs) | logic | pending |
-| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | not built | flow | pending |
+| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | 0; -2.33 ns (slow; fast +0.03 ns); 0.16 ns | flow (`make flow`) | route and hold met; setup missed: TRIM and CAL leave the logic after the next rising edge at the slow corner (pending, flow_setup_slack) |
 | Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.643-1.104 mV | ristrim_core.toml | met |
 
 The project's own rows, from the same run:
@@ -90,6 +90,9 @@ layout/ristrim_core_png.py:
   residual_offset_mv and idd_ua.
 - `make check`: the measurement scripts' pytest tests, the logic's Icarus bench, then
   `signoff run` on each configuration in signoff/, then the pending list (CI runs this).
+- `make flow`: the calibration logic through the stock OpenROAD flow on sky130hd
+  (flow/run.sh, about 2 minutes on 2 threads, everything under build/flow/); prints the route
+  and DRC violations and the worst setup and hold slack at the slow and fast corners.
 - `make mc` (outside CI, about 50 minutes on 3 cores): the offset and calgap benches with 100
   fixed-seed mismatch samples at each corner, and calgap at slow_cold with vcm 1.1 V, each run in
   its own folder under build/mc/; then `benches/mc_summary.py` prints mean, sigma and worst of
@@ -101,7 +104,8 @@ repository; `signoff help` describes it). Its last line is the verdict, and only
 is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with
 its reason. ngspice 45 with XSPICE's d_cosim and Icarus's ivlng library, Icarus Verilog 13,
 Python 3 with numpy and pytest, KLayout's Python (`$PYTHON_EXE`, with the klayout module),
-Magic and netgen, and the SKY130 kit under `$PDK_ROOT` are needed too; `.ci/run` installs the
+Magic and netgen, Yosys, OpenROAD and KLayout with the OpenROAD flow's scripts under
+`$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT` are needed too; `.ci/run` installs the
 Python packages and fails when a tool is missing.
 
 ## Interface notes
@@ -128,8 +132,9 @@ Python packages and fails when a tool is missing.
 |---|---|
 | analog/ | one block a file: ristrim_frontend, ristrim_clkdrv, ristrim_core, ristrim_srlatch; ristrim_analog wires them |
 | rtl/ | ristrim_cal.sv (calibration logic), ristrim_cal_cosim.sv (its d_cosim wrapper), rtl.mk |
-| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap (and benches/blocks/ for each block alone); the measurement scripts in Python, and mc_summary.py for `make mc` |
-| tests/ | pytest tests of the measurement scripts, the logic bench (tests/logic), planted faults (tests/faults) |
+| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap, trim_late (and benches/blocks/ for each block alone); the measurement scripts in Python, and mc_summary.py for `make mc` |
+| tests/ | pytest tests of the measurement scripts, the logic bench (tests/logic), planted faults (tests/faults), recorded-style reports for the flow bench (tests/cases/flow) |
+| flow/ | run.sh (the logic through the stock OpenROAD flow), config.mk, ristrim_cal.sdc, post_cts.tcl, final_slack.tcl, flow_figures.py (the flow bench's figures from its reports) |
 | layout/ | ristrim_core.py (the core drawn with klayout.db; `make layout` writes build/gds/ristrim_core.gds), ristrim_core_png.py (the picture) |
 | signoff/ | ristrim.toml (kind models, every row of the specification), ristrim_core.toml (kind analog, the drawn core), the locked limits' copies, pending |
 | doc/ | design.md (design description), design_review.rst (review cases), ristrim_core_layout.png (generated from the GDS by layout/ristrim_core_png.py) |

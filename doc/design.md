@@ -264,6 +264,84 @@ Icarus's shim reports a time-reversal error whenever ngspice backs up a rejected
 than one precision tick after the logic has advanced, and at 1 ps that happened in 4 of 24
 channel runs. The logic has no delays, so its function does not depend on the precision.
 
+## Calibration logic through the flow
+
+`flow/run.sh` (`make flow`) takes rtl/ristrim_cal.sv through the stock OpenROAD flow under
+`$FLOW_HOME` on sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock
+tree, routing, the final report with extraction, and the flow's KLayout DRC on the final GDS.
+Everything it writes lies under build/flow/. flow/flow_figures.py then reads the flow's reports
+and prints the flow bench's figures (signoff/ristrim.toml, bench flow): route_violations (the
+detailed router's last count plus the DRC count), setup_slack_ns and hold_slack_ns (the worst
+path group at either corner, routed and extracted), and each part. A missing report, an
+unparsed line or a failed step makes it exit non-zero.
+
+**Settings** (flow/config.mk, flow/ristrim_cal.sdc):
+
+| Setting | Value | Why |
+|---|---|---|
+| CORNERS | slow: ss_n40C_1v60, fast: ff_n40C_1v95 | the kit's Liberty at the supply's ends, each beyond the -20 to 85 C range; the flow repairs both. At 1.60 V the cold ss library is the slower (flip-flop clock-to-Q 3.6 % above ss_100C_1v60) |
+| Derate | set_timing_derate -early 0.95 -late 1.05 | the specification's 5 %, cells and nets, at both corners; the flow's write_sdc keeps it in every stage's SDC |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold repair with margin at both corners; SETUP_SLACK_MARGIN 0.05 ns |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | after the tree: clock_tree_built set, the SDC sourced again (its path as RISTRIM_SDC, since the CTS stage unsets SDC_FILE), which then propagates the clock, then repair_timing and detailed placement |
+| CTS_ARGS | the stock arguments and -no_insertion_delay | latency balancing delayed the ungated registers to the gated ones' 1.7 ns, which put CMP_EN after the next rising edge at slow |
+| PLACE_PINS_ARGS | pins on the top and bottom edges | met3 pins at the sides met the power grid's via stacks and held the router for 8.5 minutes |
+| POST_FINAL_REPORT_TCL | flow/final_slack.tcl | the worst slack of each path group at each corner (report_worst_slack has no corner option) |
+
+**Clock gate.** Yosys maps the RTL's latch and AND as they are: sky130_fd_sc_hd__dlxtp_1
+(transparent while CLK is high) and a nor2b_1 whose output gclk_b clocks the 25 search
+registers. OpenSTA checks the gate itself (path group "gated clock": setup 1.85 ns, hold 5.15 ns),
+and the tree builder treats gclk_b as a clock net of its own behind the gate.
+
+**Ports.** Every port is timed against the CLK pin, which also clocks the analog top through
+its clock driver, so the logic's clock tree is delay that the outputs must absorb.
+
+| Port | Constraint | From |
+|---|---|---|
+| OUT_I | input -max 1.5 ns, -min 0 after the rising edge | architecture, Timing inside a cycle |
+| TRIM[5:0] | output -max 1.5 ns before the rising edge | trimlate bench (below) |
+| CAL | output -max 1.5 ns | front end bench: 0.045 mV after 1.71 ns at slow_cold with tau 0.355 ns, so about 1.45 ns for the 0.1 mV row |
+| CMP_EN | output -max 0.1 ns | the clock driver's gate (architecture, Budgets: 0.1 ns) |
+| SR_RST | output -max 0 | released by the rising edge whose decision it frees |
+| DONE | output -max 0.5 ns | the converter's kit flip-flop setup at ss |
+| RST_N, EN | set_max_delay 5 ns -ignore_clock_latency, no hold | asynchronous, each into a two-flop synchroniser |
+
+**TRIM's lead.** The trimlate bench (benches/trim_late.sp, no row) changes the code between 31
+and 32, every bit at once, a set time before the single decision of the offset bench's frame,
+and finds the trip point against a change 2.3 ns before it. At slow_cold (`signoff sim
+signoff/ristrim.toml trimlate --corner slow_cold --samples 0 --at tlead=T`, extracted core), with
+the lead measured at the pins:
+
+| Lead before the edge | 31 to 32 | 32 to 31 |
+|---|---|---|
+| 2.07 ns | -0.006 mV | 0.000 mV |
+| 1.57 ns | -0.079 mV | +0.003 mV |
+| 1.07 ns | -0.93 mV | -0.006 mV |
+| 0.57 ns | -12.6 mV | -0.064 mV |
+
+At 1.05 ns the error is -0.17 mV at tt and -0.10 mV at fast_hot. The kick of a code change on
+FN and FP must be recharged by the precharge devices before the decision; the channel bench,
+whose logic outputs change about 0.1 ns after the falling edge, never tests this.
+
+**Results** (`make flow`, 105 s on 2 threads; 165 cells, 30 registers, 1620 um2 in a 57 by
+57 um die):
+
+| Figure | Limit | Result | |
+|---|---|---|---|
+| Route violations (router and DRC) | 0 | 0 (0 and 0) | met |
+| Hold slack, worst corner | >= 0 | 0.16 ns (fast; slow 0.28 ns) | met |
+| Setup slack, worst corner | >= 0 | -2.33 ns (slow; fast +0.03 ns) | missed |
+
+The setup miss is the half period. At the slow corner the search registers' outputs reach the
+pins 2.9 to 3.4 ns after the falling edge: 1.7 ns of clock through the gate and its tree, 0.9
+(TRIM) to 1.3 ns (CAL, a set flip-flop) of clock-to-Q and 0.3 ns of port buffer. TRIM, CAL,
+SR_RST and DONE so change 0.35 to 0.87 ns after the next rising edge, where TRIM and CAL need
+1.5 ns of lead; CMP_EN, on the ungated tree, arrives 0.35 ns before it. Even without any tree
+(CLK pin, gate, flip-flop, buffer) the lead would be 0.3 to 0.8 ns, so no flow setting closes
+it: the RTL must give TRIM and CAL more than half a period, for example by dropping the first
+decision after a code change as well and raising DONE one edge later, with two-cycle paths on
+TRIM and CAL in the SDC (signoff/pending, flow_setup_slack). At the fast corner the same paths
+meet 1.5 ns with 0.03 ns to spare.
+
 ## Layout of the core
 
 The core is drawn by one KLayout script, layout/ristrim_core.py, from the kit's layers and
