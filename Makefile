@@ -11,6 +11,9 @@
 #               (build/datasheet/), then doc/datasheet_plots.py draws the datasheet's curves into
 #               doc/ from them, from the last `make check` (build/signoff/ristrim), `make mc` and
 #               `make record`
+#   make flow   the calibration logic through the stock OpenROAD flow on sky130hd (flow/run.sh,
+#               under build/flow/, about 2 minutes on 2 threads): route and DRC violations and
+#               the worst setup and hold slack at the slow and fast corners
 #   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
 #               at each corner and calgap at slow_cold with vcm 1.1 V (build/mc/), then their
 #               mean, sigma and worst (about 50 minutes on 3 cores)
@@ -25,7 +28,7 @@ PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest mc layout layout-png datasheet
+.PHONY: all sim test check pytest mc layout layout-png datasheet flow
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -45,6 +48,9 @@ layout-png: build/gds/ristrim_core.gds
 
 sim: rtl
 	$(SIGNOFF) sim signoff/ristrim.toml channel --corner tt --samples 0
+
+flow:
+	flow/run.sh
 
 pytest:
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests
