@@ -30,14 +30,19 @@ set_output_delay -clock CLK -max 1.5 [get_ports {TRIM[*]}]
 # CAL: 1.5 ns of input settling before the first decision on the signal
 # (front end bench, slow_cold: 0.045 mV after 1.71 ns, tau 0.355 ns; row 0.1 mV)
 set_output_delay -clock CLK -max 1.5 [get_ports CAL]
+# TRIM, CAL: two-period paths; the logic drops the decision taken within a period of a change
+set_multicycle_path -setup 2 -to [get_ports {TRIM[*] CAL}]
+set_multicycle_path -hold 1 -to [get_ports {TRIM[*] CAL}]
 # CMP_EN: at the clock driver's gate one gate delay before CLK rises
 # (architecture, Budgets: clock driver 0.1 ns)
 set_output_delay -clock CLK -max 0.1 [get_ports CMP_EN]
-# SR_RST: released by the rising edge whose decision sets the latch
+# SR_RST: released by the rising edge whose decision sets the latch (ungated clock)
 set_output_delay -clock CLK -max 0.0 [get_ports SR_RST]
-# DONE: read with OUT at the next rising edge by the converter's kit flip-flop
-# (sky130_fd_sc_hd__dfxtp_1 setup at ss, about 0.5 ns)
+# DONE: a flag that rises once; the converter takes it through its own synchroniser, so it
+# must settle within two periods (kit flip-flop setup at ss, about 0.5 ns)
 set_output_delay -clock CLK -max 0.5 [get_ports DONE]
+set_multicycle_path -setup 2 -to [get_ports DONE]
+set_multicycle_path -hold 1 -to [get_ports DONE]
 # every output changes after a falling edge; nothing outside holds past a rising one
 set_output_delay -clock CLK -min 0.0 [all_outputs]
 

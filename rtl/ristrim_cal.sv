@@ -24,6 +24,11 @@ module ristrim_cal (
         if (!rst_n_i) {CMP_EN, en_meta} <= 2'b00;
         else          {CMP_EN, en_meta} <= {en_meta, EN};
 
+    // ---- SR latch free with the comparator's first clock; on the ungated clock ----
+    always_ff @(negedge CLK or negedge rst_n_i)
+        if (!rst_n_i)     SR_RST <= 1'b1;
+        else if (en_meta) SR_RST <= 1'b0;
+
     // ---- clock gate of the search registers (falling-edge, glitch-free) ----
     logic clk_b, gate_q, gclk_b;
     assign clk_b = ~CLK;
@@ -31,12 +36,13 @@ module ristrim_cal (
         if (!clk_b) gate_q = ~DONE;   // enable: run until DONE, off until the next reset
     assign gclk_b = clk_b & gate_q;
 
-    // ---- binary search, vote counter, CAL, DONE, SR_RST (gated clock) ----
+    // ---- binary search, vote counter, CAL, DONE (gated clock) ----
     logic [5:0] bit_q;    // one-hot: the bit under trial
     logic [3:0] n_vote;   // votes counted on this bit, 0..15
     logic [3:0] n_one;    // ones among them, 0..15
     logic       vote_q;   // OUT_I at this edge: the only flop that reads it
     logic       vote_v;   // vote_q is a decision of the code under trial
+    logic       fresh_q;  // TRIM or CAL changed: the next decision comes too soon
     logic       last;     // this edge counts the 16th vote of a bit
     logic       keep;     // at the 16th vote: at least 9 of 16 were 1
 
@@ -51,15 +57,15 @@ module ristrim_cal (
             n_one  <= 4'd0;
             CAL    <= 1'b1;
             DONE   <= 1'b0;
-            SR_RST <= 1'b1;
             vote_q <= 1'b0;
             vote_v <= 1'b0;
+            fresh_q <= 1'b0;
         end else begin
-            // SR latch free at the first clocked edge
-            if (en_meta) SR_RST <= 1'b0;
-            // the vote: one flop samples OUT_I; a decision taken before a code change is dropped
+            // the vote: one flop samples OUT_I; dropped if taken before a code change, or
+            // within a period after one (TRIM and CAL are given a whole period to settle)
             vote_q <= OUT_I;
-            vote_v <= CMP_EN & CAL & ~last;
+            vote_v <= CMP_EN & CAL & ~last & ~fresh_q;
+            fresh_q <= last | (fresh_q & ~CMP_EN);
             // the search counts the vote registered one edge earlier
             if (CAL & vote_v) begin
                 if (last) begin                  // 16th vote: decide this bit, try the next
@@ -73,8 +79,8 @@ module ristrim_cal (
                     n_one  <= n_one + {3'b0, vote_q};
                 end
             end
-            // first clocked decision on the signal is on OUT
-            if (CMP_EN & ~CAL) DONE <= 1'b1;
+            // first decision on the signal a whole period after CAL fell is on OUT
+            if (CMP_EN & ~CAL & ~fresh_q) DONE <= 1'b1;
         end
 
 endmodule

@@ -49,7 +49,7 @@ def test_noiseless_search(runner, offset, gap, code, residual):
     out = calibrate(runner, f"+offset_mv={offset}", f"+gap_mv={gap}", "+noise_uv=0", *BINARY)
     assert out["model_code"] == code
     assert out["model_residual_mv"] == pytest.approx(residual, abs=1e-6)
-    assert out["model_cycles"] == 107
+    assert out["model_cycles"] == 113
 
 
 def test_same_seed_same_run(runner):

@@ -18,8 +18,9 @@ module tb_ristrim_cal;
 
     localparam int  T         = 5000;  // ps, 200 MHz
     localparam real T_CQ_NS   = 1.0;   // model's CLK to OUT (sampled at T/2)
-    localparam int  DONE_EDGE = 107;   // falling edges from reset release to DONE, EN high
-    localparam int  N_CAL_DEC = 102;   // clocked decisions with CAL=1: 6 bits x (16 + 1 dropped)
+    localparam int  DONE_EDGE = 113;   // falling edges from reset release to DONE, EN high
+    localparam int  N_CAL_DEC = 107;   // clocked decisions with CAL=1: 16 counted a bit, the one
+                                       // before each code change and the one after it dropped
     localparam int  LIMIT     = 120;   // cycles, specification
     localparam int  N_EN      = 3;     // rising edges from EN rising to the first fresh decision
     localparam real S_MV      = 1.0;   // trim step
@@ -89,6 +90,9 @@ module tb_ristrim_cal;
     int v_model = 0, n_model_checked = 0;
     bit pend = 0;               // a decision with CAL=1 waits for the next falling edge
     int pend_bit = -1;          // ... taken on this bit's trial code
+    bit pend_fresh = 0;         // ... within a period after TRIM or CAL changed
+    bit code_new = 0;           // TRIM or CAL changed since the last clocked decision
+    bit dec_fresh = 0;          // the latest clocked decision came within a period of a change
 
     function automatic int trial_bit(input logic [5:0] c);   // lowest set bit: bit under trial
         int b;
@@ -121,8 +125,10 @@ module tb_ristrim_cal;
             d_exp = ((c_cal ? -m.gap_mv : vin_mv) - trip_mv(TRIM)) > 0.0;
             if (c_cal) begin
                 n_cal_dec++;
-                pend = 1; pend_bit = trial_bit(TRIM);
+                pend = 1; pend_bit = trial_bit(TRIM); pend_fresh = code_new;
             end
+            dec_fresh = code_new;
+            code_new  = 0;
             fork land(r_edges, c_cal, d_exp, m.noise_uv == 0.0); join_none
         end
     end
@@ -132,12 +138,14 @@ module tb_ristrim_cal;
 
     // ---------------- the registered votes ----------------
     // Each decision with CAL=1 is registered in vote_q at the next falling edge and counted at
-    // the one after; the first 16 of a trial code count, the 17th (taken before the code
+    // the one after; the first decision after a code change (TRIM given a whole period) does
+    // not count, the next 16 of a trial code do, and the 17th (taken before the code
     // changes) does not. The bench keeps the registered values and checks that n_vote, n_one,
     // each kept bit and the final code follow from them.
     int   v_cnt [0:5];          // registered votes of each bit's trial (at most 16 counted)
     int   v_one [0:5];          // ... of them 1
     bit   v_dropped [0:5];      // the 17th decision was taken
+    bit   v_fresh_dropped [0:5];  // the first decision after the code change was taken, not counted
     int   v_vote = 0, n_vote_checked = 0;
     int   mode = 0;             // 0 model alone, 1 vote patterns, 2 input at the trip point
     logic [15:0] pat [0:5];     // pat[b][j]: vote j of bit b
@@ -145,8 +153,10 @@ module tb_ristrim_cal;
 
     task automatic votes_clear();
         int b;
-        for (b = 0; b < 6; b++) begin v_cnt[b] = 0; v_one[b] = 0; v_dropped[b] = 0; end
-        pend = 0;
+        for (b = 0; b < 6; b++) begin
+            v_cnt[b] = 0; v_one[b] = 0; v_dropped[b] = 0; v_fresh_dropped[b] = 0;
+        end
+        pend = 0; code_new = 0;
     endtask
 
     function automatic int implied_code();
@@ -171,6 +181,8 @@ module tb_ristrim_cal;
     bit cmp_ever = 0;     // CMP_EN rose since the last reset assertion
     int f_rel = 0;        // f_edges at the last reset release
     int n_idle = 0;       // falling edges since release with CMP_EN low before the edge
+    int n_idle_count = 0; // ... of them, edges that counted a bit's 16th vote: no decision to drop
+    bit p_cmp_prev = 0;   // CMP_EN before the previous falling edge: the registered vote's
     int done_edge = -1;   // falling edges from release to the DONE edge
     int n_cal_at_done = -1;
     int en_edges = 0;     // rising edges since EN rose, while EN has stayed high
@@ -188,6 +200,8 @@ module tb_ristrim_cal;
     always @(posedge RST_N) begin
         f_rel     = f_edges;
         n_idle    = 0;
+        n_idle_count = 0;
+        p_cmp_prev = 0;
         done_edge = -1;
         n_cal_dec = 0;
         votes_clear();
@@ -226,11 +240,12 @@ module tb_ristrim_cal;
     always @(negedge CLK) begin : falling_edge
         logic [5:0] p_trim;
         logic       p_done, p_cal, p_cmp, p_sr, p_rst_n;
-        bit         p_pend;
+        bit         p_pend, p_fresh, p_dec_fresh;
         int         p_bit, b_now, b, j;
         f_edges++;
         p_trim = TRIM; p_done = DONE; p_cal = CAL; p_cmp = CMP_EN; p_sr = SR_RST; p_rst_n = RST_N;
-        p_pend = pend; p_bit = pend_bit; pend = 0;
+        p_pend = pend; p_bit = pend_bit; p_fresh = pend_fresh; pend = 0;
+        p_dec_fresh = dec_fresh;
         if (armed && RST_N === 1'b1 && p_done === 1'b1) begin
             // OUT is a decision on the signal whenever DONE=1 (architecture, Calibration)
             n_sig_checked++;
@@ -257,13 +272,17 @@ module tb_ristrim_cal;
                     note(v_vote, $sformatf("bit %0d: counted %0d votes, %0d ones; registered %0d, %0d",
                                            b, m.u_cal.n_vote, m.u_cal.n_one, v_cnt[b], v_one[b]));
             end
-            if (p_pend) begin
+            if (p_pend && p_fresh)
+                v_fresh_dropped[p_bit] = 1;
+            else if (p_pend) begin
                 if (v_cnt[p_bit] < 16) begin
                     v_cnt[p_bit]++;
                     v_one[p_bit] += (m.u_cal.vote_q === 1'b1);
                 end else
                     v_dropped[p_bit] = 1;
             end
+            // TRIM or CAL changed here: the next clocked decision is not counted
+            if (TRIM !== p_trim || CAL !== p_cal) code_new = 1;
             // ---- the bench's input in calibration for the next decision ----
             if (CAL === 1'b1 && CMP_EN === 1'b1 && mode != 0) begin
                 b = trial_bit(TRIM);
@@ -277,9 +296,13 @@ module tb_ristrim_cal;
             end
             // ---- the edge rules ----
             if (p_cmp !== 1'b1) n_idle++;
+            if (p_cmp !== 1'b1 && (TRIM !== p_trim || CAL !== p_cal)) n_idle_count++;
             // a falling edge without a clocked decision changes nothing of the search
-            if (p_cmp !== 1'b1 && (TRIM !== p_trim || CAL !== p_cal || DONE !== p_done))
+            // (TRIM and CAL move on the vote registered one edge earlier; DONE on this edge's)
+            if ((p_cmp_prev !== 1'b1 && (TRIM !== p_trim || CAL !== p_cal)) ||
+                (p_cmp !== 1'b1 && DONE !== p_done))
                 note(v_pause, "search moved at a falling edge without a clocked decision");
+            p_cmp_prev = p_cmp;
             // SR_RST: 1 until the comparator first runs, falls with CMP_EN, never rises again
             if (CMP_EN === 1'b1 && p_cmp !== 1'b1 && !cmp_ever && SR_RST !== 1'b0)
                 note(v_sr, "SR_RST still high when CMP_EN rose");
@@ -287,8 +310,8 @@ module tb_ristrim_cal;
                 note(v_sr, "SR_RST released before the comparator ran");
             if (p_sr === 1'b0 && SR_RST !== 1'b0) note(v_sr, "SR_RST rose without reset");
             if (CMP_EN === 1'b1) cmp_ever = 1;
-            // CAL falls once, after the 102nd clocked decision with CAL=1
-            if (p_cal === 1'b1 && CAL === 1'b0 && n_cal_dec != N_CAL_DEC)
+            // CAL falls once, after the 107th clocked decision with CAL=1 (less the counts at idle edges)
+            if (p_cal === 1'b1 && CAL === 1'b0 && n_cal_dec != N_CAL_DEC - n_idle_count)
                 note(v_done_rule, $sformatf("CAL fell after %0d decisions", n_cal_dec));
             if (p_cal === 1'b0 && CAL === 1'b1) note(v_done_rule, "CAL rose without reset");
             // DONE rises at the falling edge after the first clocked decision on the signal
@@ -298,12 +321,12 @@ module tb_ristrim_cal;
                 done_seen     = 1;
                 if (!(p_cal === 1'b0 && p_cmp === 1'b1 && dec_valid && !dec_cal && dec_edge == r_edges))
                     note(v_done_rule, "DONE rose without a fresh decision on the signal");
-                if (done_edge != DONE_EDGE + n_idle - 4)
+                if (done_edge != DONE_EDGE + n_idle - n_idle_count - 4)
                     note(v_done_rule, $sformatf("DONE at edge %0d, expected %0d + %0d idle edges",
                                                 done_edge, DONE_EDGE - 4, n_idle));
             end
-            if (p_done === 1'b0 && DONE === 1'b0 && p_cal === 1'b0 && p_cmp === 1'b1)
-                note(v_done_rule, "clocked decision on the signal but DONE stayed low");
+            if (p_done === 1'b0 && DONE === 1'b0 && p_cal === 1'b0 && p_cmp === 1'b1 && !p_dec_fresh)
+                note(v_done_rule, "clocked decision on the signal a period after CAL fell but DONE stayed low");
         end
     end
 
@@ -367,7 +390,9 @@ module tb_ristrim_cal;
         end else
             $display("%s: code %0d, DONE at falling edge %0d after reset release, %0d edges without a decision",
                      what, TRIM, done_edge, n_idle);
-        check(n_cal_at_done == N_CAL_DEC, $sformatf("%s: %0d decisions with CAL=1", what, n_cal_at_done));
+        check(n_cal_at_done == N_CAL_DEC - n_idle_count,
+              $sformatf("%s: %0d decisions with CAL=1, %0d counts at edges without one", what,
+                        n_cal_at_done, n_idle_count));
         check(CAL === 1'b0, {what, ": CAL low at DONE"});
         ok = 1;
         for (b = 0; b < 6; b++) if (v_cnt[b] != 16) ok = 0;
@@ -560,11 +585,11 @@ module tb_ristrim_cal;
         // ---- EN low as CAL falls: DONE waits for the first decision on the signal ----
         reset_pulse(1700, 1, 2900, "EN low at the end of calibration");
         set_model(-9.3, 0.0, 1);
-        wait (n_cal_dec == N_CAL_DEC - 1);   // CMP_EN falls with CAL, after the dropped decision
+        #1 wait (n_cal_dec == N_CAL_DEC - 1);   // after release; CMP_EN falls with CAL
         #(T/4) EN = 1'b0;
         repeat (8) @(negedge CLK); #(T_SETTLE);
         check(CAL === 1'b0 && CMP_EN === 1'b0 && DONE === 1'b0,
-              "EN low as CAL fell: code frozen, DONE low without a decision on the signal");
+              $sformatf("EN low as CAL fell: code frozen, DONE low without a decision on the signal (CAL=%b CMP_EN=%b DONE=%b n_cal_dec=%0d)", CAL, CMP_EN, DONE, n_cal_dec));
         #2100 EN = 1'b1;
         finish_cal(expect_code(-9.3), 0, "EN low as CAL fell");
 

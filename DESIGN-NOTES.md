@@ -405,15 +405,19 @@ the run is named with each.
     against the search registers behind the clock gate with two delay buffers, 1.6 ns of latency
     where 0.7 ns would do. Fix: CTS_ARGS with `-no_insertion_delay`: CMP_EN 0.35 ns before the
     edge (slack +0.25 ns), hold repaired with margin across the skew between the two branches.
-49. **The search registers' outputs reach the pins after the next rising edge at the slow
-    corner** (setup -2.33 ns; flow_setup_slack in signoff/pending). Cause: the RTL leaves half a
-    period from the falling edge to the next decision, and at ss, 1.60 V, -40 C the clock gate
-    and its tree take 1.7 ns, the flip-flops 0.9-1.3 ns and the port buffer 0.3 ns; TRIM and CAL
-    need 1.5 ns of lead (trimlate bench: a code change 1.07 ns before the edge moves the trip
-    point by 0.93 mV at slow_cold, 1.57 ns by 0.08 mV; doc/design.md, Calibration logic through
-    the flow). No flow setting closes it (without any tree the lead would be 0.3-0.8 ns). Not
-    fixed: the RTL must give TRIM and CAL more than half a period. The channel bench did not
-    show it, since its logic's outputs change about 0.1 ns after the falling edge.
+49. **The search registers' outputs reached the pins after the next rising edge at the slow
+    corner** (setup -2.33 ns). Cause: the RTL left half a period from the falling edge to the
+    next decision, and at ss, 1.60 V, -40 C the clock gate and its tree take 1.7 ns, the
+    flip-flops 0.9-1.3 ns and the port buffer 0.3 ns; TRIM and CAL need 1.5 ns of lead
+    (trimlate bench: a code change 1.07 ns before the edge moves the trip point by 0.93 mV at
+    slow_cold, 1.57 ns by 0.08 mV; doc/design.md, Calibration logic through the flow). No flow
+    setting closes it (without any tree the lead would be 0.3-0.8 ns). The channel bench did
+    not show it, since its logic's outputs change about 0.1 ns after the falling edge. Fix: the
+    logic drops the first decision after a change of TRIM or CAL (fresh_q), so each counted
+    vote comes a whole period or more after its code; DONE waits for the decision a period after
+    CAL fell (DONE at falling edge 113, was 107); SR_RST moved to the ungated clock; the SDC
+    gives TRIM, CAL and DONE two-period paths. `make flow`: setup 0.13 ns (slow; fast 1.31 ns),
+    hold 0.18 ns, no route violation.
 
 ## Mismatch depth
 

@@ -51,7 +51,7 @@ samples" are fixed-seed mismatch samples at each corner.
 | Stretch: noise | <= 400 uV | 139 / 178 / 229 uV | noise | met |
 | Model and transistors, same code | <= 1 LSB | the model is built (model/), its bench against the transistors not yet | model | pending |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 (Icarus bench around the model, 463 checks; `signoff sim signoff/ristrim.toml logic --corner tt`) | logic | met |
-| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | 0; -2.33 ns (slow; fast +0.03 ns); 0.16 ns | flow (`make flow`) | route and hold met; setup missed: TRIM and CAL leave the logic after the next rising edge at the slow corner (pending, flow_setup_slack) |
+| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | 0; 0.13 ns (slow; fast 1.31 ns); 0.18 ns (fast; slow 0.23 ns) | flow (`make flow`) | met |
 | Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.643-1.104 mV | ristrim_core.toml | met |
 
 The project's own rows, from the same run:
@@ -117,15 +117,20 @@ Python packages and fails when a tool is missing.
 
 ## Interface notes
 
-- After reset release with EN high, DONE rises at the 107th falling clock edge (106 to 107
+- After reset release with EN high, DONE rises at the 113th falling clock edge (112 to 113
   periods); each falling edge with the comparator stopped (EN low) adds one. Limit: 120 cycles.
+- DONE is a flag that rises once; it settles within two periods of the falling edge that sets it
+  (up to about 0.9 ns after the next rising edge at the logic's slow corner), so take it through
+  a synchroniser or read it one period late.
 - DONE never falls and TRIM never changes until the next reset. OUT is a decision on the signal
   at every falling edge with DONE = 1, except after EN has restarted the comparator: then OUT is
   the signal's from the falling edge that follows the third rising edge after EN rose (two to
   three rising edges, depending on EN's phase; logic bench, tests/logic).
 - During calibration OUT carries the votes; in reset OUT = 0, DONE = 0, TRIM = 32. The logic
   registers OUT at the falling edge after each decision and counts that registered vote one edge
-  later: each bit takes 17 clocked decisions, of which the 16 taken with its trial code count.
+  later; the decision taken while a bit's last vote is counted (old code) and the one half a
+  period after TRIM changed (too soon for the new code) are not counted, so bit 5 takes 17
+  clocked decisions and bits 4 to 0 take 18, of which 16 count.
 - The calibration assumes the specification's source, 1 kOhm in each input leg, and a VCM
   reference of 200 Ohm per channel held at the clock rate: at slow_cold the gap between the
   calibrated code and the signal's trip point moves by about 0.5 mV per kOhm of source error and

@@ -229,16 +229,21 @@ edge before it clocked the comparator).
 counts 16 registered votes, keeps the bit if at least 9 are 1 (the trip point is still below
 zero) and clears it otherwise; a tie of 8 clears it. TRIM changes at the falling edge that counts
 the 16th vote; by then the comparator has taken a 17th decision with the old code, which that
-edge registers and the search drops (vote_v), so each bit takes 17 clocked decisions and every
-counted vote is a decision taken with the code under trial. CAL falls at the falling edge that
-counts the 96th vote (the code is frozen); DONE rises at the falling edge after the first clocked
-decision on the signal, so OUT holds a decision on the signal at every falling edge with DONE = 1.
+edge registers and the search drops (vote_v). The decision at the next rising edge, half a
+period after TRIM changed, is dropped too (fresh_q): TRIM and CAL reach the analog top up to
+0.9 ns after that edge at the flow's slow corner, and a code change needs about 1.5 ns of lead
+(the flow section below), so every counted vote is a decision taken a whole period or more after
+its code was set. Bit 5 takes 17 clocked decisions and bits 4 to 0 take 18. CAL falls at the
+falling edge that counts the 96th vote (the code is frozen); the decision half a period later is
+again dropped, and DONE rises at the falling edge after the next clocked decision on the signal,
+so OUT holds a decision on the signal at every falling edge with DONE = 1.
 
 **Timing from reset release**, with EN high: falling edges 1 and 2 release the reset
 synchroniser, 3 and 4 pass EN through its synchroniser (CMP_EN rises and SR_RST falls at edge
-4), edges 5 to 106 register the 102 decisions taken with CAL = 1 (CAL falls at edge 106), and
-DONE rises at edge 107: 106 to 107 periods after RST_N rises, against the limit of 120 cycles.
-Every falling edge with CMP_EN low adds one.
+4), edges 5 to 111 register the 107 decisions taken with CAL = 1 (CAL falls at edge 111), and
+DONE rises at edge 113: 112 to 113 periods after RST_N rises, against the limit of 120 cycles.
+Every falling edge with CMP_EN low adds one, except one at which a bit's 16th vote is counted
+(the decision that it would drop was not taken).
 
 **EN restart.** CMP_EN follows EN through a two-flop synchroniser, so it rises at the second
 falling edge after EN rises, and the first rising edge that clocks the comparator is the third
@@ -251,8 +256,9 @@ three-edge rule says when that decision is fresh after EN restarts the comparato
 gives TRIM = 32, DONE = 0, CAL = 1, CMP_EN = 0 and SR_RST = 1. EN low stops the comparator in
 precharge and pauses the search, which resumes where it stopped. SR_RST falls when the comparator
 first runs (at the same edge as CMP_EN, since both take the first stage of the EN synchroniser)
-and stays low until the next reset. After DONE the search's clock is gated off until the next
-reset; the reset and EN synchronisers keep CLK. RST_N and EN are asynchronous, and their paths
+and stays low until the next reset; like CMP_EN it is a flop on the ungated clock, so it reaches
+the SR latch before the rising edge whose decision it frees. After DONE the search's clock is
+gated off until the next reset; the reset and EN synchronisers keep CLK. RST_N and EN are asynchronous, and their paths
 into the synchronisers' first flops are not timed.
 
 **Clock gate.** The search registers take the rising edge of gclk_b = not CLK and gate_q, where
@@ -317,11 +323,11 @@ its clock driver, so the logic's clock tree is delay that the outputs must absor
 | Port | Constraint | From |
 |---|---|---|
 | OUT_I | input -max 1.5 ns, -min 0 after the rising edge | architecture, Timing inside a cycle |
-| TRIM[5:0] | output -max 1.5 ns before the rising edge | trimlate bench (below) |
-| CAL | output -max 1.5 ns | front end bench: 0.045 mV after 1.71 ns at slow_cold with tau 0.355 ns, so about 1.45 ns for the 0.1 mV row |
+| TRIM[5:0] | output -max 1.5 ns before the rising edge, two-period path | trimlate bench (below); the logic drops the decision half a period after a change |
+| CAL | output -max 1.5 ns, two-period path | front end bench: 0.045 mV after 1.71 ns at slow_cold with tau 0.355 ns, so about 1.45 ns for the 0.1 mV row; DONE waits for the decision a period after CAL fell |
 | CMP_EN | output -max 0.1 ns | the clock driver's gate (architecture, Budgets: 0.1 ns) |
-| SR_RST | output -max 0 | released by the rising edge whose decision it frees |
-| DONE | output -max 0.5 ns | the converter's kit flip-flop setup at ss |
+| SR_RST | output -max 0 | released by the rising edge whose decision it frees (a flop on the ungated clock) |
+| DONE | output -max 0.5 ns, two-period path | a flag that rises once, taken through the converter's synchroniser (interface notes) |
 | RST_N, EN | set_max_delay 5 ns -ignore_clock_latency, no hold | asynchronous, each into a two-flop synchroniser |
 
 **TRIM's lead.** The trimlate bench (benches/trim_late.sp, no row) changes the code between 31
@@ -341,25 +347,21 @@ At 1.05 ns the error is -0.17 mV at tt and -0.10 mV at fast_hot. The kick of a c
 FN and FP must be recharged by the precharge devices before the decision; the channel bench,
 whose logic outputs change about 0.1 ns after the falling edge, never tests this.
 
-**Results** (`make flow`, 105 s on 2 threads; 165 cells, 30 registers, 1620 um2 in a 57 by
-57 um die):
+**Results** (`make flow`, 102 s on 2 threads; figures from flow/flow_figures.py):
 
 | Figure | Limit | Result | |
 |---|---|---|---|
 | Route violations (router and DRC) | 0 | 0 (0 and 0) | met |
-| Hold slack, worst corner | >= 0 | 0.16 ns (fast; slow 0.28 ns) | met |
-| Setup slack, worst corner | >= 0 | -2.33 ns (slow; fast +0.03 ns) | missed |
+| Setup slack, worst corner | >= 0 | 0.13 ns (slow; fast 1.31 ns) | met |
+| Hold slack, worst corner | >= 0 | 0.18 ns (fast; slow 0.23 ns) | met |
 
-The setup miss is the half period. At the slow corner the search registers' outputs reach the
-pins 2.9 to 3.4 ns after the falling edge: 1.7 ns of clock through the gate and its tree, 0.9
-(TRIM) to 1.3 ns (CAL, a set flip-flop) of clock-to-Q and 0.3 ns of port buffer. TRIM, CAL,
-SR_RST and DONE so change 0.35 to 0.87 ns after the next rising edge, where TRIM and CAL need
-1.5 ns of lead; CMP_EN, on the ungated tree, arrives 0.35 ns before it. Even without any tree
-(CLK pin, gate, flip-flop, buffer) the lead would be 0.3 to 0.8 ns, so no flow setting closes
-it: the RTL must give TRIM and CAL more than half a period, for example by dropping the first
-decision after a code change as well and raising DONE one edge later, with two-cycle paths on
-TRIM and CAL in the SDC (signoff/pending, flow_setup_slack). At the fast corner the same paths
-meet 1.5 ns with 0.03 ns to spare.
+The first form of the logic missed setup by 2.33 ns at the slow corner: the search registers'
+outputs reached the pins 2.9 to 3.4 ns after the falling edge (1.7 ns of clock through the gate
+and its tree, 0.9 to 1.3 ns of clock-to-Q, 0.3 ns of port buffer), after the next rising edge,
+where TRIM and CAL need 1.5 ns of lead; even without any tree the lead would have been 0.3 to
+0.8 ns. The logic now drops the decision half a period after a change of TRIM or CAL and the
+SDC gives TRIM, CAL and DONE two-period paths; SR_RST moved to the ungated clock (DESIGN-NOTES,
+Flow).
 
 ## Layout of the core
 
