@@ -1,7 +1,7 @@
 ristrim channel bench: reset, calibration with the logic running, then a ramp about the trip point
 * Architecture, Benches (channel): the whole channel on transistors with its calibration logic
 * (rtl/ristrim_cal.sv through ngspice's d_cosim and Icarus). Reset for the first 11 ns, then the
-* search runs on the shorted inputs; after DONE (about 107 cycles) the input is held at -3 mV for
+* search runs on the shorted inputs; after DONE (about 113 cycles) the input is held at -3 mV for
 * the two decisions at 627.5 and 632.5 ns and ramped to +3 mV over 150 cycles (40 uV a cycle).
 * benches/channel_measure.py reads channel.dat and prints cal_done, cal_cycles, trim_code and
 * residual_offset_mv (design review R1); this deck prints idd_ua, the mean VDDA current over the
