@@ -12,19 +12,24 @@
 #               (build/datasheet/), then doc/datasheet_plots.py draws the datasheet's curves into
 #               doc/ from them, from the last `make check` (build/signoff/ristrim), `make mc` and
 #               `make record`
+#   make flow   the calibration logic through the stock OpenROAD flow on sky130hd (flow/run.sh,
+#               under build/flow/, about 2 minutes on 2 threads): route and DRC violations and
+#               the worst setup and hold slack at the slow and fast corners
 #   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
 #               at each corner and calgap at slow_cold with vcm 1.1 V (build/mc/), then their
 #               mean, sigma and worst (about 50 minutes on 3 cores)
 # `signoff` is the project's sign-off tool (not part of this repository); only a last line
 # SIGNOFF PASS is signed off.
 
+# bash: the check target times each configuration with bash's time keyword
+SHELL   := /bin/bash
 PYTHON  ?= python3
 # KLayout's Python (with the klayout module)
 PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest mc layout layout-png datasheet
+.PHONY: all sim test check pytest mc layout layout-png datasheet flow
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -45,20 +50,26 @@ layout-png: build/gds/ristrim_core.gds
 sim: rtl
 	$(SIGNOFF) sim signoff/ristrim.toml channel --corner tt --samples 0
 
+flow:
+	flow/run.sh
+
 pytest:
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests
 
 test: pytest test-logic
 
 check: rtl layout model test
-	@status=0; for c in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  $(SIGNOFF) run $$c > build/$$(basename $$c .toml).signoff.log 2>&1; rc=$$?; \
-	  end=$$(date +%s); \
-	  cat build/$$(basename $$c .toml).signoff.log; \
-	  echo "== $$c: exit $$rc, $$((end - start)) s, verdict: $$(tail -n 1 build/$$(basename $$c .toml).signoff.log)"; \
+	@status=0; cpu=0; TIMEFORMAT="%R %U %S"; for c in $(CONFIGS); do \
+	  n=build/$$(basename $$c .toml); \
+	  { time $(SIGNOFF) run $$c > $$n.signoff.log 2>&1; } 2> $$n.time; rc=$$?; \
+	  cat $$n.signoff.log; \
+	  read wall user sys < $$n.time; \
+	  c_cpu=$$(awk -v u=$$user -v s=$$sys 'BEGIN { printf "%.0f", u + s }'); \
+	  cpu=$$((cpu + c_cpu)); \
+	  echo "== $$c: exit $$rc, $${wall%.*} s wall, $$c_cpu s CPU, verdict: $$(tail -n 1 $$n.signoff.log)"; \
 	  [ $$rc -eq 0 ] || status=1; \
 	done; \
+	echo "== signoff, all configurations: $$cpu s CPU ($$(awk -v c=$$cpu 'BEGIN { printf "%.2f", c / 3600 }') CPU-hours)"; \
 	echo "== signoff/pending (open items):"; cat signoff/pending; \
 	exit $$status
 

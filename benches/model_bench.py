@@ -48,7 +48,7 @@ PROG = "model_bench"
 TRIP_CODES = [32, 33, 34, 36, 40, 48, 0]  # code 32, bits 0..4 set, bit 5 clear
 RESET_CODE = 32
 PERIOD = 5e-9  # s, 200 MHz
-CHANNEL_STOP = "560n"  # DONE rises near 546 ns at falling edge 107 after reset release
+CHANNEL_STOP = "590n"  # DONE rises near 575 ns, at falling edge 113 after reset release
 # the decks print the fingerprint to six digits (a few hundredths of a uV); seeds differ by
 # hundreds of uV
 FINGERPRINT_TOL_UV = 0.1

@@ -220,7 +220,7 @@ def test_render_fills_every_field():
 
 def test_every_deck_has_its_fields():
     fields = {"HEADER": "h", "NETLIST": "n", "ROOT": "r", "FINGERPRINT": "0", "OFFSET": 0,
-              "TSTOP": "560n", "VHI": 0, "VLO": 0, **{f"W{i}": 1 for i in range(6)}}
+              "TSTOP": "590n", "VHI": 0, "VLO": 0, **{f"W{i}": 1 for i in range(6)}}
     for deck in ("trips", "gap", "delay", "noise", "channel"):
         text = mb.render((mb.DECKS / f"{deck}.sp").read_text(), fields)
         # the analog top first, before any bench cell (design review R5)
@@ -253,7 +253,7 @@ def test_a_non_zero_exit_fails():
 
 # --- the channel record ---------------------------------------------------------------------
 
-def write_channel(path, code=30, done_at=545.25e-9, stop=560e-9, vdd=1.8):
+def write_channel(path, code=30, done_at=575.25e-9, stop=590e-9, vdd=1.8):
     """channel.dat as wrdata writes it: 200 MHz clock rising at 2.5 ns + 5k ns, RST_N released at
     11 ns, the code settling to `code` from 500 ns, DONE rising at done_at."""
     t = np.arange(0, stop + 1e-13, 0.05e-9)
@@ -273,8 +273,8 @@ def test_channel_code_known_answer(tmp_path):
     write_channel(tmp_path / "channel.dat", code=30)
     code, cycles = mb.channel_code(tmp_path, 1.8)
     assert code == 30
-    # rising edges after 11 ns and before 545.25 ns: 12.5 ... 542.5 ns
-    assert cycles == 107
+    # rising edges after 11 ns and before 575.25 ns: 12.5 ... 572.5 ns
+    assert cycles == 113
 
 
 def test_channel_without_done_fails(tmp_path):

@@ -1,7 +1,7 @@
 ristrim model bench, channel: reset and calibration with the logic running, to DONE
 * Architecture, Benches (channel and model): the channel bench's circuit, sources and logic
 * (rtl/ristrim_cal.sv through d_cosim and Icarus), stopped a few cycles after DONE (falling edge
-* 107 after reset release, about 546 ns): the transistor code is TRIM one period after DONE.
+* 113 after reset release, about 575 ns): the transistor code is TRIM one period after DONE.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/ristrim_analog.sp

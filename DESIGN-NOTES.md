@@ -330,6 +330,94 @@ the run is named with each.
     a concatenation as unknown. Fix: test a packed 10-bit wire of the outputs. Two bench races
     (DONE read before it was recorded; an edge just before reset release counted as idle) were
     fixed by a 1 ps later read and by requiring RST_N high at the edge.
+40. **The planted logic fault gave the sign-off no figure.** With the bench logic's command `make
+    -s test-logic`, the patched copy (tests/faults/logic_majority_threshold.patch) ended in the
+    bench's $fatal, and `signoff run signoff/ristrim.toml --only faults` reported for logic_bench
+    "1 of 1 runs gave no value" (the command exited with 2): an error, not a missed row. A target
+    that exited 0 after the same $fatal message was no better: `signoff sim
+    signoff/ristrim.toml logic --corner tt` read the printed FATAL as a run without value. Fix:
+    the sign-off's command is `make -s logic-figures`, which runs the same bench with +report, so
+    that failed checks end the run plainly with failures = N; it still exits 1 on a crash, a hang
+    or a cut-short log. The patched copy then gave logic_bench missed, 11 (at most 0); `make
+    test-logic` still exits 1 on a failed check.
+
+### Real-number model (model/)
+
+41. **A run of the record did not repeat in the one-calibration runner** (`make record`'s first
+    form, 200 runs on the model's typical defaults: run 91 ended on code 31 in the record and on
+    32 in the runner with the offset, gap and printed seed). Causes: the record printed the
+    generator's state after the run in place of the run's seed, and it set the next run's seed
+    before the reset, so that the comparator, still running on the signal after the last DONE,
+    drew one decision's noise from it; the runner starts from reset. Fix: the run's seed printed, and the die's parameters and
+    the seed set while RST_N is low; each of the 9 runs of the first 200 whose code differs from
+    the noiseless search's then repeated its code in the runner.
+42. **Votes taken at balance could be read differently by different bits.** rtl/ristrim_cal.sv
+    fed the unregistered OUT_I into n_one, keep and TRIM. Calibration votes are taken exactly at
+    balance, where OUT can come late or change after its first edge (item 22, item 43), so one
+    late edge could be taken as 1 by n_one and as 0 by keep (n_one 0111 read as 1111 or 0000; a
+    trim bit set or cleared by a different reading of the same vote). Fix: one flop (vote_q)
+    samples OUT_I at the falling edge, and the search counts it one edge later; the decision
+    taken while a bit's 16th vote is counted used the old code and is dropped (vote_v), so a bit
+    takes 17 clocked decisions and DONE rises at falling edge 107 (was 101; limit 120). Shown
+    by the logic bench's case "vote at balance" (OUT lands on the sampling edge in 308 votes;
+    the code always follows the registered votes) and by the overdrive bench at slow_cold
+    (item 43).
+43. **At balance the decision is not final at the sampling edge** (`signoff sim
+    signoff/ristrim.toml overdrive --corner slow_cold --samples 0`, extracted core, code 32,
+    trip point -0.4609 mV found to 5 pV). Above the trip point by 3 nV to 1 uV, OUT rises
+    1.86 ns after the CLK pin and the delay no longer grows as the input shrinks (1.84 ns at
+    10 uV, 1.70 ns at 100 uV, 1.39 ns at 1 mV): the latch stage resolves on its own imbalance
+    while the first stage is still balanced. Below the trip point by 1 to 10 uV, OUT is 1 at
+    the sampling edge (5 ns) as well; at 10 uV below it is overturned later in the cycle (OUT at
+    0.45 V at 9.9 ns), and from 100 uV below it is 0 at the sampling edge. So within about
+    10 uV of the trip point OUT at the sampling edge can differ from the decision that the
+    first stage reaches later (item 22). The same run with a 100 ps maximum step gave 1.78 ns
+    and a trip point 14 uV away, and with reltol 1e-7 and vntol 1e-10 1.86 ns again: the
+    flat part is not the solver's tolerance. The registered vote (item 42) makes every bit of
+    the search use the one value that the flop took; the non-monotonic decision itself stays
+    open (signoff/pending, decision_monotonic).
+44. **Kickback leaves a decision-dependent error at the next decision** (`signoff sim
+    signoff/ristrim.toml kickback --corner tt --samples 0`, extracted core, code 32, the
+    specification's 1 kOhm source). A decision kicks the input pins by about 42 mV
+    (differential peak, 49 mV at the comparator's inputs); at the next rising edge
+    +232 uV is left after a 1 and -226 uV after a 0 (at -20 mV, +20 mV and 0 mV input). The
+    residue follows the previous decision, so it acts as a hysteresis of about 0.23 mV through a
+    1 kOhm source: a SAR converter sees it as a code-dependent error of the next bit. Not a
+    row of the specification; stated in the datasheet for converter designers. Probable cause,
+    not simulated apart: the precharge edge swings the decided node by the supply through the
+    input pair's gate-drain capacitance, and 1 kOhm with the input's capacitance settles it with
+    about 0.5 ns (the residue's size), 2.5 ns before the next decision.
+
+### Flow (flow/)
+
+46. **Detailed routing took 519 s of a 563 s flow** and sat at four met3 spacing violations for
+    about 30 iterations before it cleared them. Cause: the pin placer put TRIM[0] and TRIM[2] on
+    met3 at the right edge, beside the via stack of a met4 power strap (VDD). Fix: pins on the
+    top and bottom edges only (PLACE_PINS_ARGS `-exclude left:* -exclude right:*`, met2):
+    routing 27 s, 0 violations, the whole flow about 105 s on 2 threads.
+47. **No slack per corner from the flow's report.** The final report gives one worst setup slack
+    over both corners, and this OpenROAD's report_worst_slack takes no corner (STA-0562). Fix:
+    flow/final_slack.tcl (POST_FINAL_REPORT_TCL) writes `report_checks -scenes CORNER -format
+    slack_only` for each corner and delay into 6_corner_slack.rpt; flow/flow_figures.py takes the
+    worst of it and fails unless it equals the final report's worst setup slack.
+48. **CMP_EN changed 0.28 ns after the next rising edge at the slow corner**, a runt CK at the
+    clock driver. Cause: the tree builder balanced the ungated registers (synchronisers, CMP_EN)
+    against the search registers behind the clock gate with two delay buffers, 1.6 ns of latency
+    where 0.7 ns would do. Fix: CTS_ARGS with `-no_insertion_delay`: CMP_EN 0.35 ns before the
+    edge (slack +0.25 ns), hold repaired with margin across the skew between the two branches.
+49. **The search registers' outputs reached the pins after the next rising edge at the slow
+    corner** (setup -2.33 ns). Cause: the RTL left half a period from the falling edge to the
+    next decision, and at ss, 1.60 V, -40 C the clock gate and its tree take 1.7 ns, the
+    flip-flops 0.9-1.3 ns and the port buffer 0.3 ns; TRIM and CAL need 1.5 ns of lead
+    (trimlate bench: a code change 1.07 ns before the edge moves the trip point by 0.93 mV at
+    slow_cold, 1.57 ns by 0.08 mV; doc/design.md, Calibration logic through the flow). No flow
+    setting closes it (without any tree the lead would be 0.3-0.8 ns). The channel bench did
+    not show it, since its logic's outputs change about 0.1 ns after the falling edge. Fix: the
+    logic drops the first decision after a change of TRIM or CAL (fresh_q), so each counted
+    vote comes a whole period or more after its code; DONE waits for the decision a period after
+    CAL fell (DONE at falling edge 113, was 107); SR_RST moved to the ungated clock; the SDC
+    gives TRIM, CAL and DONE two-period paths. `make flow`: setup 0.13 ns (slow; fast 1.31 ns),
+    hold 0.18 ns, no route violation.
 
 ### Model bench (benches/model_bench.py)
 
@@ -424,6 +512,61 @@ mV; final 0.23 mV. At fast_hot (final) the switches' share is under 0.05 mV.
 Target met with attempt 3 (the record above): mean +- 3 sigma within -1.70 to +0.53 mV at every run, worst
 sample 1.25 mV.
 
+## Residual offset over noisy calibrations (make record)
+
+The **model's** record, not a transistor run: model/ristrim_model.sv (a real-number comparator
+around rtl/ristrim_cal.sv, the logic itself) runs 2000 calibrations at each corner, each on a die
+of its own seed (offset and gap drawn from a normal distribution) and with that seed's noise,
+and beside each the noiseless search of the same die. Command: `make record` (RECORD_RUNS =
+2000; one vvp a corner, build/record/CORNER.txt, then `python3 benches/model_record.py
+build/record/tt.txt build/record/slow_cold.txt build/record/fast_hot.txt`): 23 s wall on one
+core. Each run line can be repeated alone by `vvp -n build/model/ristrim_model_cal.vvp` with
+its offset_mv, gap_mv and seed and the corner's weights and noise.
+
+| Corner | Offset mean, sigma, mV | Gap mean, sigma, mV | Noise, uV | Step, mV | Delay, ns | Seeds |
+|---|---|---|---|---|---|---|
+| tt | +0.372, 2.511 | +0.031, 0.117 | 178 | 0.927 | 0.976 | 100001-102000 |
+| slow_cold | +0.297, 3.650 | -0.023, 0.131 | 139 | 0.653 | 1.377 | 200001-202000 |
+| fast_hot | +0.469, 2.521 | -0.014, 0.132 | 229 | 1.098 | 0.801 | 300001-302000 |
+
+Sources: the offset from the `make mc` offset record (100 samples, schematic core; Mismatch
+depth); the gap from the `make mc` calgap record of the same corner: its sigma the record's
+variance less the quantisation's, its mean the record's mean less the quantisation's -step/2,
+with the sign of the model (gap = calibration trip minus signal trip, so gap mean = -mean -
+step/2, steps 0.96 / 0.73 / 1.20 mV of that record); the noise from the noise bench (.noise
+estimate, extracted first stage; README, Results); the step from the trim bench on the extracted
+core, the middle of its printed average and major carries (0.922-0.931 / 0.644-0.662 /
+1.093-1.103 mV), with binary weights w_i = step x 2^i (the carries, within 3 % of each other,
+taken equal to the step); the delay from the delay bench. The record's generator of seeds gives each
+run's die and noise from its seed scattered over the generator's cycle.
+
+| Corner | Runs | Noise, uV | Step, mV | Mean, mV | Sigma, mV | 99.9 % of abs, mV | Worst, mV | Above 2 mV | Code differs | Excess 99.9 %, mV | Excess worst, mV | Noiseless 99.9 % of abs, mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2000 | 178 | 0.927 | -0.511 | 0.300 | 1.240 | -1.262 | 0.00 % | 4.85 % | 0.097 | 0.144 | 1.211 |
+| slow_cold | 2000 | 139 | 0.653 | -0.316 | 0.232 | 0.951 | -1.051 | 0.00 % | 5.60 % | 0.087 | 0.112 | 0.881 |
+| fast_hot | 2000 | 229 | 1.098 | -0.556 | 0.354 | 1.384 | -1.402 | 0.00 % | 5.60 % | 0.138 | 0.181 | 1.360 |
+
+tt: vote errors' part of the residual, 99.9 % of runs, 0.097 mV: within the budget of 0.1 mV
+slow_cold: vote errors' part of the residual, 99.9 % of runs, 0.087 mV: within the budget of 0.1 mV
+fast_hot: vote errors' part of the residual, 99.9 % of runs, 0.138 mV: over the budget of 0.1 mV
+
+Residual: the signal path's trip point at the final code (signed); 99.9 %: nearest rank of its
+magnitude; excess: how far the calibration path's trip point at the final code lies beyond the
+quantisation's interval (-s, 0], the vote errors' part of the residual (0 for every noiseless
+search).
+
+Reading. No run reaches the 2 mV limit (worst -1.26 / -1.05 / -1.40 mV at tt / slow_cold /
+fast_hot) and DONE rose at falling edge 107 in all 6000 noisy runs. A vote error is common: 4.9
+to 5.6 % of the codes differ from the noiseless search's, each by one code (63 / 74 / 73 runs one
+code lower, 34 / 38 / 39 one code higher), where a trial code's trip point lay within a fraction
+of the noise of zero; such an error moves the residual past the quantisation's interval by that
+fraction only. The architecture's budget for the vote errors, 0.1 mV (Budgets, residual offset),
+holds at tt (0.097 mV in 99.9 % of runs) and slow_cold (0.087 mV) and is missed at fast_hot:
+0.138 mV in 99.9 % of runs, worst 0.181 mV (signoff/pending: vote_error_budget). The
+architecture's residual targets (1.0 mV tt, 1.35 mV corners) are passed already without noise
+by 99.9 % of runs at tt (1.211 mV noiseless) and fast_hot (1.360 mV): the quantisation of one
+step plus the gap, which the budget's split does not hold.
+
 ## Crossings of the ranges
 
 The core's benches once at each crossing, outside CI, on the schematic (with its 5 fF estimates
@@ -486,7 +629,7 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 | # | Finding | Test or run that shows it |
 |---|---|---|
 | R1 | The residual bench read a decision left over from calibration | pytest `tests/test_channel_measure.py::test_leftover_vote_then_trip_at_minus_0_52` (OUT is 1 before the ramp; known answer 0.52 mV; reading at the rising edge would give 0.48) and `::test_no_change_in_the_ramp` (no value printed); the channel bench's residual_offset rows |
-| R2 | DONE rose while OUT still held a calibration vote | logic bench `tests/logic/tb_ristrim_cal.sv` (`make test-logic`): OUT is a decision on the signal at every falling edge with DONE = 1 (1155 edges), and the DONE edge is 97 plus the idle edges; the channel bench prints cal_cycles with that edge (101) |
+| R2 | DONE rose while OUT still held a calibration vote | logic bench around the model `tests/logic/tb_ristrim_cal.sv` (`make test-logic`, signoff bench logic): OUT is a decision on the signal at every falling edge with DONE = 1 (1358 edges), DONE waits for a clocked decision on the signal when EN is low as CAL falls, and the DONE edge is 103 plus the falling edges without a decision (107 with EN high); the channel bench prints cal_cycles with that edge (101 in its last recorded run, made before the vote was registered) |
 | R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step, extracted core), and at the crossings ff/1.98 V/85 C/vcm 0.9 V (row trim_step_ff_vcm_low) and ff/1.62 V/85 C/vcm 1.1 V (row trim_step_ff_low_supply), where the step is largest; slow_cold at vcm 1.1 V once outside CI (Crossings of the ranges, a) |
 | R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
 | R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's five decks (benches/model/) each print a fingerprint of the draw, the input pair's mean delvto on CINP less that on CINN, and benches/model_bench.py exits 1, with no code_diff_lsb, if two differ by more than 0.1 uV: pytest `tests/test_model_bench.py::test_a_reordered_deck_fails` (the recorded delay deck of tt seed 1 with the fixture before the analog top, 1470.83 uV, against 1533.47 uV in the other four decks) and `::test_end_to_end_reordered_deck_fails` (exit 1). Real run: the delay deck that the bench wrote for tt sample 1 (`signoff sim signoff/ristrim.toml model --corner tt --samples 2`), with `xfix` moved before `xdut` and run by `ngspice -b` in that folder, gave fingerprint 1470.83 uV and delays 0.948 / 0.932 ns, against 1533.47 uV and 0.873 / 1.756 ns as written: another die |
@@ -496,6 +639,7 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 ## Second review of the plan
 
 Its cases and what was done with each are in doc/design_review.rst: case 1 (the model's
-noisy-calibration record and the vote-error budget) held by calculation and waits for the model
-(signoff/pending); case 2 (OUT stale after EN restarts the comparator) held, and the latency,
+noisy-calibration record and the vote-error budget) held by calculation; the model's record is
+now made (Residual offset over noisy calibrations): the budget holds at tt and slow_cold and is
+missed at fast_hot (signoff/pending: vote_error_budget); case 2 (OUT stale after EN restarts the comparator) held, and the latency,
 three rising edges at worst, is stated in the logic and checked by its bench.

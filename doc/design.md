@@ -216,25 +216,34 @@ precharge), so the state after reset never comes from an operating point.
 ## Calibration logic
 
 Every register of rtl/ristrim_cal.sv works on the falling edge of CLK. The comparator decides
-at a rising edge when CMP_EN is high; OUT carries that decision within 1.5 ns, and the logic
-samples it at the next falling edge, half a period later, and changes TRIM there, while the
-comparator precharges. So every vote is a decision taken with the code on TRIM, and a vote is
-counted only when CMP_EN was high during the high phase just before the falling edge (CMP_EN
-changes only at falling edges, so its value at a falling edge says whether the rising edge
-before it clocked the comparator).
+at a rising edge when CMP_EN is high; OUT carries that decision within 1.5 ns, and one flop of the
+logic (vote_q) registers it at the next falling edge, half a period later, while the comparator
+precharges. The search counts the registered vote one falling edge later, so the vote counter,
+the majority and the kept bit all read that one flop and never OUT itself: a decision that lands
+on OUT at the sampling edge is read one way or the other, but once. A decision is counted only
+when CMP_EN was high during the high phase just before the falling edge that registered it
+(CMP_EN changes only at falling edges, so its value at a falling edge says whether the rising
+edge before it clocked the comparator).
 
 **Search.** The code is 100000 (32) after reset. For bit 5 down to 0, the logic sets the bit,
-takes 16 votes, keeps the bit if at least 9 are 1 (the trip point is still below zero) and
-clears it otherwise; a tie of 8 clears it. TRIM changes at the falling edge of the 16th vote, so
-the next rising edge already uses the next trial code. CAL falls at the falling edge of the 96th
-vote (the code is frozen); DONE rises at the falling edge after the first clocked decision on the
-signal, so OUT holds a decision on the signal at every falling edge with DONE = 1.
+counts 16 registered votes, keeps the bit if at least 9 are 1 (the trip point is still below
+zero) and clears it otherwise; a tie of 8 clears it. TRIM changes at the falling edge that counts
+the 16th vote; by then the comparator has taken a 17th decision with the old code, which that
+edge registers and the search drops (vote_v). The decision at the next rising edge, half a
+period after TRIM changed, is dropped too (fresh_q): TRIM and CAL reach the analog top up to
+0.9 ns after that edge at the flow's slow corner, and a code change needs about 1.5 ns of lead
+(the flow section below), so every counted vote is a decision taken a whole period or more after
+its code was set. Bit 5 takes 17 clocked decisions and bits 4 to 0 take 18. CAL falls at the
+falling edge that counts the 96th vote (the code is frozen); the decision half a period later is
+again dropped, and DONE rises at the falling edge after the next clocked decision on the signal,
+so OUT holds a decision on the signal at every falling edge with DONE = 1.
 
 **Timing from reset release**, with EN high: falling edges 1 and 2 release the reset
 synchroniser, 3 and 4 pass EN through its synchroniser (CMP_EN rises and SR_RST falls at edge
-4), edges 5 to 100 count the 96 votes (CAL falls at edge 100), and DONE rises at edge 101: 100 to
-101 periods after RST_N rises, against the limit of 120 cycles. Every falling edge with CMP_EN
-low adds one.
+4), edges 5 to 111 register the 107 decisions taken with CAL = 1 (CAL falls at edge 111), and
+DONE rises at edge 113: 112 to 113 periods after RST_N rises, against the limit of 120 cycles.
+Every falling edge with CMP_EN low adds one, except one at which a bit's 16th vote is counted
+(the decision that it would drop was not taken).
 
 **EN restart.** CMP_EN follows EN through a two-flop synchroniser, so it rises at the second
 falling edge after EN rises, and the first rising edge that clocks the comparator is the third
@@ -247,8 +256,9 @@ three-edge rule says when that decision is fresh after EN restarts the comparato
 gives TRIM = 32, DONE = 0, CAL = 1, CMP_EN = 0 and SR_RST = 1. EN low stops the comparator in
 precharge and pauses the search, which resumes where it stopped. SR_RST falls when the comparator
 first runs (at the same edge as CMP_EN, since both take the first stage of the EN synchroniser)
-and stays low until the next reset. After DONE the search's clock is gated off until the next
-reset; the reset and EN synchronisers keep CLK. RST_N and EN are asynchronous, and their paths
+and stays low until the next reset; like CMP_EN it is a flop on the ungated clock, so it reaches
+the SR latch before the rising edge whose decision it frees. After DONE the search's clock is
+gated off until the next reset; the reset and EN synchronisers keep CLK. RST_N and EN are asynchronous, and their paths
 into the synchronisers' first flops are not timed.
 
 **Clock gate.** The search registers take the rising edge of gclk_b = not CLK and gate_q, where
@@ -263,6 +273,95 @@ clock, which may stand in its place.
 Icarus's shim reports a time-reversal error whenever ngspice backs up a rejected step by more
 than one precision tick after the logic has advanced, and at 1 ps that happened in 4 of 24
 channel runs. The logic has no delays, so its function does not depend on the precision.
+
+## Real-number model
+
+model/ristrim_model.sv is the channel at its pins (VIN, VCM, CLK, EN, RST_N in; OUT, DONE, TRIM
+out) for Icarus: the calibration logic itself, rtl/ristrim_cal.sv, around a comparator of real
+numbers. The trip point of code c is offset_mv + sum_i w_i (c_i - b_i(32)), with the offset at
+the reset code and the weight of each bit, so measured major carries enter as they are. At each
+rising edge with CMP_EN high the model decides d = (v - trip(TRIM) + n) > 0, where v is the
+input in mV on the signal and -gap_mv in calibration (gap: the calibration path's trip point
+less the signal path's at the same code), and n a normal draw of noise_uv from a seeded
+generator, so one seed gives one run. OUT takes d delay_ns later, as the SR latch would, holds
+between decisions, and SR_RST clears it at once. Every parameter is a plusarg with a typical
+default (`make model`; README, Commands). The logic bench (tests/logic) runs the logic inside
+the model, and `make record` runs the model over many seeded noisy calibrations (DESIGN-NOTES,
+Residual offset over noisy calibrations).
+
+## Calibration logic through the flow
+
+`flow/run.sh` (`make flow`) takes rtl/ristrim_cal.sv through the stock OpenROAD flow under
+`$FLOW_HOME` on sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock
+tree, routing, the final report with extraction, and the flow's KLayout DRC on the final GDS.
+Everything it writes lies under build/flow/. flow/flow_figures.py then reads the flow's reports
+and prints the flow bench's figures (signoff/ristrim.toml, bench flow): route_violations (the
+detailed router's last count plus the DRC count), setup_slack_ns and hold_slack_ns (the worst
+path group at either corner, routed and extracted), and each part. A missing report, an
+unparsed line or a failed step makes it exit non-zero.
+
+**Settings** (flow/config.mk, flow/ristrim_cal.sdc):
+
+| Setting | Value | Why |
+|---|---|---|
+| CORNERS | slow: ss_n40C_1v60, fast: ff_n40C_1v95 | the kit's Liberty at the supply's ends, each beyond the -20 to 85 C range; the flow repairs both. At 1.60 V the cold ss library is the slower (flip-flop clock-to-Q 3.6 % above ss_100C_1v60) |
+| Derate | set_timing_derate -early 0.95 -late 1.05 | the specification's 5 %, cells and nets, at both corners; the flow's write_sdc keeps it in every stage's SDC |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold repair with margin at both corners; SETUP_SLACK_MARGIN 0.05 ns |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | after the tree: clock_tree_built set, the SDC sourced again (its path as RISTRIM_SDC, since the CTS stage unsets SDC_FILE), which then propagates the clock, then repair_timing and detailed placement |
+| CTS_ARGS | the stock arguments and -no_insertion_delay | latency balancing delayed the ungated registers to the gated ones' 1.7 ns, which put CMP_EN after the next rising edge at slow |
+| PLACE_PINS_ARGS | pins on the top and bottom edges | met3 pins at the sides met the power grid's via stacks and held the router for 8.5 minutes |
+| POST_FINAL_REPORT_TCL | flow/final_slack.tcl | the worst slack of each path group at each corner (report_worst_slack has no corner option) |
+
+**Clock gate.** Yosys maps the RTL's latch and AND as they are: sky130_fd_sc_hd__dlxtp_1
+(transparent while CLK is high) and a nor2b_1 whose output gclk_b clocks the 25 search
+registers. OpenSTA checks the gate itself (path group "gated clock": setup 1.85 ns, hold 5.15 ns),
+and the tree builder treats gclk_b as a clock net of its own behind the gate.
+
+**Ports.** Every port is timed against the CLK pin, which also clocks the analog top through
+its clock driver, so the logic's clock tree is delay that the outputs must absorb.
+
+| Port | Constraint | From |
+|---|---|---|
+| OUT_I | input -max 1.5 ns, -min 0 after the rising edge | architecture, Timing inside a cycle |
+| TRIM[5:0] | output -max 1.5 ns before the rising edge, two-period path | trimlate bench (below); the logic drops the decision half a period after a change |
+| CAL | output -max 1.5 ns, two-period path | front end bench: 0.045 mV after 1.71 ns at slow_cold with tau 0.355 ns, so about 1.45 ns for the 0.1 mV row; DONE waits for the decision a period after CAL fell |
+| CMP_EN | output -max 0.1 ns | the clock driver's gate (architecture, Budgets: 0.1 ns) |
+| SR_RST | output -max 0 | released by the rising edge whose decision it frees (a flop on the ungated clock) |
+| DONE | output -max 0.5 ns, two-period path | a flag that rises once, taken through the converter's synchroniser (interface notes) |
+| RST_N, EN | set_max_delay 5 ns -ignore_clock_latency, no hold | asynchronous, each into a two-flop synchroniser |
+
+**TRIM's lead.** The trimlate bench (benches/trim_late.sp, no row) changes the code between 31
+and 32, every bit at once, a set time before the single decision of the offset bench's frame,
+and finds the trip point against a change 2.3 ns before it. At slow_cold (`signoff sim
+signoff/ristrim.toml trimlate --corner slow_cold --samples 0 --at tlead=T`, extracted core), with
+the lead measured at the pins:
+
+| Lead before the edge | 31 to 32 | 32 to 31 |
+|---|---|---|
+| 2.07 ns | -0.006 mV | 0.000 mV |
+| 1.57 ns | -0.079 mV | +0.003 mV |
+| 1.07 ns | -0.93 mV | -0.006 mV |
+| 0.57 ns | -12.6 mV | -0.064 mV |
+
+At 1.05 ns the error is -0.17 mV at tt and -0.10 mV at fast_hot. The kick of a code change on
+FN and FP must be recharged by the precharge devices before the decision; the channel bench,
+whose logic outputs change about 0.1 ns after the falling edge, never tests this.
+
+**Results** (`make flow`, 102 s on 2 threads; figures from flow/flow_figures.py):
+
+| Figure | Limit | Result | |
+|---|---|---|---|
+| Route violations (router and DRC) | 0 | 0 (0 and 0) | met |
+| Setup slack, worst corner | >= 0 | 0.13 ns (slow; fast 1.31 ns) | met |
+| Hold slack, worst corner | >= 0 | 0.18 ns (fast; slow 0.23 ns) | met |
+
+The first form of the logic missed setup by 2.33 ns at the slow corner: the search registers'
+outputs reached the pins 2.9 to 3.4 ns after the falling edge (1.7 ns of clock through the gate
+and its tree, 0.9 to 1.3 ns of clock-to-Q, 0.3 ns of port buffer), after the next rising edge,
+where TRIM and CAL need 1.5 ns of lead; even without any tree the lead would have been 0.3 to
+0.8 ns. The logic now drops the decision half a period after a change of TRIM or CAL and the
+SDC gives TRIM, CAL and DONE two-period paths; SR_RST moved to the ungated clock (DESIGN-NOTES,
+Flow).
 
 ## Layout of the core
 
@@ -326,7 +425,7 @@ with those parameters and the sample's seed for its noise.
 | gap | the noiseless search with CAL = 1 (one decision a bit, as the calgap bench), then at its code c the trip point of the calibration path and of the signal path | gap_mv = calibration trip(c) - the model's trip(c) |
 | delay | the delay bench's last transient at trip(32) + 1 mV, then - 1 mV | delay_ns, the worse of the two edges; the rising edge's where the first decision falls back within its cycle |
 | noise | the noise bench's method on this sample's analog top | noise_uv, an estimate from .noise |
-| channel | the channel bench's circuit and logic (d_cosim) from reset to 560 ns | the transistor code, one period after DONE |
+| channel | the channel bench's circuit and logic (d_cosim) from reset to 590 ns | the transistor code, one period after DONE |
 
 **Trip searches.** Each trial is one decision from the operating point (5 ns, one rising edge
 at 2.5 ns, OUT read at 4.9 ns) at reltol 1e-5 and a 100 ps maximum step, the input stepped by

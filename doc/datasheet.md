@@ -1,0 +1,134 @@
+# ristrim: self-calibrating comparator channel, SKY130
+
+ristrim is one comparator channel for the column-parallel SAR converters of an image sensor. A
+double-tail dynamic comparator decides at each rising edge of a 200 MHz clock; at start-up a
+6-bit trim array on its intermediate nodes is set by an on-chip binary search with a 16-decision
+majority vote on each bit, with both inputs at the common mode, and the code is then held until
+the next reset. The residual offset after calibration, not the comparator's untrimmed offset,
+sets the converter's dark floor.
+
+Every figure below names the run that made it and says whether it comes from the **schematic**
+(front end, clock driver, SR latch: junction areas and estimated wire loads), the **extracted**
+core (the drawn comparator core, capacitance extracted by Magic) or the **model** (the
+real-number SystemVerilog model with parameters from the benches). Corners: tt (tt, 1.8 V,
+27 C, vcm 1.0 V), slow_cold (ss, 1.62 V, -20 C, vcm 0.9 V), fast_hot (ff, 1.98 V, 85 C, vcm
+1.1 V).
+
+## Block diagram
+
+```
+             VCM ─────────────┐
+INP ──1k──┐                   │ CAL (inputs to VCM)
+INN ──1k──┤  ristrim_frontend ├─ CINP/CINN ─┐
+          └───────────────────┘             │            TRIM[5:0]
+CLK ──┬─ ristrim_clkdrv ── CK, CKB ──────── ristrim_core ───────────────┐
+      │      ▲ CMP_EN                       │ OUTP/OUTN                 │
+EN ───┤      │                        ristrim_srlatch ── OUT ───────────┼──► OUT
+RST_N─┤  ristrim_cal (SystemVerilog, negedge CLK) ◄── OUT (decision)    │
+      └─►  binary search, 16-vote majority ── TRIM[5:0], CAL, CMP_EN, SR_RST
+                                          ──► DONE, TRIM[5:0] (outputs)
+```
+
+| Block | Source | Job |
+|---|---|---|
+| Front end | analog/ristrim_frontend.sp | signal switches INP→CINP, INN→CINN; calibration legs VCM→CINP, VCM→CINN while CAL = 1 |
+| Clock driver | analog/ristrim_clkdrv.sp | CK = CLK and CMP_EN (glitch-free), CKB its complement |
+| Comparator core | analog/ristrim_core.sp, layout/ristrim_core.py | double-tail comparator with control transistors and switches under the input pair; trim array on FN/FP; latch stage |
+| SR latch | analog/ristrim_srlatch.sp | holds the decision through precharge; SR_RST clears it |
+| Calibration logic | rtl/ristrim_cal.sv | reset and EN synchronisers, binary search, registered vote, clock gate, DONE |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| INP, INN | in | vcm ± 40 mV | differential signal, from a 1 kOhm source in each leg |
+| VCM | in | 0.9-1.1 V | common mode from a reference, 200 Ohm a channel |
+| CLK | in | VDDD | 200 MHz clock; the comparator decides at its rising edge |
+| EN | in | VDDD | comparator enable, asynchronous (synchronised inside); low stops the comparator in precharge and pauses the search |
+| RST_N | in | VDDD | reset, active low, asynchronous assert, synchronous release; starts a calibration |
+| OUT | out | VDDA | the decision: 1 when INP - INN is above the trip point; valid 1.5 ns after the rising edge |
+| DONE | out | VDDD | 1 once the code is final and OUT is a decision on the signal |
+| TRIM[5:0] | out | VDDD | the trim code, offset binary |
+| VDDA, VSSA | supply | 1.62-1.98 V | analog supply and ground |
+| VDDD, VSSD | supply | = VDDA | logic supply (one supply on two pins) |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDDA = VDDD | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Input common mode | 0.9 to 1.1 V |
+| Clock | 200 MHz, 50 ps edges at the pin (through a clock buffer) |
+| Signal source | 1 kOhm in each leg |
+| VCM source | 200 Ohm a channel, held at the clock rate |
+| OUT load | a flip-flop's D input and 10 fF of wire |
+
+## Calibration sequence and timing
+
+After RST_N rises (with EN high), the logic counts falling clock edges:
+
+| Falling edge after reset release | Event |
+|---|---|
+| 1, 2 | reset synchroniser releases |
+| 3, 4 | EN synchroniser: CMP_EN rises and SR_RST falls at edge 4 |
+| 5 to 106 | six bits, 17 clocked decisions each: each vote is registered at the falling edge after its decision and counted one edge later; the decision taken while a bit's 16th vote is counted still used the old code and is dropped |
+| 106 | CAL falls: the code is frozen, the inputs go to the signal |
+| 107 | DONE rises: OUT holds the first decision on the signal |
+
+So DONE rises 106 to 107 periods after RST_N rises (limit 120); every falling edge with EN low
+adds one. The code starts at 32 (100000); bit 5 down to bit 0 is set, tried with 16 votes, kept
+if at least 9 are 1 (the trip point is still below zero) and cleared otherwise (a tie of 8
+clears). DONE never falls and TRIM never changes until the next reset. During calibration OUT
+carries the votes. In reset OUT = 0, DONE = 0 and TRIM = 32.
+
+**The registered vote.** Calibration votes are taken at balance, where a decision can come late
+(see the delay against overdrive below). One flop samples OUT at the falling edge, and the
+search counts that flop, so the count, the keep decision and TRIM all follow one reading of a
+late edge.
+
+**EN.** EN low stops the comparator in precharge (no current) and pauses the search. After EN
+rises, CMP_EN follows through a two-flop synchroniser; OUT is the signal's from the falling edge
+that follows the third rising edge after EN rose at worst.
+
+## Trim transfer
+
+The trim array moves gate capacitance between the intermediate nodes FN and FP. The signal trip
+point at code c is
+
+    V_trip(c) = V_os + s · (c - 31.5)
+
+where s is the trim step and V_os the offset with the array balanced (midway between codes 31
+and 32). Code 32, the reset code, sits half a step above V_os (the offset bench's figure,
+offset_mv, is V_trip(32) = V_os + s/2), and the range is ±31.5 steps. The search ends on the
+largest code whose trip point lies below zero, so the residual offset lies in (-s, 0] before
+noise and the calibration-to-signal gap.
+
+![trip point against code](trip_vs_code.png)
+
+## Results
+
+RESULTS
+
+## Delay against overdrive
+
+![delay against overdrive](delay_vs_overdrive.png)
+
+OVERDRIVE
+
+## Kickback at the inputs
+
+KICKBACK
+
+## Mismatch and calibration records
+
+MC_RECORD
+
+## Layout of the core
+
+![ristrim_core layout](ristrim_core_layout.png)
+
+The core is drawn by layout/ristrim_core.py (klayout.db): a common-centroid input pair with
+dummies and a guard ring, mirrored PMOS and latch devices, and the FN and FP trim rows mirrored
+with end dummies, each binary weight made of separate unit devices. The picture is drawn from the
+GDS by layout/ristrim_core_png.py.
