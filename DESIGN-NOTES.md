@@ -429,14 +429,15 @@ the run is named with each.
     message in any deck's log.
 41. **The transistor code was one below the noiseless search's code** (tt and slow_cold, sample
     1: 30 against 31, 34 against 35; `signoff sim signoff/ristrim.toml model --corner C
-    --samples 2`). The channel's 17 votes at code 31 (tt) were all 0, where one decision from the
+    --samples 2`). The channel's 17 votes at code 31 (tt, logic of DONE at edge 107) were all 0, where one decision from the
     operating point gives 1 (calibration trip -0.207 mV at 31). Cause: a memory of the last
     decision. Eight decisions at a fixed input (tt, seed 1, a deck outside the bench): the first
     turns at about -0.2 mV, the later ones between 0 and +0.2 mV, in both paths at code 31; trips
     with the second of two decisions read moved by +0.14 mV at code 32, +0.89 mV at code 0 and
     -0.29 mV at code 48. Not fixed: the bench measures first decisions, as the trim and calgap
     benches do; the model has no memory term, and the difference stays within the 1 LSB of
-    model_agreement in the runs so far (signoff/pending, decision_memory).
+    model_agreement in the runs so far, with the logic of DONE at edge 107 and at edge 113
+    alike (signoff/pending, decision_memory).
 42. **The model bench found no delay at slow_cold, seed 4: delay_fall = -2.18 ns**
     (`signoff sim signoff/ristrim.toml model --corner slow_cold --samples 4`). Cause: the
     decision at trip + 1 mV rose 1.37 ns after its clock edge and fell back 2.82 ns after it,

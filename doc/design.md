@@ -475,8 +475,9 @@ and -0.29 mV at code 48. So where the calibration trip at c lies just below zero
 votes clear the bit that the single decision keeps, and the transistor code is one lower than the
 model's (tt and slow_cold, sample 1). The model has no memory term.
 
-**Results** (`signoff sim signoff/ristrim.toml model --corner C --samples 4 -j 3`; core
-extracted, front end, clock driver and SR latch schematic; codes as transistor / model):
+**Results** (`signoff sim signoff/ristrim.toml model --corner C --samples 4 -j 3`, with the
+logic that raises DONE at falling edge 113; core extracted, front end, clock driver and SR latch
+schematic; codes as transistor / model):
 
 | Corner | Seed 1 | Seed 2 | Seed 3 | Seed 4 | code_diff_lsb |
 |---|---|---|---|---|---|
@@ -484,9 +485,12 @@ extracted, front end, clock driver and SR latch schematic; codes as transistor /
 | tt | 30 / 31 | 32 / 32 | 32 / 32 | 32 / 32 | 1, 0, 0, 0 |
 | fast_hot | 31 / 31 | 32 / 32 | 32 / 32 | 32 / 32 | 0, 0, 0, 0 |
 
-Seed 1's parameters (slow_cold / tt / fast_hot): offset_mv -2.061 / 0.791 / 0.479, w0_mv 0.652 /
-0.931 / 1.117, w5_mv 20.68 / 29.45 / 35.30, gap_mv 0.101 / 0.077 / 0.082, noise_uv 146.8 / 184.5 /
-236.4, delay_ns 1.368 / 1.756 / 0.905. One sample took 126 to 176 s of CPU with three samples
-running at once on the shared machine (load 4 to 8 on 8 cores), and 130 and 144 s at tt with
-two: the channel deck 75 to 113 s, trips 29 to 47 s, gap 12 to 20 s, delay 2 to 4 s, noise 1 to
-2 s. signoff's `--samples` takes 0 or at least 2, so no single-sample run was made.
+The same runs with the earlier logic (DONE at edge 107) gave the same codes. Seed 1's parameters
+(slow_cold / tt / fast_hot): offset_mv -2.061 / 0.791 / 0.479, w0_mv 0.652 / 0.931 / 1.117,
+w5_mv 20.68 / 29.45 / 35.30, gap_mv 0.101 / 0.077 / 0.082, noise_uv 146.8 / 184.5 / 236.4,
+delay_ns 1.368 / 1.756 / 0.905. At slow_cold, seed 4, the decision at trip + 1 mV fell back
+2.82 ns after its clock edge, so delay_ns is the rising edge's there (design notes, item 42).
+One sample took 118 to 126 s of CPU at slow_cold, 140 to 155 s at tt and 125 to 140 s at
+fast_hot, with three samples running at once on the shared machine: the channel deck 72 to 93 s,
+trips 29 to 43 s, gap 11 to 16 s, delay about 2 s, noise about 1 s. signoff's `--samples` takes 0
+or at least 2, so no single-sample run was made.
