@@ -429,8 +429,8 @@ the run is named with each.
     message in any deck's log.
 41. **The transistor code was one below the noiseless search's code** (tt and slow_cold, sample
     1: 30 against 31, 34 against 35; `signoff sim signoff/ristrim.toml model --corner C
-    --samples 2`). The channel's 17 votes at code 31 (tt, logic of DONE at edge 107) were all 0, where one decision from the
-    operating point gives 1 (calibration trip -0.207 mV at 31). Cause: a memory of the last
+    --samples 2`). The channel's 17 votes at code 31 (tt, logic of DONE at edge 107) were all
+    0, where one decision from the operating point gives 1 (calibration trip -0.207 mV at 31). Cause: a memory of the last
     decision. Eight decisions at a fixed input (tt, seed 1, a deck outside the bench): the first
     turns at about -0.2 mV, the later ones between 0 and +0.2 mV, in both paths at code 31; trips
     with the second of two decisions read moved by +0.14 mV at code 32, +0.89 mV at code 0 and
