@@ -63,15 +63,16 @@ let ods[13] = 3e-4
 op
 let vth = v(vdda)/2
 destroy
-* trip point at code 32: the ends, then 34 halvings (5 pV), one decision a trial read at 9.9 ns
+* trip point at code 32: the ends, then 34 halvings (5 pV); one decision a trial (rising edge at
+* 2.5 ns), read at 7.4 ns, before the next rising edge
 alter Vdp dc = lo/2
 alter Vdn dc = lo/2
-tran 20p 10n
+tran 20p 7.4n
 let dlo = v(out)[length(v(out))-1]
 destroy
 alter Vdp dc = hi/2
 alter Vdn dc = hi/2
-tran 20p 10n
+tran 20p 7.4n
 let dhi = v(out)[length(v(out))-1]
 destroy
 if (dlo < vth) & (dhi > vth)
@@ -79,7 +80,7 @@ if (dlo < vth) & (dhi > vth)
     let x = (lo + hi)/2
     alter Vdp dc = x/2
     alter Vdn dc = x/2
-    tran 20p 10n
+    tran 20p 7.4n
     if v(out)[length(v(out))-1] > vth
       let hi = x
     else
@@ -101,24 +102,24 @@ if (dlo < vth) & (dhi > vth)
 * above the bracket's upper end by od: one decision, OUT rises
       alter @Vqp[pulse] = [ $&h $&h 5n 50p 50p 4.95n 10n ]
       alter @Vqn[pulse] = [ $&h $&h 5n 50p 50p 4.95n 10n ]
-      tran 20p 10n
+      tran 20p 7.4n
       meas tran tr trig v(clk) val=$&vth rise=1 targ v(out) val=$&vth rise=1
       meas tran os find v(out) at=5n
-      meas tran of find v(out) at=9.9n
+      meas tran of find v(out) at=7.35n
       let tr = tr*1e9
       let x = od*1e3
       echo "overdrive: od_mv = $&x rise_ns = $&tr"
-      echo "balance: above by $&x mV: OUT $&os V at the sampling edge (5 ns), $&of V at 9.9 ns"
+      echo "balance: above by $&x mV: OUT $&os V at the sampling edge (5 ns), $&of V at 7.35 ns"
       destroy
 * below the bracket's lower end by od: OUT at the sampling edge and at the end
       alter Vdp dc = lo/2
       alter Vdn dc = lo/2
       alter @Vqp[pulse] = [ -$&h -$&h 5n 50p 50p 4.95n 10n ]
       alter @Vqn[pulse] = [ -$&h -$&h 5n 50p 50p 4.95n 10n ]
-      tran 20p 10n
+      tran 20p 7.4n
       meas tran os find v(out) at=5n
-      meas tran of find v(out) at=9.9n
-      echo "balance: below by $&x mV: OUT $&os V at the sampling edge (5 ns), $&of V at 9.9 ns"
+      meas tran of find v(out) at=7.35n
+      echo "balance: below by $&x mV: OUT $&os V at the sampling edge (5 ns), $&of V at 7.35 ns"
       alter Vdp dc = hi/2
       alter Vdn dc = hi/2
     else

@@ -363,30 +363,33 @@ the run is named with each.
     the code always follows the registered votes) and by the overdrive bench at slow_cold
     (item 43).
 43. **At balance the decision is not final at the sampling edge** (`signoff sim
-    signoff/ristrim.toml overdrive --corner slow_cold --samples 0`, extracted core, code 32,
-    trip point -0.4609 mV found to 5 pV). Above the trip point by 3 nV to 1 uV, OUT rises
-    1.86 ns after the CLK pin and the delay no longer grows as the input shrinks (1.84 ns at
-    10 uV, 1.70 ns at 100 uV, 1.39 ns at 1 mV): the latch stage resolves on its own imbalance
-    while the first stage is still balanced. Below the trip point by 1 to 10 uV, OUT is 1 at
-    the sampling edge (5 ns) as well; at 10 uV below it is overturned later in the cycle (OUT at
-    0.45 V at 9.9 ns), and from 100 uV below it is 0 at the sampling edge. So within about
-    10 uV of the trip point OUT at the sampling edge can differ from the decision that the
-    first stage reaches later (item 22). The same run with a 100 ps maximum step gave 1.78 ns
-    and a trip point 14 uV away, and with reltol 1e-7 and vntol 1e-10 1.86 ns again: the
-    flat part is not the solver's tolerance. The registered vote (item 42) makes every bit of
-    the search use the one value that the flop took; the non-monotonic decision itself stays
-    open (signoff/pending, decision_monotonic).
+    signoff/ristrim.toml overdrive --corner C --samples 0`, extracted core, code 32, the first
+    decision after the SR latch's reset, trip point found to 5 pV, 20 ps maximum step). At
+    slow_cold the decision becomes metastable: 3 nV above the trip point OUT rises 2.85 ns after
+    the CLK pin (2.80 ns at 100 nV, 2.70 ns at 1 uV, 2.41 ns at 10 uV, 1.87 ns at 100 uV,
+    1.41 ns at 1 mV), so within about 10 uV OUT is still 0 at the sampling edge (2.5 ns) and 1
+    later. At tt and fast_hot the latch stage resolves on its own imbalance first (OUT rises
+    0.99 and 0.85 ns after CLK whatever the input below 10 uV), and within 10 uV below the trip
+    point the first stage overturns it at the sampling edge itself: OUT 1 at the sampling edge
+    and 0 before the next decision (tt, 3 nV to 10 uV; fast_hot, 3 nV and 10 uV, with OUT at
+    1.75 V at the sampling edge for 10 uV). A first form of this bench searched the trip point of
+    the second decision of a 10 ns transient and showed a delay that stopped growing at 1.86 ns
+    at slow_cold: the first decision's kickback moves the second decision's trip point (item
+    44). Either way a calibration vote, taken at balance, can see OUT change at the sampling edge;
+    the registered vote (item 42) makes every bit of the search use the one value that the flop
+    took. The reversal itself stays open (signoff/pending, decision_monotonic).
 44. **Kickback leaves a decision-dependent error at the next decision** (`signoff sim
-    signoff/ristrim.toml kickback --corner tt --samples 0`, extracted core, code 32, the
-    specification's 1 kOhm source). A decision kicks the input pins by about 42 mV
-    (differential peak, 49 mV at the comparator's inputs); at the next rising edge
-    +232 uV is left after a 1 and -226 uV after a 0 (at -20 mV, +20 mV and 0 mV input). The
-    residue follows the previous decision, so it acts as a hysteresis of about 0.23 mV through a
-    1 kOhm source: a SAR converter sees it as a code-dependent error of the next bit. Not a
-    row of the specification; stated in the datasheet for converter designers. Probable cause,
-    not simulated apart: the precharge edge swings the decided node by the supply through the
-    input pair's gate-drain capacitance, and 1 kOhm with the input's capacitance settles it with
-    about 0.5 ns (the residue's size), 2.5 ns before the next decision.
+    signoff/ristrim.toml kickback --corner C --samples 0`, extracted core, code 32, the
+    specification's 1 kOhm source, inputs held at +20, -20 and 0 mV). A decision kicks the input
+    pins by 26 / 43 / 59 mV (differential peak, slow_cold / tt / fast_hot); at the next rising
+    edge +0.29 / +0.23 / +0.22 mV is left after a 1 and -0.29 / -0.23 / -0.21 mV after a 0
+    (at the comparator's inputs +0.36 / +0.26 / +0.24 mV). The residue follows the previous
+    decision, so it acts as a hysteresis of about 0.2-0.3 mV through a 1 kOhm source: a SAR
+    converter sees it as an error of the next bit that depends on the last. Not a row of the
+    specification; stated in the datasheet for converter designers. Probable cause, not
+    simulated apart: the precharge edge swings the decided node by the supply through the input
+    pair's gate-drain capacitance, and 1 kOhm with the input's capacitance settles it with about
+    0.5 ns (the residue's size), 2.5 ns before the next decision.
 
 ### Flow (flow/)
 
