@@ -114,11 +114,49 @@ RESULTS
 
 ![delay against overdrive](delay_vs_overdrive.png)
 
-OVERDRIVE
+Clock-to-output delay against the input's distance from the trip point, code 32, no mismatch,
+extracted core (`signoff sim signoff/ristrim.toml overdrive --corner C --samples 0`, the first
+decision after the SR latch's reset, 20 ps maximum step; the delay bench's row uses 100 ps and
+gives 1.38 ns at slow_cold). From 1 mV up, both edges are shown.
+
+| Overdrive | slow_cold, rise / fall | tt, rise / fall | fast_hot, rise / fall |
+|---|---|---|---|
+| 100 mV | 0.94 / 0.90 ns | 0.68 / 0.65 ns | 0.58 / 0.56 ns |
+| 10 mV | 1.15 / 1.14 ns | 0.82 / 0.80 ns | 0.70 / 0.69 ns |
+| 1 mV | 1.41 / 1.37 ns | 0.93 / 0.99 ns | 0.80 / 0.81 ns |
+| 100 uV | 1.87 ns | 0.98 ns | 0.84 ns |
+| 10 uV | 2.41 ns | 0.99 ns | 0.85 ns |
+| 1 uV | 2.70 ns | 0.99 ns | 0.85 ns |
+| 3 nV | 2.85 ns | 0.99 ns | 0.85 ns |
+
+**At balance.** At slow_cold the decision is metastable near the trip point, with a time
+constant of about 55 ps: within about 10 uV above the trip point OUT rises after the falling
+edge at which the logic samples it (2.5 ns). At tt and fast_hot the latch stage resolves first,
+in 0.99 and 0.85 ns whatever the input below 10 uV, and within about 10 uV below the trip point
+the first stage overturns it at the sampling edge: OUT reads 1 at the edge and 0 before the next
+decision. A converter's bit decision at such inputs is as good as either answer; the calibration,
+whose votes are all taken at balance, registers each vote in one flop, so that the count, the
+majority and the code all use the one value that the flop took (Calibration sequence above).
+These decisions at balance are the open item decision_monotonic of the project.
 
 ## Kickback at the inputs
 
-KICKBACK
+A decision kicks the input pins through the input pair's capacitances; the specification's
+1 kOhm source absorbs it. From `signoff sim signoff/ristrim.toml kickback --corner C --samples 0`
+(extracted core, code 32, input held at +20, -20 and 0 mV; the error is the pins' differential
+voltage less the source's):
+
+| | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| Peak differential kick at the pins during a decision | 26 mV | 43 mV | 59 mV |
+| Left at the next decision after a 1 / after a 0 | +0.29 / -0.29 mV | +0.23 / -0.23 mV | +0.22 / -0.21 mV |
+| The same at the comparator's inputs (after the front end) | +0.36 / -0.35 mV | +0.26 / -0.25 mV | +0.24 / -0.21 mV |
+
+The residue follows the previous decision and pushes the next one the same way: about 0.2 to
+0.3 mV of hysteresis with a 1 kOhm source. In a SAR conversion it is an error of each bit that
+depends on the bit before. It settles through the source impedance, so it should shrink with a
+lower one (not simulated here).
+The calibration's votes, all taken near balance, include it.
 
 ## Mismatch and calibration records
 
