@@ -416,10 +416,18 @@ the run is named with each.
     the mismatch of Mr, Mln and Mlp halved (4x area, without its capacitance) gave 150.5 uA
     (sample 4, 46 reversed) and 146.9 uA (sample 5, 30). Outside the core nothing was found:
     the SR latch follows OUTP and OUTN, and a later CKB, argued and not simulated, would delay
-    the latch at 1 mV as much as at balance (Mr release at the same common-mode level). Also
-    seen: sample 4, 1 mV below its trip point at tt, puts a wrong 0.9 ns pulse on OUT and its
-    last edge 1.74 ns after CLK; the delay row (1.5 ns) is run without mismatch. Open
-    (signoff/pending: idd_mismatch, decision_monotonic).
+    the latch at 1 mV as much as at balance (Mr release at the same common-mode level).
+    Reversed decisions reach the delay as well: `signoff sim signoff/ristrim.toml delay
+    --corner tt --samples 8 -j 2` gives 0.93 / 0.98 ns typical but, in 7 of 8 samples, one edge at 1.76-1.82 ns
+    (sample 2: 1.02 / 0.91 ns), against the 1.5 ns that the delay row holds without mismatch:
+    at 1 mV from the trip point OUT holds the latch's wrong decision until the first stage
+    overturns it (sample 4 in the ramp at tt: OUT up 0.86 ns and down 1.74 ns after CLK). At
+    slow_cold (`... delay --corner slow_cold --samples 8 -j 2`) the delays are 1.31-1.42 ns,
+    but in samples 4 and 8 delay_fall reads -2.18 and -2.45 ns: 1 mV above the trip point
+    that the bench's search found (OUT read 2.3 ns after CLK) OUT rose 1.37 ns after CLK and
+    fell 2.82 ns after it, so the overturn came after the read and the search found the
+    latch's trip point, not the final one. Open (signoff/pending: idd_mismatch,
+    decision_monotonic).
 
 ## Mismatch depth
 
