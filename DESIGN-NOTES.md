@@ -386,47 +386,46 @@ the run is named with each.
     not simulated apart: the precharge edge swings the decided node by the supply through the
     input pair's gate-drain capacitance, and 1 kOhm with the input's capacitance settles it with
     about 0.5 ns (the residue's size), 2.5 ns before the next decision.
-45. **The supply current's spread with mismatch is the reversed decisions** (item 39).
-    `signoff sim signoff/ristrim.toml channel --corner tt --samples 8 -j 2`, extracted core:
-    idd 144.0 uA typical, 151.7, 143.0, 151.4, 158.1, 158.3, 153.8, 145.0, 156.5 uA in samples
-    1-8 (codes 31; 30, 32, 32, 32, 30, 33, 36, 27). Ramp cycles whose OUT crosses VDD/2 twice
-    (the latch stage's decision overturned by the first stage, item 22), counted in each run's
-    channel.dat: 14; 49, 8, 47, 80, 84, 64, 17, 75. idd = 141.4 uA + 0.203 uA a reversed
-    cycle (r = 0.998, residuals within 0.6 uA): about 150 fC a reversed decision. Not the code
-    (code 32 gives 143.0, 151.4 and 158.1 uA). A study deck outside CI (the analog top, VDDA
-    split by block and, in the core, by device group through zero-volt sources; the code held;
-    the channel's 152-cycle ramp) gives 143.6, 142.6, 157.4 and 157.4 uA (typical, samples 2,
-    4, 5). Sample 4 against sample 2: SR latch +8.3 uA (OUT set, then cleared), latch tail
-    +6.4 uA (Mr pulling the winning output down against Mlp, up to 160 uA for about 0.5 ns);
-    clock driver, precharge, control PMOS, trim drivers and front end within 0.2 uA; no
-    static path. A reversed cycle at 0.2 mV below the trip point (typical): OUT up about 1.0 ns
-    after CLK, down about 2.0 ns after it. With the mismatch term of chosen devices scaled (a
-    copy of the kit's device, every draw kept; all devices at 1 repeat 157.374 uA), sample 4:
-    latch stage (Mr, Mln, Mlp, Ml) off 144.3 uA and 16 reversed cycles (from 78); Mr off
-    147.0 / 29; Mln and Mlp off 154.4 / 64; Ml off 157.9 / 79; the latch stage's alone on
-    157.4 / 78. Sample 5: 157.4 -> 144.5 uA with the latch stage's off. In all eight samples
-    the reversed band lies on the side of the trip point that the Mr pair's threshold
-    difference (-56 to +37 mV) favours. Cause: the latch stage regenerates before the first
-    stage has resolved (item 34), so near the trip point it decides on its own offset, mostly
-    the 1/0.15 um Mr devices' threshold mismatch; the calibration centres the final decision
-    only, and the latch's own trip point sits 3 mV or more from it in samples 4 and 8 (every
-    ramp decision below the trip point reversed). The figure follows the input's spread: the
-    bench's +-3 mV ramp keeps most decisions inside the band. Proposed fix, in the drawn core:
-    the latch held until the first stage resolves, or larger latch-stage devices (item 34);
-    the mismatch of Mr, Mln and Mlp halved (4x area, without its capacitance) gave 150.5 uA
-    (sample 4, 46 reversed) and 146.9 uA (sample 5, 30). Outside the core nothing was found:
-    the SR latch follows OUTP and OUTN, and a later CKB, argued and not simulated, would delay
-    the latch at 1 mV as much as at balance (Mr release at the same common-mode level).
-    Reversed decisions reach the delay as well: `signoff sim signoff/ristrim.toml delay
-    --corner tt --samples 8 -j 2` gives 0.93 / 0.98 ns typical but, in 7 of 8 samples, one edge at 1.76-1.82 ns
-    (sample 2: 1.02 / 0.91 ns), against the 1.5 ns that the delay row holds without mismatch:
-    at 1 mV from the trip point OUT holds the latch's wrong decision until the first stage
-    overturns it (sample 4 in the ramp at tt: OUT up 0.86 ns and down 1.74 ns after CLK). At
-    slow_cold (`... delay --corner slow_cold --samples 8 -j 2`) the delays are 1.31-1.42 ns,
-    but in samples 4 and 8 delay_fall reads -2.18 and -2.45 ns: 1 mV above the trip point
-    that the bench's search found (OUT read 2.3 ns after CLK) OUT rose 1.37 ns after CLK and
-    fell 2.82 ns after it, so the overturn came after the read and the search found the
-    latch's trip point, not the final one. Open (signoff/pending: idd_mismatch,
+45. **The supply current's spread with mismatch is the reversed decisions** (item 39). `signoff
+    sim signoff/ristrim.toml channel --corner tt --samples 8 -j 2`, extracted core: idd 144.0 uA
+    typical, 151.7, 143.0, 151.4, 158.1, 158.3, 153.8, 145.0, 156.5 uA in samples 1-8 (codes 31;
+    30, 32, 32, 32, 30, 33, 36, 27). Ramp cycles whose OUT crosses VDD/2 twice (the latch
+    stage's decision overturned by the first stage, item 22), counted in each run's channel.dat:
+    14; 49, 8, 47, 80, 84, 64, 17, 75. idd = 141.4 uA + 0.203 uA a reversed cycle (r = 0.998,
+    residuals within 0.6 uA): about 150 fC a reversed decision. Not the code (code 32 gives
+    143.0, 151.4 and 158.1 uA). A study deck outside CI (the analog top, VDDA split by block
+    and, in the core, by device group through zero-volt sources; the code held; the channel's
+    152-cycle ramp) gives 143.6, 142.6, 157.4 and 157.4 uA (typical, samples 2, 4, 5). Sample 4
+    against sample 2: SR latch +8.3 uA (OUT set, then cleared), latch tail +6.4 uA (Mr pulling
+    the winning output down against Mlp, up to 160 uA for about 0.5 ns); clock driver,
+    precharge, control PMOS, trim drivers and front end within 0.2 uA; no static path. A
+    reversed cycle at 0.2 mV below the trip point (typical): OUT up about 1.0 ns after CLK, down
+    about 2.0 ns after it. With the mismatch term of chosen devices scaled (a copy of the kit's
+    device, every draw kept; all devices at 1 repeat 157.374 uA), sample 4: latch stage (Mr,
+    Mln, Mlp, Ml) off 144.3 uA and 16 reversed cycles (from 78); Mr off 147.0 / 29; Mln and Mlp
+    off 154.4 / 64; Ml off 157.9 / 79; the latch stage's alone on 157.4 / 78. Sample 5: 157.4 ->
+    144.5 uA with the latch stage's off. In all eight samples the reversed band lies on the side
+    of the trip point that the Mr pair's threshold difference (-56 to +37 mV) favours. Cause:
+    the latch stage regenerates before the first stage has resolved (item 34), so near the trip
+    point it decides on its own offset, mostly the 1/0.15 um Mr devices' threshold mismatch; the
+    calibration centres the final decision only, and the latch's own trip point sits 3 mV or
+    more from it in samples 4 and 8 (every ramp decision below the trip point reversed). The
+    figure follows the input's spread: the bench's +-3 mV ramp keeps most decisions inside the
+    band. Proposed fix, in the drawn core: the latch held until the first stage resolves, or
+    larger latch-stage devices (item 34); the mismatch of Mr, Mln and Mlp halved (4x area,
+    without its capacitance) gave 150.5 uA (sample 4, 46 reversed) and 146.9 uA (sample 5, 30).
+    Outside the core nothing was found: the SR latch follows OUTP and OUTN, and a later CKB,
+    argued and not simulated, would delay the latch at 1 mV as much as at balance (Mr release at
+    the same common-mode level). Reversed decisions reach the delay as well: `signoff sim
+    signoff/ristrim.toml delay --corner tt --samples 8 -j 2` gives 0.93 / 0.98 ns typical but,
+    in 7 of 8 samples, one edge at 1.76-1.82 ns (sample 2: 1.02 / 0.91 ns), against the 1.5 ns
+    that the delay row holds without mismatch: at 1 mV from the trip point OUT holds the latch's
+    wrong decision until the first stage overturns it (sample 4 in the ramp at tt: OUT up 0.86
+    ns and down 1.74 ns after CLK). At slow_cold (`... delay --corner slow_cold --samples 8 -j
+    2`) the delays are 1.31-1.42 ns, but in samples 4 and 8 delay_fall reads -2.18 and -2.45 ns:
+    1 mV above the trip point that the bench's search found (OUT read 2.3 ns after CLK) OUT rose
+    1.37 ns after CLK and fell 2.82 ns after it, so the overturn came after the read and the
+    search found the latch's trip point, not the final one. Open (signoff/pending: idd_mismatch,
     decision_monotonic).
 
 ## Mismatch depth
