@@ -299,9 +299,8 @@ the run is named with each.
     print 151.7, 143.0, 151.4, 158.1, 158.3, 153.7, 145.0 and 156.5 uA (samples 1-8; `signoff
     run signoff/ristrim.toml`, drawn core extracted): six of eight over 150 uA. Not a missed
     row (the specification's row is typical), but a yield a converter designer will ask about;
-    the cause (which devices' mismatch, and whether the reversed decisions near the trip point,
-    item 22, draw the extra current while the ramp crosses it) is not found. Listed in
-    signoff/pending (idd_mismatch).
+    the cause: reversed decisions near the trip point, set by the latch stage's mismatch
+    (item 45). Listed in signoff/pending (idd_mismatch).
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
@@ -363,30 +362,75 @@ the run is named with each.
     the code always follows the registered votes) and by the overdrive bench at slow_cold
     (item 43).
 43. **At balance the decision is not final at the sampling edge** (`signoff sim
-    signoff/ristrim.toml overdrive --corner slow_cold --samples 0`, extracted core, code 32,
-    trip point -0.4609 mV found to 5 pV). Above the trip point by 3 nV to 1 uV, OUT rises
-    1.86 ns after the CLK pin and the delay no longer grows as the input shrinks (1.84 ns at
-    10 uV, 1.70 ns at 100 uV, 1.39 ns at 1 mV): the latch stage resolves on its own imbalance
-    while the first stage is still balanced. Below the trip point by 1 to 10 uV, OUT is 1 at
-    the sampling edge (5 ns) as well; at 10 uV below it is overturned later in the cycle (OUT at
-    0.45 V at 9.9 ns), and from 100 uV below it is 0 at the sampling edge. So within about
-    10 uV of the trip point OUT at the sampling edge can differ from the decision that the
-    first stage reaches later (item 22). The same run with a 100 ps maximum step gave 1.78 ns
-    and a trip point 14 uV away, and with reltol 1e-7 and vntol 1e-10 1.86 ns again: the
-    flat part is not the solver's tolerance. The registered vote (item 42) makes every bit of
-    the search use the one value that the flop took; the non-monotonic decision itself stays
-    open (signoff/pending, decision_monotonic).
+    signoff/ristrim.toml overdrive --corner C --samples 0`, extracted core, code 32, the first
+    decision after the SR latch's reset, trip point found to 5 pV, 20 ps maximum step). At
+    slow_cold the decision becomes metastable: 3 nV above the trip point OUT rises 2.85 ns after
+    the CLK pin (2.80 ns at 100 nV, 2.70 ns at 1 uV, 2.41 ns at 10 uV, 1.87 ns at 100 uV,
+    1.41 ns at 1 mV), so within about 10 uV OUT is still 0 at the sampling edge (2.5 ns) and 1
+    later. At tt and fast_hot the latch stage resolves on its own imbalance first (OUT rises
+    0.99 and 0.85 ns after CLK whatever the input below 10 uV), and within 10 uV below the trip
+    point the first stage overturns it at the sampling edge itself: OUT 1 at the sampling edge
+    and 0 before the next decision (tt, 3 nV to 10 uV; fast_hot, 3 nV and 10 uV, with OUT at
+    1.75 V at the sampling edge for 10 uV). A first form of this bench searched the trip point of
+    the second decision of a 10 ns transient and showed a delay that stopped growing at 1.86 ns
+    at slow_cold: the first decision's kickback moves the second decision's trip point (item
+    44). Either way a calibration vote, taken at balance, can see OUT change at the sampling edge;
+    the registered vote (item 42) makes every bit of the search use the one value that the flop
+    took. The reversal itself stays open (signoff/pending, decision_monotonic).
 44. **Kickback leaves a decision-dependent error at the next decision** (`signoff sim
-    signoff/ristrim.toml kickback --corner tt --samples 0`, extracted core, code 32, the
-    specification's 1 kOhm source). A decision kicks the input pins by about 42 mV
-    (differential peak, 49 mV at the comparator's inputs); at the next rising edge
-    +232 uV is left after a 1 and -226 uV after a 0 (at -20 mV, +20 mV and 0 mV input). The
-    residue follows the previous decision, so it acts as a hysteresis of about 0.23 mV through a
-    1 kOhm source: a SAR converter sees it as a code-dependent error of the next bit. Not a
-    row of the specification; stated in the datasheet for converter designers. Probable cause,
-    not simulated apart: the precharge edge swings the decided node by the supply through the
-    input pair's gate-drain capacitance, and 1 kOhm with the input's capacitance settles it with
-    about 0.5 ns (the residue's size), 2.5 ns before the next decision.
+    signoff/ristrim.toml kickback --corner C --samples 0`, extracted core, code 32, the
+    specification's 1 kOhm source, inputs held at +20, -20 and 0 mV). A decision kicks the input
+    pins by 26 / 43 / 59 mV (differential peak, slow_cold / tt / fast_hot); at the next rising
+    edge +0.29 / +0.23 / +0.22 mV is left after a 1 and -0.29 / -0.23 / -0.21 mV after a 0
+    (at the comparator's inputs +0.36 / +0.26 / +0.24 mV). The residue follows the previous
+    decision, so it acts as a hysteresis of about 0.2-0.3 mV through a 1 kOhm source: a SAR
+    converter sees it as an error of the next bit that depends on the last. Not a row of the
+    specification; stated in the datasheet for converter designers. Probable cause, not
+    simulated apart: the precharge edge swings the decided node by the supply through the input
+    pair's gate-drain capacitance, and 1 kOhm with the input's capacitance settles it with about
+    0.5 ns (the residue's size), 2.5 ns before the next decision.
+
+45. **The supply current's spread with mismatch is the reversed decisions** (item 39). `signoff
+    sim signoff/ristrim.toml channel --corner tt --samples 8 -j 2`, extracted core: idd 144.0 uA
+    typical, 151.7, 143.0, 151.4, 158.1, 158.3, 153.8, 145.0, 156.5 uA in samples 1-8 (codes 31;
+    30, 32, 32, 32, 30, 33, 36, 27). Ramp cycles whose OUT crosses VDD/2 twice (the latch
+    stage's decision overturned by the first stage, item 22), counted in each run's channel.dat:
+    14; 49, 8, 47, 80, 84, 64, 17, 75. idd = 141.4 uA + 0.203 uA a reversed cycle (r = 0.998,
+    residuals within 0.6 uA): about 150 fC a reversed decision. Not the code (code 32 gives
+    143.0, 151.4 and 158.1 uA). A study deck outside CI (the analog top, VDDA split by block
+    and, in the core, by device group through zero-volt sources; the code held; the channel's
+    152-cycle ramp) gives 143.6, 142.6, 157.4 and 157.4 uA (typical, samples 2, 4, 5). Sample 4
+    against sample 2: SR latch +8.3 uA (OUT set, then cleared), latch tail +6.4 uA (Mr pulling
+    the winning output down against Mlp, up to 160 uA for about 0.5 ns); clock driver,
+    precharge, control PMOS, trim drivers and front end within 0.2 uA; no static path. A
+    reversed cycle at 0.2 mV below the trip point (typical): OUT up about 1.0 ns after CLK, down
+    about 2.0 ns after it. With the mismatch term of chosen devices scaled (a copy of the kit's
+    device, every draw kept; all devices at 1 repeat 157.374 uA), sample 4: latch stage (Mr,
+    Mln, Mlp, Ml) off 144.3 uA and 16 reversed cycles (from 78); Mr off 147.0 / 29; Mln and Mlp
+    off 154.4 / 64; Ml off 157.9 / 79; the latch stage's alone on 157.4 / 78. Sample 5: 157.4 ->
+    144.5 uA with the latch stage's off. In all eight samples the reversed band lies on the side
+    of the trip point that the Mr pair's threshold difference (-56 to +37 mV) favours. Cause:
+    the latch stage regenerates before the first stage has resolved (item 34), so near the trip
+    point it decides on its own offset, mostly the 1/0.15 um Mr devices' threshold mismatch; the
+    calibration centres the final decision only, and the latch's own trip point sits 3 mV or
+    more from it in samples 4 and 8 (every ramp decision below the trip point reversed). The
+    figure follows the input's spread: the bench's +-3 mV ramp keeps most decisions inside the
+    band. Proposed fix, in the drawn core: the latch held until the first stage resolves, or
+    larger latch-stage devices (item 34); the mismatch of Mr, Mln and Mlp halved (4x area,
+    without its capacitance) gave 150.5 uA (sample 4, 46 reversed) and 146.9 uA (sample 5, 30).
+    Outside the core nothing was found: the SR latch follows OUTP and OUTN, and a later CKB,
+    argued and not simulated, would delay the latch at 1 mV as much as at balance (Mr release at
+    the same common-mode level). Reversed decisions reach the delay as well: `signoff sim
+    signoff/ristrim.toml delay --corner tt --samples 8 -j 2` gives 0.93 / 0.98 ns typical but,
+    in 7 of 8 samples, one edge at 1.76-1.82 ns (sample 2: 1.02 / 0.91 ns), against the 1.5 ns
+    that the delay row holds without mismatch: at 1 mV from the trip point OUT holds the latch's
+    wrong decision until the first stage overturns it (sample 4 in the ramp at tt: OUT up 0.86
+    ns and down 1.74 ns after CLK). At slow_cold (`... delay --corner slow_cold --samples 8 -j
+    2`) the delays are 1.31-1.42 ns, but in samples 4 and 8 delay_fall reads -2.18 and -2.45 ns:
+    1 mV above the trip point that the bench's search found (OUT read 2.3 ns after CLK) OUT rose
+    1.37 ns after CLK and fell 2.82 ns after it, so the overturn came after the read and the
+    search found the latch's trip point, not the final one. Open (signoff/pending: idd_mismatch,
+    decision_monotonic).
 
 ### Flow (flow/)
 
@@ -421,29 +465,29 @@ the run is named with each.
 
 ### Model bench (benches/model_bench.py)
 
-40. **The channel deck's logic never ran: TRIM stayed 0.** The deck first took an operating point
+50. **The channel deck's logic never ran: TRIM stayed 0.** The deck first took an operating point
     for its fingerprint, then the transient. Cause: d_cosim's Icarus image runs once; the
     operating point used it ("This VVP simulation has already run and can not be reused", then
     co-simulator port counts 0). Fix: the channel deck reads the fingerprint after its transient
     (delvto is an instance parameter, the same at every point), and the script fails on either
     message in any deck's log.
-41. **The transistor code was one below the noiseless search's code** (tt and slow_cold, sample
-    1: 30 against 31, 34 against 35; `signoff sim signoff/ristrim.toml model --corner C
-    --samples 2`). The channel's 17 votes at code 31 (tt, logic of DONE at edge 107) were all
-    0, where one decision from the operating point gives 1 (calibration trip -0.207 mV at 31). Cause: a memory of the last
-    decision. Eight decisions at a fixed input (tt, seed 1, a deck outside the bench): the first
-    turns at about -0.2 mV, the later ones between 0 and +0.2 mV, in both paths at code 31; trips
-    with the second of two decisions read moved by +0.14 mV at code 32, +0.89 mV at code 0 and
-    -0.29 mV at code 48. Not fixed: the bench measures first decisions, as the trim and calgap
-    benches do; the model has no memory term, and the difference stays within the 1 LSB of
-    model_agreement in the runs so far, with the logic of DONE at edge 107 and at edge 113
-    alike (signoff/pending, decision_memory).
-42. **The model bench found no delay at slow_cold, seed 4: delay_fall = -2.18 ns**
+51. **The transistor code was one below the noiseless search's code** (tt and slow_cold, sample 1:
+    30 against 31, 34 against 35; `signoff sim signoff/ristrim.toml model --corner C --samples 2`).
+    The channel's 17 votes at code 31 (tt, logic of DONE at edge 107) were all 0, where one
+    decision from the operating point gives 1 (calibration trip -0.207 mV at 31). Cause: a memory
+    of the last decision (the kickback's residue, item 44). Eight decisions at a fixed input (tt,
+    seed 1, a deck outside the bench): the first turns at about -0.2 mV, the later ones between 0
+    and +0.2 mV, in both paths at code 31; trips with the second of two decisions read moved by
+    +0.14 mV at code 32, +0.89 mV at code 0 and -0.29 mV at code 48. Not fixed: the bench measures
+    first decisions, as the trim and calgap benches do; the model has no memory term, and the
+    difference stays within the 1 LSB of model_agreement in the runs so far, with the logic of DONE
+    at edge 107 and at edge 113 alike (signoff/pending, decision_memory).
+52. **The model bench found no delay at slow_cold, seed 4: delay_fall = -2.18 ns**
     (`signoff sim signoff/ristrim.toml model --corner slow_cold --samples 4`). Cause: the
     decision at trip + 1 mV rose 1.37 ns after its clock edge and fell back 2.82 ns after it,
     after the logic's sampling edge (signoff/pending, decision_monotonic), so the delay bench's
     measure of OUT's first fall found that fall, before the second edge. The delay bench's own
-    rows run without mismatch and do not meet this sample. Fix: the model bench's delay deck reads
+    rows run without mismatch and do not meet this sample (with mismatch: item 45). Fix: the model bench's delay deck reads
     OUT before each next edge and measures the falling edge only where OUT is still high there;
     otherwise delay_ns is the rising edge's and the fall-back time is printed (delay_reversal_ns).
 

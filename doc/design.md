@@ -473,7 +473,8 @@ turns at about -0.2 mV and later decisions that turn between 0 and +0.2 mV; with
 decisions (the second one read) the trip points moved by +0.14 mV at code 32, +0.89 mV at code 0
 and -0.29 mV at code 48. So where the calibration trip at c lies just below zero, the channel's
 votes clear the bit that the single decision keeps, and the transistor code is one lower than the
-model's (tt and slow_cold, sample 1). The model has no memory term.
+model's (tt and slow_cold, sample 1). The model has no memory term (design notes, items 44 and
+51: the kickback's residue after a decision).
 
 **Results** (`signoff sim signoff/ristrim.toml model --corner C --samples 4 -j 3`, with the
 logic that raises DONE at falling edge 113; core extracted, front end, clock driver and SR latch
@@ -489,7 +490,7 @@ The same runs with the earlier logic (DONE at edge 107) gave the same codes. See
 (slow_cold / tt / fast_hot): offset_mv -2.061 / 0.791 / 0.479, w0_mv 0.652 / 0.931 / 1.117,
 w5_mv 20.68 / 29.45 / 35.30, gap_mv 0.101 / 0.077 / 0.082, noise_uv 146.8 / 184.5 / 236.4,
 delay_ns 1.368 / 1.756 / 0.905. At slow_cold, seed 4, the decision at trip + 1 mV fell back
-2.82 ns after its clock edge, so delay_ns is the rising edge's there (design notes, item 42).
+2.82 ns after its clock edge, so delay_ns is the rising edge's there (design notes, item 52).
 One sample took 118 to 126 s of CPU at slow_cold, 140 to 155 s at tt and 125 to 140 s at
 fast_hot, with three samples running at once on the shared machine: the channel deck 72 to 93 s,
 trips 29 to 43 s, gap 11 to 16 s, delay about 2 s, noise about 1 s. signoff's `--samples` takes 0
