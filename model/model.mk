@@ -18,13 +18,14 @@ RECORD_DIR := build/record
 RECORD_RUNS ?= 2000
 
 # corner:first seed:offset mean:offset sigma:gap mean:gap sigma (mV):noise (uV):step (mV):delay (ns)
-#   offset: `make mc` offset record; gap: `make mc` calgap record, sigma less the quantisation's,
-#   mean less the quantisation's -step/2 (both schematic core); noise: noise bench; step: trim
-#   bench, middle of its average and major carries; delay: delay bench (extracted core)
+#   offset: `make mc` offset record; gap: `make mc` calgap record, mean -(record mean + step/2),
+#   sigma the record's less the quantisation's, step^2/12 (0 where the record's is under it;
+#   both with the drawn core extracted); noise: noise bench; step: trim bench, middle of its
+#   average and major carries; delay: delay bench (extracted core)
 RECORD_CORNERS := \
-  tt:100000:0.372:2.511:0.031:0.117:178:0.927:0.976 \
-  slow_cold:200000:0.297:3.650:-0.023:0.131:139:0.653:1.377 \
-  fast_hot:300000:0.469:2.521:-0.014:0.132:229:1.098:0.801
+  tt:100000:0.140:2.493:-0.186:0.000:178:0.927:0.976 \
+  slow_cold:200000:-0.627:5.517:-0.110:0.137:139:0.653:1.377 \
+  fast_hot:300000:0.115:2.518:-0.175:0.000:229:1.098:0.801
 
 .PHONY: model record
 

@@ -493,11 +493,36 @@ the run is named with each.
 
 ## Mismatch depth
 
-The record below was made on the **schematic core** (with its former 5 fF estimates on FN and
-FP, before the core was drawn) and the final front end. Since the core is drawn, `make mc` runs
-the extracted core; the record on the extracted core is not made yet (signoff/pending).
+Two records: the first with the comparator core **drawn and extracted** (what `make mc` runs
+now), the second made earlier on the **schematic core** (with its former 5 fF estimates on FN
+and FP, before the core was drawn).
 
-### The `make mc` record
+### The `make mc` record, drawn core extracted
+
+Command: `make mc MC_JOBS=2` (MC_SAMPLES = 100), fixed seeds 1 to 100, the calibration logic
+with the registered vote; each run `signoff sim signoff/ristrim.toml BENCH --corner C --samples
+100 -j 2 --out build/mc/BENCH_C` (calgap at slow_cold with vcm 1.1 V: `--at vcm=1.1`), then
+`python3 benches/mc_summary.py --samples 100 --step tt=0.93 --step slow_cold=0.65 --step
+fast_hot=1.10 --step slow_cold_vcm1.1=0.99 build/mc/...` (the steps of the extracted core's trim
+bench). Wall time about 100 minutes on 2 cores beside other work.
+
+| Run | Bench | Samples | Mean, mV | Sigma, mV | Worst, mV | Mean - 3 sigma | Mean + 3 sigma | Gap sigma, mV (step) |
+|---|---|---|---|---|---|---|---|---|
+| tt | offset | 100 | +0.140 | 2.493 | -6.506 | -7.339 | +7.620 |  |
+| slow_cold | offset | 100 | -0.627 | 5.517 | -11.746 | -17.178 | +15.924 |  |
+| fast_hot | offset | 100 | +0.115 | 2.518 | -6.790 | -7.439 | +7.669 |  |
+| tt | calgap | 100 | -0.278 | 0.261 | -0.920 | -1.062 | +0.505 | under the quantisation's 0.268 (0.93 mV) |
+| slow_cold | calgap | 100 | -0.217 | 0.232 | -0.911 | -0.914 | +0.480 | 0.137 (0.65 mV) |
+| fast_hot | calgap | 100 | -0.374 | 0.310 | -0.989 | -1.304 | +0.556 | under the quantisation's 0.318 (1.1 mV) |
+| slow_cold_vcm1.1 | calgap | 100 | -0.414 | 0.302 | -0.994 | -1.321 | +0.492 | 0.098 (0.99 mV) |
+
+Reading. Every calgap sample lies within 1 mV (limit of the project's row 2 mV). The untrimmed
+offset's sigma at slow_cold, 5.5 mV, is over the architecture's 4 mV target (the specification's
+limit is 8 mV; the offset row's 30 samples give 4.54 mV, item 33), and mean - 3 sigma, -17.2 mV,
+is inside the trim range of +-31.5 steps of 0.65 mV (+-20.5 mV) at slow_cold; the worst of 100,
+-11.7 mV, is 18 steps from code 32.
+
+### The `make mc` record, schematic core
 
 Command: `make mc` (MC_SAMPLES = 100, MC_JOBS = 3), final front end, schematic, fixed seeds 1 to
 100; each run `signoff sim signoff/ristrim.toml BENCH --corner C --samples 100 -j 3 --out
@@ -570,47 +595,49 @@ its offset_mv, gap_mv and seed and the corner's weights and noise.
 
 | Corner | Offset mean, sigma, mV | Gap mean, sigma, mV | Noise, uV | Step, mV | Delay, ns | Seeds |
 |---|---|---|---|---|---|---|
-| tt | +0.372, 2.511 | +0.031, 0.117 | 178 | 0.927 | 0.976 | 100001-102000 |
-| slow_cold | +0.297, 3.650 | -0.023, 0.131 | 139 | 0.653 | 1.377 | 200001-202000 |
-| fast_hot | +0.469, 2.521 | -0.014, 0.132 | 229 | 1.098 | 0.801 | 300001-302000 |
+| tt | +0.140, 2.493 | -0.186, 0 | 178 | 0.927 | 0.976 | 100001-102000 |
+| slow_cold | -0.627, 5.517 | -0.110, 0.137 | 139 | 0.653 | 1.377 | 200001-202000 |
+| fast_hot | +0.115, 2.518 | -0.175, 0 | 229 | 1.098 | 0.801 | 300001-302000 |
 
-Sources: the offset from the `make mc` offset record (100 samples, schematic core; Mismatch
-depth); the gap from the `make mc` calgap record of the same corner: its sigma the record's
-variance less the quantisation's, its mean the record's mean less the quantisation's -step/2,
-with the sign of the model (gap = calibration trip minus signal trip, so gap mean = -mean -
-step/2, steps 0.96 / 0.73 / 1.20 mV of that record); the noise from the noise bench (.noise
-estimate, extracted first stage; README, Results); the step from the trim bench on the extracted
-core, the middle of its printed average and major carries (0.922-0.931 / 0.644-0.662 /
-1.093-1.103 mV), with binary weights w_i = step x 2^i (the carries, within 3 % of each other,
-taken equal to the step); the delay from the delay bench. The record's generator of seeds gives each
-run's die and noise from its seed scattered over the generator's cycle.
+Sources: the offset from the `make mc` offset record (100 samples, drawn core extracted;
+Mismatch depth); the gap from the `make mc` calgap record of the same corner: its sigma the
+record's variance less the quantisation's (step^2/12; at tt and fast_hot the record's variance
+is under the quantisation's, and the gap's sigma is taken as 0), its mean with the sign of the
+model (gap = calibration trip minus signal trip, so gap mean = -(record mean + step/2)); the
+noise from the noise bench (.noise estimate, extracted first stage; README, Results); the step
+from the trim bench on the extracted core, the middle of its printed average and major carries
+(0.922-0.931 / 0.644-0.662 / 1.093-1.103 mV), with binary weights w_i = step x 2^i (the carries,
+within 3 % of each other, taken equal to the step); the delay from the delay bench. The
+record's generator of seeds gives each run's die and noise from its seed scattered over the
+generator's cycle. The model has no memory of the last decision (signoff/pending,
+decision_memory): the kickback's residue of 0.2-0.3 mV (item 44) is not in this record.
 
-| Corner | Runs | Noise, uV | Step, mV | Mean, mV | Sigma, mV | 99.9 % of abs, mV | Worst, mV | Above 2 mV | Code differs | Excess 99.9 %, mV | Excess worst, mV | Noiseless 99.9 % of abs, mV |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2000 | 178 | 0.927 | -0.511 | 0.300 | 1.240 | -1.262 | 0.00 % | 4.85 % | 0.097 | 0.144 | 1.211 |
-| slow_cold | 2000 | 139 | 0.653 | -0.316 | 0.232 | 0.951 | -1.051 | 0.00 % | 5.60 % | 0.087 | 0.112 | 0.881 |
-| fast_hot | 2000 | 229 | 1.098 | -0.556 | 0.354 | 1.384 | -1.402 | 0.00 % | 5.60 % | 0.138 | 0.181 | 1.360 |
+| Corner | Runs | Noise, uV | Step, mV | Mean, mV | Sigma, mV | 99.9 % of abs, mV | Worst, mV | Above 2 mV | Code differs | Excess 99.9 %, mV | Excess worst, mV | Noiseless 99.9 % of abs, mV | Cycles, most |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2000 | 178 | 0.927 | -0.286 | 0.272 | 0.851 | -0.873 | 0.00 % | 4.25 % | 0.110 | 0.132 | 0.739 | 113 |
+| slow_cold | 2000 | 139 | 0.653 | -0.229 | 0.235 | 0.826 | -0.978 | 0.00 % | 5.40 % | 0.085 | 0.090 | 0.772 | 113 |
+| fast_hot | 2000 | 229 | 1.098 | -0.397 | 0.327 | 1.049 | -1.095 | 0.00 % | 5.50 % | 0.138 | 0.176 | 0.921 | 113 |
 
-tt: vote errors' part of the residual, 99.9 % of runs, 0.097 mV: within the budget of 0.1 mV
-slow_cold: vote errors' part of the residual, 99.9 % of runs, 0.087 mV: within the budget of 0.1 mV
+tt: vote errors' part of the residual, 99.9 % of runs, 0.110 mV: over the budget of 0.1 mV
+slow_cold: vote errors' part of the residual, 99.9 % of runs, 0.085 mV: within the budget of 0.1 mV
 fast_hot: vote errors' part of the residual, 99.9 % of runs, 0.138 mV: over the budget of 0.1 mV
 
 Residual: the signal path's trip point at the final code (signed); 99.9 %: nearest rank of its
 magnitude; excess: how far the calibration path's trip point at the final code lies beyond the
 quantisation's interval (-s, 0], the vote errors' part of the residual (0 for every noiseless
-search).
+search); cycles: the most falling edges from reset release to DONE.
 
-Reading. No run reaches the 2 mV limit (worst -1.26 / -1.05 / -1.40 mV at tt / slow_cold /
-fast_hot) and DONE rose at falling edge 107 in all 6000 noisy runs. A vote error is common: 4.9
-to 5.6 % of the codes differ from the noiseless search's, each by one code (63 / 74 / 73 runs one
-code lower, 34 / 38 / 39 one code higher), where a trial code's trip point lay within a fraction
-of the noise of zero; such an error moves the residual past the quantisation's interval by that
-fraction only. The architecture's budget for the vote errors, 0.1 mV (Budgets, residual offset),
-holds at tt (0.097 mV in 99.9 % of runs) and slow_cold (0.087 mV) and is missed at fast_hot:
-0.138 mV in 99.9 % of runs, worst 0.181 mV (signoff/pending: vote_error_budget). The
-architecture's residual targets (1.0 mV tt, 1.35 mV corners) are passed already without noise
-by 99.9 % of runs at tt (1.211 mV noiseless) and fast_hot (1.360 mV): the quantisation of one
-step plus the gap, which the budget's split does not hold.
+Reading. No run reaches the 2 mV limit and DONE rose at falling edge 113 in all 6000 noisy runs.
+A vote error is common: 4 to 6 % of the codes differ from the noiseless search's, each by one
+code (58 / 76 / 74 runs one code lower, 27 / 32 / 36 one code higher at tt / slow_cold /
+fast_hot), where a trial code's trip point lay within a fraction of the noise of zero; such an
+error moves the residual past the quantisation's interval by that fraction only. The
+architecture's budget for the vote errors, 0.1 mV (Budgets, residual offset), holds at
+slow_cold and is missed at tt and fast_hot (signoff/pending: vote_error_budget): the noise of
+0.18 and 0.23 mV against a step of 0.93 and 1.10 mV leaves a 16-vote majority wrong by a
+fraction of a step, and the specification fixes the 16 votes. A first record, with offset and
+gap from the schematic core's `make mc` record and DONE at edge 107, gave worst -1.26 / -1.05 /
+-1.40 mV and excess 0.097 / 0.087 / 0.138 mV.
 
 ## Crossings of the ranges
 
