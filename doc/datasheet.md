@@ -160,7 +160,37 @@ The calibration's votes, all taken near balance, include it.
 
 ## Mismatch and calibration records
 
-MC_RECORD
+**Untrimmed offset and calibration-to-signal gap** (`make mc`: the offset and calgap benches,
+100 fixed-seed mismatch samples at each corner, drawn core extracted). The offset is the trip
+point at code 32; calgap is the signal's trip point at the code that the calibration's search
+finds on transistors without votes or noise, that is the quantisation and the gap between the
+calibration path and the signal path together.
+
+| | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| Untrimmed offset: mean, sigma | -0.63, 5.52 mV | +0.14, 2.49 mV | +0.12, 2.52 mV |
+| Untrimmed offset: worst of 100 | -11.7 mV | -6.5 mV | -6.8 mV |
+| Calgap: mean, sigma | -0.22, 0.23 mV | -0.28, 0.26 mV | -0.37, 0.31 mV |
+| Calgap: worst of 100 | -0.91 mV | -0.92 mV | -0.99 mV |
+
+![untrimmed offset](offset_hist.png)
+
+![calibration-to-signal gap](calgap_hist.png)
+
+**Residual offset over noisy calibrations** (`make record`: the **model**, 2000 seeded
+calibrations at each corner; offset and gap drawn from the `make mc` record above, noise from
+the noise bench, step from the trim bench; the model has no memory of the last decision, so the
+kickback's residue is not in it):
+
+| | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| Mean, sigma | -0.23, 0.24 mV | -0.29, 0.27 mV | -0.40, 0.33 mV |
+| 99.9th percentile of the magnitude | 0.83 mV | 0.85 mV | 1.05 mV |
+| Worst of 2000 | -0.98 mV | -0.87 mV | -1.10 mV |
+| Share above 2 mV | 0 % | 0 % | 0 % |
+| Codes one away from the noiseless search's (vote errors) | 5.4 % | 4.3 % | 5.5 % |
+
+![residual offset over noisy calibrations](residual_hist.png)
 
 ## Layout of the core
 
