@@ -94,7 +94,11 @@ layout/ristrim_core_png.py:
 - `make flow`: the calibration logic through the stock OpenROAD flow on sky130hd
   (flow/run.sh, about 2 minutes on 2 threads, everything under build/flow/); prints the route
   and DRC violations and the worst setup and hold slack at the slow and fast corners.
-- `make mc` (outside CI, about 50 minutes on 3 cores): the offset and calgap benches with 100
+- `make datasheet` (outside CI, about 10 minutes on 3 cores): the overdrive and kickback benches
+  at the three corners (build/datasheet/), then doc/datasheet_plots.py draws the datasheet's
+  curves into doc/ from them, from the last `make check` (build/signoff/ristrim), `make mc` and
+  `make record`; it needs matplotlib.
+- `make mc` (outside CI, about 100 minutes on 2 cores): the offset and calgap benches with 100
   fixed-seed mismatch samples at each corner, and calgap at slow_cold with vcm 1.1 V, each run in
   its own folder under build/mc/; then `benches/mc_summary.py` prints mean, sigma and worst of
   offset_mv and cal_trip_signed_mv for each run, and the calibration gap's sigma (the record's
@@ -148,10 +152,10 @@ Python packages and fails when a tool is missing.
 | analog/ | one block a file: ristrim_frontend, ristrim_clkdrv, ristrim_core, ristrim_srlatch; ristrim_analog wires them |
 | rtl/ | ristrim_cal.sv (calibration logic), ristrim_cal_cosim.sv (its d_cosim wrapper), rtl.mk |
 | model/ | ristrim_model.sv (real-number model of the channel around rtl/ristrim_cal.sv), ristrim_model_cal.sv (one calibration, `make model`), ristrim_model_record.sv (many calibrations, `make record`), model.mk |
-| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap, trim_late (and benches/blocks/ for each block alone); the measurement scripts in Python, mc_summary.py for `make mc` and model_record.py for `make record`; model_bench.py, the model bench, with its decks in benches/model/ |
+| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap, trim_late, delay_overdrive and kickback (the datasheet's), (and benches/blocks/ for each block alone); the measurement scripts in Python, mc_summary.py for `make mc` and model_record.py for `make record`; model_bench.py, the model bench, with its decks in benches/model/ |
 | tests/ | pytest tests of the measurement scripts and of the model's runner, the logic bench around the model (tests/logic), planted faults (tests/faults), recorded-style reports for the flow bench (tests/cases/flow) and logs of the model bench's decks (tests/cases/model) |
 | flow/ | run.sh (the logic through the stock OpenROAD flow), config.mk, ristrim_cal.sdc, post_cts.tcl, final_slack.tcl, flow_figures.py (the flow bench's figures from its reports) |
 | layout/ | ristrim_core.py (the core drawn with klayout.db; `make layout` writes build/gds/ristrim_core.gds), ristrim_core_png.py (the picture) |
 | signoff/ | ristrim.toml (kind models, every row of the specification), ristrim_core.toml (kind analog, the drawn core), the locked limits' copies, pending |
-| doc/ | design.md (design description), design_review.rst (review cases), ristrim_core_layout.png (generated from the GDS by layout/ristrim_core_png.py) |
+| doc/ | datasheet.md (the reference manual with its results), design.md (design description), design_review.rst (review cases), datasheet_plots.py and the curves it draws (trip_vs_code, delay_vs_overdrive, offset_hist, calgap_hist, residual_hist .png), ristrim_core_layout.png (generated from the GDS by layout/ristrim_core_png.py) |
 | DESIGN-NOTES.md | each design failure met, its cause and fix; the mismatch record, the crossings, the review table |
