@@ -152,7 +152,7 @@ Python packages and fails when a tool is missing.
 | analog/ | one block a file: ristrim_frontend, ristrim_clkdrv, ristrim_core, ristrim_srlatch; ristrim_analog wires them |
 | rtl/ | ristrim_cal.sv (calibration logic), ristrim_cal_cosim.sv (its d_cosim wrapper), rtl.mk |
 | model/ | ristrim_model.sv (real-number model of the channel around rtl/ristrim_cal.sv), ristrim_model_cal.sv (one calibration, `make model`), ristrim_model_record.sv (many calibrations, `make record`), model.mk |
-| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap, trim_late, delay_overdrive and kickback (the datasheet's), (and benches/blocks/ for each block alone); the measurement scripts in Python, mc_summary.py for `make mc` and model_record.py for `make record`; model_bench.py, the model bench, with its decks in benches/model/ |
+| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap, trim_late, delay_overdrive and kickback for the datasheet (and benches/blocks/ for each block alone); the measurement scripts in Python, mc_summary.py for `make mc` and model_record.py for `make record`; model_bench.py, the model bench, with its decks in benches/model/ |
 | tests/ | pytest tests of the measurement scripts and of the model's runner, the logic bench around the model (tests/logic), planted faults (tests/faults), recorded-style reports for the flow bench (tests/cases/flow) and logs of the model bench's decks (tests/cases/model) |
 | flow/ | run.sh (the logic through the stock OpenROAD flow), config.mk, ristrim_cal.sdc, post_cts.tcl, final_slack.tcl, flow_figures.py (the flow bench's figures from its reports) |
 | layout/ | ristrim_core.py (the core drawn with klayout.db; `make layout` writes build/gds/ristrim_core.gds), ristrim_core_png.py (the picture) |
