@@ -708,10 +708,17 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 | R6 | The noise figure measured the source resistors and the .noise stop frequency | noise deck: source legs `noisy=0`, S_i through sinc^2 over T divided by G(0)^2, the source share printed apart; pytest `tests/test_noise_measure.py::test_white_density` (S/(2T) within 1 %), `::test_stop_below_20_over_t` and `::test_garbled_noise_dat` (must fail) |
 | R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall time. With the core drawn and extracted, a clean-clone `.ci/run` on 8 cores took 1769 s for `make check` (signoff/ristrim.toml 1626 s, signoff/ristrim_core.toml 119 s); one extracted channel transient took 390-400 s of CPU at tt (`/usr/bin/time signoff sim signoff/ristrim.toml channel --corner tt --samples 0`), about twice the schematic's 195 s, so the 25 channel runs are about 2.7 of the whole run's CPU-hours and a 2-core machine will come near CI's 120 minutes |
 
+## Design review of the built channel
+
+| # | Finding | Test or run that shows it |
+|---|---|---|
+| B1 | Votes taken at balance: the logic fed the unregistered OUT into n_one, keep and TRIM, so one late edge could be read differently by different bits | the vote registered in one flop (item 42); the logic bench's case "vote at balance" (OUT lands on the sampling edge in 308 votes, the code always follows the registered votes; `make test-logic`, signoff bench logic); the overdrive bench at slow_cold, 3 nV to 10 uV from the trip point (`signoff sim signoff/ristrim.toml overdrive --corner slow_cold --samples 0`: OUT rises 2.85 ns after CLK at +3 nV, after the sampling edge; item 43) |
+| B2 | The search's outputs reach the analog top after the next rising edge at the logic's slow corner (found by the flow) | the decision half a period after a code change dropped, two-period paths (item 49); `make flow`, signoff bench flow: setup slack 0.13 ns at the slow corner |
+
 ## Second review of the plan
 
 Its cases and what was done with each are in doc/design_review.rst: case 1 (the model's
 noisy-calibration record and the vote-error budget) held by calculation; the model's record is
-now made (Residual offset over noisy calibrations): the budget holds at tt and slow_cold and is
-missed at fast_hot (signoff/pending: vote_error_budget); case 2 (OUT stale after EN restarts the comparator) held, and the latency,
+now made (Residual offset over noisy calibrations): the budget holds at slow_cold and is missed
+at tt and fast_hot (signoff/pending: vote_error_budget); case 2 (OUT stale after EN restarts the comparator) held, and the latency,
 three rising edges at worst, is stated in the logic and checked by its bench.
