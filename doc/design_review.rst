@@ -7,7 +7,7 @@ calculation that shows it. Only the cases that held for the plan are entered.
 Case 1: the noisy-calibration record and the vote-error budget
 --------------------------------------------------------------
 
-*Held (by calculation); the model's record now made (make record): the budget is missed at fast_hot.*
+*Held (by calculation); the model's record now made (make record): the budget is missed at tt and fast_hot.*
 
 The plan budgets 0.1 mV of residual offset for vote errors and gives the model bench only the
 code difference and its parameters, while the transistor transients are noiseless: nothing
@@ -27,10 +27,11 @@ record.
 
 The record (DESIGN-NOTES, Residual offset over noisy calibrations; model, 2000 calibrations a
 corner with the noise bench's 178 / 139 / 229 uV and the trim bench's step at tt / slow_cold /
-fast_hot): 4.9 to 5.6 % of the codes differ from the noiseless search's, each by one code; the
-calibration trip point lies beyond the quantisation's interval by at most 0.097 / 0.087 /
-0.138 mV in 99.9 % of runs, so the 0.1 mV budget holds at tt and slow_cold and is missed at
-fast_hot (signoff/pending: vote_error_budget); the residual stays within 1.40 mV.
+fast_hot; offset and gap from the extracted core's `make mc` record): 4.3 to 5.5 % of the codes
+differ from the noiseless search's, each by one code; the calibration trip point lies beyond the
+quantisation's interval by at most 0.110 / 0.085 / 0.138 mV in 99.9 % of runs, so the 0.1 mV
+budget holds at slow_cold and is missed at tt and fast_hot (signoff/pending:
+vote_error_budget); the residual stays within 1.10 mV.
 
 Case 2: OUT is stale for some cycles after EN restarts the comparator
 ---------------------------------------------------------------------
