@@ -701,12 +701,12 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 | # | Finding | Test or run that shows it |
 |---|---|---|
 | R1 | The residual bench read a decision left over from calibration | pytest `tests/test_channel_measure.py::test_leftover_vote_then_trip_at_minus_0_52` (OUT is 1 before the ramp; known answer 0.52 mV; reading at the rising edge would give 0.48) and `::test_no_change_in_the_ramp` (no value printed); the channel bench's residual_offset rows |
-| R2 | DONE rose while OUT still held a calibration vote | logic bench around the model `tests/logic/tb_ristrim_cal.sv` (`make test-logic`, signoff bench logic): OUT is a decision on the signal at every falling edge with DONE = 1 (1358 edges), DONE waits for a clocked decision on the signal when EN is low as CAL falls, and the DONE edge is 103 plus the falling edges without a decision (107 with EN high); the channel bench prints cal_cycles with that edge (101 in its last recorded run, made before the vote was registered) |
+| R2 | DONE rose while OUT still held a calibration vote | logic bench around the model `tests/logic/tb_ristrim_cal.sv` (`make test-logic`, signoff bench logic): OUT is a decision on the signal at every falling edge with DONE = 1 (1358 edges), DONE waits for a clocked decision on the signal when EN is low as CAL falls, and the DONE edge is 109 plus the falling edges without a decision (113 with EN high); the channel bench prints cal_cycles with that edge (113 in all 24 runs of the clean-clone `.ci/run`) |
 | R3 | The trim step follows I/gm and spreads between the outer corners | trim bench at tt, slow_cold and fast_hot in CI (row trim_step, extracted core), and at the crossings ff/1.98 V/85 C/vcm 0.9 V (row trim_step_ff_vcm_low) and ff/1.62 V/85 C/vcm 1.1 V (row trim_step_ff_low_supply), where the step is largest; slow_cold at vcm 1.1 V once outside CI (Crossings of the ranges, a) |
 | R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
 | R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's five decks (benches/model/) each print a fingerprint of the draw, the input pair's mean delvto on CINP less that on CINN, and benches/model_bench.py exits 1, with no code_diff_lsb, if two differ by more than 0.1 uV: pytest `tests/test_model_bench.py::test_a_reordered_deck_fails` (the recorded delay deck of tt seed 1 with the fixture before the analog top, 1470.83 uV, against 1533.47 uV in the other four decks) and `::test_end_to_end_reordered_deck_fails` (exit 1). Real run: the delay deck that the bench wrote for tt sample 1 (`signoff sim signoff/ristrim.toml model --corner tt --samples 2`), with `xfix` moved before `xdut` and run by `ngspice -b` in that folder, gave fingerprint 1470.83 uV and delays 0.948 / 0.932 ns, against 1533.47 uV and 0.873 / 1.756 ns as written: another die |
 | R6 | The noise figure measured the source resistors and the .noise stop frequency | noise deck: source legs `noisy=0`, S_i through sinc^2 over T divided by G(0)^2, the source share printed apart; pytest `tests/test_noise_measure.py::test_white_density` (S/(2T) within 1 %), `::test_stop_below_20_over_t` and `::test_garbled_noise_dat` (must fail) |
-| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall time. With the core drawn and extracted, a clean-clone `.ci/run` on 8 cores took 1769 s for `make check` (signoff/ristrim.toml 1626 s, signoff/ristrim_core.toml 119 s); one extracted channel transient took 390-400 s of CPU at tt (`/usr/bin/time signoff sim signoff/ristrim.toml channel --corner tt --samples 0`), about twice the schematic's 195 s, so the 25 channel runs are about 2.7 of the whole run's CPU-hours and a 2-core machine will come near CI's 120 minutes |
+| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall and CPU time (bash's time keyword, user + system of every process it ran). A clean-clone `.ci/run` on 8 cores: `make check` 1766 s; signoff/ristrim.toml 1616 s wall, 10478 s CPU; signoff/ristrim_core.toml 120 s, 351 s CPU; 3.01 CPU-hours in all (measured with all 8 cores busy), so about 90 minutes on 2 cores. The 25 channel transients and the 12 model-bench runs (128-155 s of CPU each) are most of it |
 
 ## Design review of the built channel
 

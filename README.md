@@ -26,33 +26,35 @@ RST_N─┤  ristrim_cal (SystemVerilog, negedge CLK) ◄── OUT (decision)  
 
 ## Results
 
-Figures from `signoff run signoff/ristrim.toml` in a clean clone under `.ci/run` (verdict SIGNOFF
-OPEN: every miss is on the pending list; 1626 s on 8 cores) and `signoff run
-signoff/ristrim_core.toml` (SIGNOFF PASS: Magic and KLayout DRC clean, LVS match, extraction,
-core_trim_step, the layout fault caught). The comparator core is **extracted** from its drawn
-layout (Magic, capacitance only) in every bench; the front end, clock driver and SR latch are
-still **schematics** with junction areas and estimated wire loads, which is why signoff words
-each status "on the schematic". No figure comes from a model but the model row's code
-difference, which compares the real-number model with the transistors. Corners: tt (tt, 1.8 V, 27 C, vcm
-1.0 V), slow_cold (ss, 1.62 V, -20 C, vcm 0.9 V), fast_hot (ff, 1.98 V, 85 C, vcm 1.1 V); "8
-samples" are fixed-seed mismatch samples at each corner.
+Figures from `bash .ci/run` in a clean clone (`make check`, 1766 s on 8 cores): `signoff run
+signoff/ristrim.toml` gave **SIGNOFF PASS** (26 of 26 rows, the three faults caught; 1616 s wall,
+10478 s CPU) and `signoff run signoff/ristrim_core.toml` **SIGNOFF PASS** (Magic and KLayout DRC
+clean, LVS match, extraction, core_trim_step, the layout fault caught; 120 s, 351 s CPU): 3.01
+CPU-hours in all. The comparator core is **extracted** from its drawn layout (Magic,
+capacitance only) in every bench; the front end, clock driver and SR latch are **schematics**
+with junction areas and estimated wire loads, which is why signoff words each status "on the
+schematic". The model row compares the real-number **model** with the transistors; every other
+figure is a transistor simulation. Corners: tt (tt, 1.8 V, 27 C, vcm 1.0 V), slow_cold (ss,
+1.62 V, -20 C, vcm 0.9 V), fast_hot (ff, 1.98 V, 85 C, vcm 1.1 V); "8 samples" are fixed-seed
+mismatch samples at each corner. The datasheet (doc/datasheet.md) has the same figures with
+their curves.
 
 | Row (specification) | Limit | Result: slow_cold / tt / fast_hot | Bench | Status |
 |---|---|---|---|---|
 | Calibration completes, typical | = 1 | tt: 1 | channel, tt | met |
 | Residual offset after trim, typical | <= 1.5 mV | tt: 0.54 mV | channel, tt | met |
-| Cycles from reset release to DONE | <= 120 | 101 in all 24 runs | channel, 8 samples | met |
-| Residual offset after trim, every corner | <= 2 mV | worst 0.74 / 0.58 / 0.50 mV | channel, 8 samples | met |
+| Cycles from reset release to DONE | <= 120 | 113 in all 24 runs | channel, 8 samples | met |
+| Residual offset after trim, every corner | <= 2 mV | worst 0.74 / 0.58 / 0.46 mV | channel, 8 samples | met |
 | Analog supply current after calibration | <= 150 uA | tt: 144.0 uA | channel, tt | met (143-158 uA over the 8 tt mismatch samples: pending, idd_mismatch) |
 | Untrimmed offset sigma at code 32 | <= 8 mV | 4.54 / 2.38 / 2.41 mV | offset, 30 samples | met |
 | Trim step, average and major carries | 0.6-1.4 mV | 0.644-0.662 / 0.922-0.931 / 1.093-1.103 mV | trim | met (extracted core) |
-| Clock-to-output delay, 1 mV, both edges | <= 1.5 ns | 1.377 / 0.976 / 0.801 ns | delay | met (extracted core) |
+| Clock-to-output delay, 1 mV, both edges | <= 1.5 ns | 1.377 / 0.976 / 0.801 ns | delay | met (extracted core; with mismatch see pending, delay_mismatch) |
 | Input-referred noise, .noise estimate | <= 600 uV | 139 / 178 / 229 uV | noise | met (extracted first stage) |
 | Stretch: delay | <= 1.0 ns | 1.377 / 0.976 / 0.801 ns | delay | missed at slow_cold (gates nothing) |
 | Stretch: noise | <= 400 uV | 139 / 178 / 229 uV | noise | met |
-| Model and transistors, same code | <= 1 LSB | 0-1 / 0-1 / 0 LSB (4 samples) | model | met (`signoff sim signoff/ristrim.toml model --corner C --samples 4`, not yet in a whole run) |
-| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 (Icarus bench around the model, 463 checks; `signoff sim signoff/ristrim.toml logic --corner tt`) | logic | met |
-| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | 0; 0.13 ns (slow; fast 1.31 ns); 0.18 ns (fast; slow 0.23 ns) | flow (`make flow`) | met |
+| Model and transistors, same code | <= 1 LSB | 0-1 / 0-1 / 0 LSB (4 samples) | model | met (model against transistors) |
+| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 (Icarus bench around the model, 463 checks) | logic | met |
+| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | 0; 0.13 ns (slow; fast 1.31 ns); 0.18 ns (fast; slow 0.23 ns) | flow | met |
 | Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.643-1.104 mV | ristrim_core.toml | met |
 
 The project's own rows, from the same run:
@@ -68,16 +70,23 @@ The project's own rows, from the same run:
 | Clock driver: CK held while disabled | = 1 | 1 / 1 / 1 | clkdrv |
 | SR latch: set / clear delay | <= 200 ps | 129 / 97 / 79 ps; 169 / 122 / 98 ps | srlatch |
 | SR latch: SR_RST clears OUT | = 1 | 1 / 1 / 1 | srlatch |
-| Logic: rising edges from EN rising to the first decision on the signal, worst phase | <= 3 | 3 | logic (`make test-logic`) |
+| Logic: rising edges from EN rising to the first decision on the signal, worst phase | <= 3 | 3 | logic |
 
-The planted circuit fault (tests/faults/trim_unit_length.patch: the trim unit's length typed
-0.52 um for 0.22 um in the core's schematic and layout script alike) is caught: the trim step
-leaves its window. The planted layout fault (tests/faults/trim_driver_row.patch: bits 4 and 5's
-drivers on each other's units) is caught by LVS. The planted logic fault
-(tests/faults/logic_majority_threshold.patch: a bit kept at 8 of 16 votes) fails the logic bench. The crossings of the ranges, the mismatch record
-of `make mc` and every design failure are in DESIGN-NOTES.md; the open items are listed in
-`signoff/pending`, which `make check` prints. The core's layout, generated from the GDS by
-layout/ristrim_core_png.py:
+Outside CI: `make record` (the model, 2000 seeded noisy calibrations a corner with the
+extracted core's mismatch record) gives a worst residual offset of 0.98 / 0.87 / 1.10 mV and
+none above 2 mV; `make mc` (100 samples a corner, extracted core) gives an untrimmed offset
+sigma of 5.52 / 2.49 / 2.52 mV and a calgap worst of 0.91 / 0.92 / 0.99 mV (DESIGN-NOTES,
+Mismatch depth and Residual offset over noisy calibrations).
+
+Planted faults, each caught in the same run: in circuits, tests/faults/trim_unit_length.patch
+(the trim unit's length typed 0.52 um for 0.22 um in the core's schematic and layout script
+alike: the trim step leaves its window) and tests/faults/srlatch_output_length.patch (the SR
+latch's output PMOS typed 1.5 um long for 0.15 um: the delay, a parameter of the model, leaves
+its limit at slow_cold); in the layout, tests/faults/trim_driver_row.patch (bits 4 and 5's
+drivers on each other's units: LVS); in the logic, tests/faults/logic_majority_threshold.patch (a
+bit kept at 8 of 16 votes: the logic bench). The crossings of the ranges, the mismatch records
+and every design failure are in DESIGN-NOTES.md; the open items are listed in `signoff/pending`,
+which `make check` prints. The core's layout, generated from the GDS by layout/ristrim_core_png.py:
 
 ![ristrim_core layout](doc/ristrim_core_layout.png)
 

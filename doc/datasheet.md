@@ -108,7 +108,46 @@ noise and the calibration-to-signal gap.
 
 ## Results
 
-RESULTS
+From `bash .ci/run` in a clean clone, which runs `signoff run signoff/ristrim.toml` (SIGNOFF
+PASS) and `signoff run signoff/ristrim_core.toml` (SIGNOFF PASS); a single corner's figure can be
+repeated with `signoff sim signoff/ristrim.toml BENCH --corner C` (`--samples 0` without
+mismatch). Source: **X** the comparator core extracted, the other blocks schematic; **M** the
+real-number model against the transistors.
+
+| Figure | Limit | slow_cold | tt | fast_hot | Bench, samples | Source |
+|---|---|---|---|---|---|---|
+| Residual offset after calibration, worst | <= 2 mV (1.5 mV typical) | 0.74 mV | 0.58 mV (typical 0.54) | 0.46 mV | channel, 8 (typical: none) | X |
+| Clock cycles from reset release to DONE | <= 120 | 113 | 113 | 113 | channel, 8 | X |
+| Analog supply current after calibration, 200 MS/s | <= 150 uA (typical) | - | 144.0 uA | - | channel, none | X |
+| Untrimmed offset sigma at code 32 | <= 8 mV | 4.54 mV | 2.38 mV | 2.41 mV | offset, 30 | X |
+| Trim step, average and major carries | 0.6-1.4 mV | 0.644-0.662 mV | 0.922-0.931 mV | 1.093-1.103 mV | trim, none | X |
+| Clock to OUT at 1 mV, both edges | <= 1.5 ns (stretch 1.0) | 1.377 ns | 0.976 ns | 0.801 ns | delay, none | X |
+| Input-referred noise (.noise estimate) | <= 600 uV (stretch 400) | 139 uV | 178 uV | 229 uV | noise, none | X |
+| Model against transistors, trim code | <= 1 LSB | 0-1 | 0-1 | 0 | model, 4 | M |
+| Signal trip point at the calibrated code (no votes, no noise) | <= 2 mV (project) | 0.34 mV | 0.66 mV | 0.63 mV | calgap, 8 | X |
+| Clock to OUT at ss, 1.62 V, 85 C | <= 1.5 ns (project) | 1.433 ns | | | delay | X |
+| Trim step at ff, 85 C, 1.62 V, vcm 1.1 V / at ff, 1.98 V, 85 C, vcm 0.9 V | 0.6-1.4 mV (project) | | | 1.276-1.311 / 0.705-0.720 mV | trim | X |
+| Logic: failed checks, unknown outputs after reset | 0, 0 | | 0, 0 | | logic (Icarus around the model) | M |
+| Logic: setup, hold slack (5 % derate), route violations | >= 0, >= 0, 0 | setup 0.13 ns, hold 0.23 ns (ss, 1.60 V, -40 C) | | setup 1.31 ns, hold 0.18 ns (ff, 1.95 V, -40 C) | flow (stock OpenROAD flow, sky130hd) | routed |
+| Core layout: DRC errors, LVS | 0, match | | 0, match | | ristrim_core.toml | drawn |
+
+Outside CI (records too long for it; commands in the design notes):
+
+| Figure | slow_cold | tt | fast_hot | Run | Source |
+|---|---|---|---|---|---|
+| Residual offset over 2000 noisy calibrations: 99.9 %, worst | 0.83, 0.98 mV | 0.85, 0.87 mV | 1.05, 1.10 mV | `make record` | M |
+| Untrimmed offset sigma, 100 samples | 5.52 mV | 2.49 mV | 2.52 mV | `make mc` | X |
+| Calibration-to-signal gap with quantisation, worst of 100 | 0.91 mV | 0.92 mV | 0.99 mV | `make mc` | X |
+| Supply current with mismatch, 8 samples | | 143.0-158.3 uA | | channel | X |
+
+**Open items** (the project's list, signoff/pending): decisions near the trip point can be
+overturned late in the cycle (decision_monotonic), which raises the supply current with
+mismatch above 150 uA in six of eight samples (idd_mismatch) and one edge of the delay with
+mismatch above 1.5 ns at tt (delay_mismatch); a decision that follows a decision trips up to
+0.9 mV away from a first one (decision_memory); the calibration moves with the VCM reference's
+impedance (vcm_impedance); the vote errors exceed the architecture's 0.1 mV budget at tt and
+fast_hot (vote_error_budget); the calibration legs' resistor is of a width the kit does not
+characterise (frontend_resistor); the stretch delay is missed at slow_cold.
 
 ## Delay against overdrive
 
