@@ -46,7 +46,7 @@ RST_N─┤  ristrim_cal (SystemVerilog, negedge CLK) ◄── OUT (decision)  
 | CLK | in | VDDD | 200 MHz clock; the comparator decides at its rising edge |
 | EN | in | VDDD | comparator enable, asynchronous (synchronised inside); low stops the comparator in precharge and pauses the search |
 | RST_N | in | VDDD | reset, active low, asynchronous assert, synchronous release; starts a calibration |
-| OUT | out | VDDA | the decision: 1 when INP - INN is above the trip point; valid 1.5 ns after the rising edge |
+| OUT | out | VDDA | the decision: 1 when INP - INN is above the trip point; valid 1.5 ns after the rising edge at 1 mV of overdrive (later at balance: Delay against overdrive) |
 | DONE | out | VDDD | 1 once the code is final and OUT is a decision on the signal |
 | TRIM[5:0] | out | VDDD | the trim code, offset binary |
 | VDDA, VSSA | supply | 1.62-1.98 V | analog supply and ground |
@@ -72,15 +72,19 @@ After RST_N rises (with EN high), the logic counts falling clock edges:
 |---|---|
 | 1, 2 | reset synchroniser releases |
 | 3, 4 | EN synchroniser: CMP_EN rises and SR_RST falls at edge 4 |
-| 5 to 106 | six bits, 17 clocked decisions each: each vote is registered at the falling edge after its decision and counted one edge later; the decision taken while a bit's 16th vote is counted still used the old code and is dropped |
-| 106 | CAL falls: the code is frozen, the inputs go to the signal |
-| 107 | DONE rises: OUT holds the first decision on the signal |
+| 5 to 111 | the 107 decisions taken with CAL = 1 are registered, one an edge, and each is counted one edge later: 16 counted a bit; the decision taken while a bit's 16th vote is counted (old code) and the one half a period after TRIM changed (TRIM not yet settled) are dropped, so bit 5 takes 17 decisions and bits 4 to 0 take 18 |
+| 111 | CAL falls: the code is frozen, the inputs go to the signal |
+| 112 | the decision half a period after CAL fell is not yet the signal's |
+| 113 | DONE rises: OUT holds a decision on the signal |
 
-So DONE rises 106 to 107 periods after RST_N rises (limit 120); every falling edge with EN low
+So DONE rises 112 to 113 periods after RST_N rises (limit 120); every falling edge with EN low
 adds one. The code starts at 32 (100000); bit 5 down to bit 0 is set, tried with 16 votes, kept
 if at least 9 are 1 (the trip point is still below zero) and cleared otherwise (a tie of 8
 clears). DONE never falls and TRIM never changes until the next reset. During calibration OUT
-carries the votes. In reset OUT = 0, DONE = 0 and TRIM = 32.
+carries the votes. In reset OUT = 0, DONE = 0 and TRIM = 32. DONE is a flag that rises once and
+settles within two periods of its falling edge: take it through a synchroniser or read it one
+period late. TRIM and CAL likewise have two periods: the logic's outputs may reach the analog
+top after the next rising edge at the slow corner, and that decision is never counted.
 
 **The registered vote.** Calibration votes are taken at balance, where a decision can come late
 (see the delay against overdrive below). One flop samples OUT at the falling edge, and the
