@@ -116,7 +116,7 @@ From `bash .ci/run` in a clean clone, which runs `signoff run signoff/ristrim.to
 PASS) and `signoff run signoff/ristrim_core.toml` (SIGNOFF PASS); a single corner's figure can be
 repeated with `signoff sim signoff/ristrim.toml BENCH --corner C` (`--samples 0` without
 mismatch). Source: **X** the comparator core extracted, the other blocks schematic; **M** the
-real-number model against the transistors.
+real-number model (in the model row, against the transistors of the same corner and sample).
 
 | Figure | Limit | slow_cold | tt | fast_hot | Bench, samples | Source |
 |---|---|---|---|---|---|---|
