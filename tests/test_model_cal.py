@@ -16,6 +16,8 @@ from pathlib import Path
 
 import pytest
 
+from script_checks import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 VVP = ROOT / "build" / "model" / "ristrim_model_cal.vvp"
 BINARY = ["+w0_mv=1", "+w1_mv=2", "+w2_mv=4", "+w3_mv=8", "+w4_mv=16", "+w5_mv=32"]
@@ -29,13 +31,7 @@ def runner():
 
 def calibrate(vvp, *args):
     done = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 0, done.stdout + done.stderr
-    out = {}
-    for line in done.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            out[name] = float(value)
-    return out
+    return figures(done, must_pass=True)
 
 
 @pytest.mark.parametrize("offset, gap, code, residual", [
