@@ -357,8 +357,8 @@ the run is named with each.
     trim bit set or cleared by a different reading of the same vote). Fix: one flop (vote_q)
     samples OUT_I at the falling edge, and the search counts it one edge later; the decision
     taken while a bit's 16th vote is counted used the old code and is dropped (vote_v), so a bit
-    takes 17 clocked decisions and DONE rises at falling edge 107 (was 101; 113 since item 49). Shown
-    by the logic bench's case "vote at balance" (OUT lands on the sampling edge in 308 votes;
+    takes 17 clocked decisions and DONE rises at falling edge 107 (was 101; 113 since item
+    49). Shown by the logic bench's case "vote at balance" (OUT lands on the sampling edge in 308 votes;
     the code always follows the registered votes) and by the overdrive bench at slow_cold
     (item 43).
 43. **At balance the decision is not final at the sampling edge** (`signoff sim
