@@ -706,7 +706,7 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 | R4 | Binary weights as single devices break the major carries | ristrim_core.sp: bit i is 2^i separate unit instances with dummy units; the trim bench prints the average and each major-carry step, each held to 0.6-1.4 mV; design failures 1 and 9 |
 | R5 | A seed named a mismatch sample only within one deck | every deck instantiates the analog top first (channel, offset, trim, delay; the noise deck its core first), the bench cells after it. The model bench's five decks (benches/model/) each print a fingerprint of the draw, the input pair's mean delvto on CINP less that on CINN, and benches/model_bench.py exits 1, with no code_diff_lsb, if two differ by more than 0.1 uV: pytest `tests/test_model_bench.py::test_a_reordered_deck_fails` (the recorded delay deck of tt seed 1 with the fixture before the analog top, 1470.83 uV, against 1533.47 uV in the other four decks) and `::test_end_to_end_reordered_deck_fails` (exit 1). Real run: the delay deck that the bench wrote for tt sample 1 (`signoff sim signoff/ristrim.toml model --corner tt --samples 2`), with `xfix` moved before `xdut` and run by `ngspice -b` in that folder, gave fingerprint 1470.83 uV and delays 0.948 / 0.932 ns, against 1533.47 uV and 0.873 / 1.756 ns as written: another die |
 | R6 | The noise figure measured the source resistors and the .noise stop frequency | noise deck: source legs `noisy=0`, S_i through sinc^2 over T divided by G(0)^2, the source share printed apart; pytest `tests/test_noise_measure.py::test_white_density` (S/(2T) within 1 %), `::test_stop_below_20_over_t` and `::test_garbled_noise_dat` (must fail) |
-| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall and CPU time (bash's time keyword, user + system of every process it ran). A clean-clone `.ci/run` on 8 cores: `make check` 1766 s; signoff/ristrim.toml 1616 s wall, 10478 s CPU; signoff/ristrim_core.toml 120 s, 351 s CPU; 3.01 CPU-hours in all (measured with all 8 cores busy), so about 90 minutes on 2 cores. The 25 channel transients and the 12 model-bench runs (128-155 s of CPU each) are most of it |
+| R7 | CI's time for the samples was unknown | `make check` prints each configuration's wall and CPU time (bash's time keyword, user + system of every process it ran). A clean-clone `.ci/run` on 8 cores: `make check` 1766 s; signoff/ristrim.toml 1616 s wall, 10478 s CPU; signoff/ristrim_core.toml 120 s, 351 s CPU; 3.01 CPU-hours in all (measured with all 8 cores busy); a second clean-clone run, 1857 s and 3.16 CPU-hours, so about 95 minutes on 2 cores. The 25 channel transients and the 12 model-bench runs (128-155 s of CPU each) are most of it |
 
 ## Design review of the built channel
 

@@ -30,7 +30,9 @@ Figures from `bash .ci/run` in a clean clone (`make check`, 1766 s on 8 cores): 
 signoff/ristrim.toml` gave **SIGNOFF PASS** (26 of 26 rows, the three faults caught; 1616 s wall,
 10478 s CPU) and `signoff run signoff/ristrim_core.toml` **SIGNOFF PASS** (Magic and KLayout DRC
 clean, LVS match, extraction, core_trim_step, the layout fault caught; 120 s, 351 s CPU): 3.01
-CPU-hours in all. The comparator core is **extracted** from its drawn layout (Magic,
+CPU-hours in all, measured with all 8 cores busy. A second clean-clone run on a later commit
+(docs, curves and tests only) gave the same verdicts and the same values.csv, in 1857 s and
+3.16 CPU-hours: about 95 minutes on 2 cores. The comparator core is **extracted** from its drawn layout (Magic,
 capacitance only) in every bench; the front end, clock driver and SR latch are **schematics**
 with junction areas and estimated wire loads, which is why signoff words each status "on the
 schematic". The model row compares the real-number **model** with the transistors; every other
