@@ -48,6 +48,23 @@ def code_at(data, when, level):
     return code
 
 
+def calibration_end(data, level, period):
+    """(DONE's first rise after the last reset release, rising CLK edges from the release to it,
+    TRIM one period after it); (None, None, None) when DONE does not rise."""
+    t = data["time"]
+    releases = crossings(t, data["v(rst_n)"], level, rising=True)
+    if releases.size == 0:
+        raise MeasureError("RST_N never rises: no reset release in the record")
+    release = releases[-1]
+    done_rise = crossings(t, data["v(done)"], level, rising=True)
+    done_rise = done_rise[done_rise > release]
+    if done_rise.size == 0:
+        return None, None, None
+    clk_rise = crossings(t, data["v(clk)"], level, rising=True)
+    cycles = int(((clk_rise > release) & (clk_rise < done_rise[0])).sum())
+    return done_rise[0], cycles, code_at(data, done_rise[0] + period, level)
+
+
 def measure(args):
     vdd = args.vdd if args.vdd is not None else env_param("vdd")
     if not vdd > 0:
@@ -59,21 +76,12 @@ def measure(args):
     level = vdd / 2
     period = args.period
 
-    releases = crossings(t, data["v(rst_n)"], level, rising=True)
-    if releases.size == 0:
-        raise MeasureError("RST_N never rises: no reset release in the record")
-    release = releases[-1]
+    done_at, cycles, trim_code = calibration_end(data, level, period)
     clk_rise = crossings(t, data["v(clk)"], level, rising=True)
     clk_fall = crossings(t, data["v(clk)"], level, rising=False)
-    done_rise = crossings(t, data["v(done)"], level, rising=True)
-    done_rise = done_rise[done_rise > release]
 
     lines = []
-    trim_code = None
-    if done_rise.size:
-        done_at = done_rise[0]
-        cycles = int(((clk_rise > release) & (clk_rise < done_at)).sum())
-        trim_code = code_at(data, done_at + period, level)
+    if done_at is not None:
         lines += [("cal_done", 1), ("cal_cycles", cycles), ("trim_code", trim_code)]
     else:
         lines.append(("cal_done", 0))

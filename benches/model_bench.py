@@ -35,7 +35,7 @@ import sys
 import time
 from pathlib import Path
 
-from measure_io import MeasureError, crossings, number, read_wrdata, run_dir
+from measure_io import MeasureError, env_param, number, read_wrdata, run_dir
 
 import channel_measure
 import noise_measure
@@ -256,19 +256,13 @@ def channel_code(folder, vdd):
     """(transistor code one period after DONE rose, rising CLK edges from reset release to DONE)."""
     data = read_wrdata(Path(folder) / "channel.dat",
                        ["v(clk)", "v(done)", "v(rst_n)"] + channel_measure.TRIM, "time")
-    t = data["time"]
-    level = vdd / 2
-    releases = crossings(t, data["v(rst_n)"], level, rising=True)
-    if releases.size == 0:
-        raise MeasureError("channel: RST_N never rises")
-    release = releases[-1]
-    done = crossings(t, data["v(done)"], level, rising=True)
-    done = done[done > release]
-    if done.size == 0:
-        raise MeasureError(f"channel: DONE did not rise by the end of the run ({t[-1] * 1e9:.1f} ns)")
-    clk = crossings(t, data["v(clk)"], level, rising=True)
-    cycles = int(((clk > release) & (clk < done[0])).sum())
-    return channel_measure.code_at(data, done[0] + PERIOD, level), cycles
+    try:
+        done_at, cycles, code = channel_measure.calibration_end(data, vdd / 2, PERIOD)
+    except MeasureError as error:
+        raise MeasureError(f"channel: {error}") from error
+    if done_at is None:
+        raise MeasureError(f"channel: DONE did not rise by the end of the run ({data['time'][-1] * 1e9:.1f} ns)")
+    return code, cycles
 
 
 def fingerprints_agree(prints):
@@ -311,9 +305,9 @@ def bench(args, say):
     folder = run_dir(args.dir)
     header = env_path(args.header, "SIGNOFF_HEADER")
     netlist = env_path(args.netlist, "SIGNOFF_NETLIST")
-    seed = args.seed if args.seed is not None else int(env_number("SIGNOFF_SEED"))
-    temp = args.temp if args.temp is not None else env_number("SIGNOFF_TEMP")
-    vdd = env_number("SIGNOFF_VDD")
+    seed = args.seed if args.seed is not None else int(env_param("seed"))
+    temp = args.temp if args.temp is not None else env_param("temp")
+    vdd = env_param("vdd")
     fields = {"HEADER": header.resolve(), "NETLIST": netlist.resolve(), "ROOT": ROOT,
               "FINGERPRINT": fingerprint_expression(input_pair(netlist.read_text(errors="replace")))}
     prints, cpu = {}, {}
@@ -367,13 +361,6 @@ def bench(args, say):
     lines.append(f"{PROG}: CPU {sum(cpu.values()):.1f} s in the decks "
                  f"({', '.join(f'{k} {v:.1f}' for k, v in cpu.items())}); wall {time.monotonic() - start:.1f} s")
     return lines
-
-
-def env_number(key):
-    text = os.environ.get(key)
-    if text is None or not text.strip():
-        raise MeasureError(f"{key} is not set")
-    return number(text.strip(), key)
 
 
 def main(argv=None):
