@@ -17,7 +17,7 @@
 #               the worst setup and hold slack at the slow and fast corners
 #   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
 #               at each corner and calgap at slow_cold with vcm 1.1 V (build/mc/), then their
-#               mean, sigma and worst (about 50 minutes on 3 cores)
+#               mean, sigma and worst (about 100 minutes on 2 cores)
 # `signoff` is the project's sign-off tool (not part of this repository); only a last line
 # SIGNOFF PASS is signed off.
 
@@ -78,8 +78,8 @@ MC_SAMPLES ?= 100
 MC_JOBS    ?= 3
 MC_DIR     := build/mc
 # trim step of each run's corner (trim bench, drawn core extracted, over the range; slow_cold
-# at vcm 1.1 V from `--at vcm=1.1`): the quantisation share of calgap. The record in the
-# design notes was made on the schematic core with 0.96 / 0.73 / 1.20 / 1.12 mV.
+# at vcm 1.1 V from `--at vcm=1.1`): the quantisation share of calgap. The design notes' earlier
+# record, on the schematic core, used 0.96 / 0.73 / 1.20 / 1.12 mV.
 MC_STEPS   := --step tt=0.93 --step slow_cold=0.65 --step fast_hot=1.10 --step slow_cold_vcm1.1=0.99
 
 mc: rtl
@@ -100,7 +100,6 @@ mc: rtl
 # the datasheet's curves, outside CI: one --out folder a run under build/datasheet/
 DS_DIR     := build/datasheet
 DS_JOBS    ?= 3
-RECORD_DIR ?= build/record
 
 datasheet: rtl
 	@mkdir -p $(DS_DIR)
