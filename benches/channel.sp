@@ -39,7 +39,7 @@ Acal [dclk drst den dout] [ddone dt5 dt4 dt3 dt2 dt1 dt0 dcal den_o dsrr] ucal
 Adac [ddone dt5 dt4 dt3 dt2 dt1 dt0 dcal den_o dsrr] [done_s t5_s t4_s t3_s t2_s t1_s t0_s cal_s en_s srr_s] dacb
 * DONE, a logic output, through a kit buffer as on silicon
 Xdone done_s 0 0 vddd vddd done sky130_fd_sc_hd__buf_1
-.save v(clk) v(out) v(vin) v(done) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vdda#branch
+.save v(clk) v(out) v(vin) v(done) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.outp) v(xdut.outn) vdda#branch
 .control
 set num_threads=1
 * the ramp resolves 40 uV a cycle: reltol 1e-4 (the trip benches use 1e-5; 1e-5 here took 7 minutes)
@@ -47,7 +47,7 @@ option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 tran 100p 1387n
-wrdata channel.dat v(clk) v(out) v(vin) v(done) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata channel.dat v(clk) v(out) v(vin) v(done) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.outp) v(xdut.outn)
 meas tran iavg avg vdda#branch from=627.5n to=1387.5n
 let idd = -1e6*iavg
 echo "idd_ua = $&idd"

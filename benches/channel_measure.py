@@ -13,6 +13,10 @@ Prints
   decisions           the ramp decisions used
   residual_offset_mv  |input at the first ramp decision that differs from the first one|
                       (design review, R1), or a line 'residual_offset_mv not measured: why'
+  reversed_decisions  ramp decisions in whose period (the deciding rising CLK edge to the next
+                      one) OUT crosses VDD/2 twice or more: a decision overturned within its cycle
+  undecided_decisions ramp decisions with OUTP and OUTN both under VDD/2 at the falling CLK edge
+                      that reads them (the core has not decided when the logic samples)
 
 Timing inside a cycle (architecture): the comparator decides at the rising CLK edge, and its
 decision is on OUT by the next falling edge, where it is read (as the calibration logic does).
@@ -25,7 +29,7 @@ import numpy as np
 from measure_io import MeasureError, crossings, main_guard, read_wrdata, run_dir, env_param, value_at
 
 TRIM = ["v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]  # MSB first
-COLUMNS = ["time", "v(clk)", "v(out)", "v(vin)", "v(done)", "v(rst_n)"] + TRIM
+COLUMNS = ["time", "v(clk)", "v(out)", "v(vin)", "v(done)", "v(rst_n)"] + TRIM + ["v(xdut.outp)", "v(xdut.outn)"]
 
 
 def options(argv=None):
@@ -63,6 +67,44 @@ def calibration_end(data, level, period):
     clk_rise = crossings(t, data["v(clk)"], level, rising=True)
     cycles = int(((clk_rise > release) & (clk_rise < done_rise[0])).sum())
     return done_rise[0], cycles, code_at(data, done_rise[0] + period, level)
+
+
+def reversed_decisions(t, out, edges, clk_rise, level, period):
+    """Rising CLK edges (of edges) in whose period OUT crosses level twice or more.
+
+    The period runs from the edge to the next rising edge of clk_rise; for the last edge of the
+    record, to the record's end, which must then lie at least three quarters of a period after
+    the edge (past the falling edge, after which the core is precharged and OUT holds).
+    """
+    ups = crossings(t, out, level, rising=True)
+    downs = crossings(t, out, level, rising=False)
+    every = np.sort(np.concatenate((ups, downs)))
+    found = []
+    for edge in edges:
+        later = clk_rise[clk_rise > edge]
+        if later.size:
+            end = later[0]
+        elif t[-1] >= edge + 0.75 * period:
+            end = t[-1]
+        else:
+            raise MeasureError(f"the record ends {t[-1] - edge:.3e} s after the CLK edge at {edge:.6e} s, "
+                               "before three quarters of its period")
+        if ((every >= edge) & (every < end)).sum() >= 2:
+            found.append(edge)
+    return found
+
+
+def undecided_decisions(t, outp, outn, edges, clk_fall, level):
+    """Rising CLK edges (of edges) at whose next falling edge OUTP and OUTN are both under level."""
+    found = []
+    for edge in edges:
+        read = np.searchsorted(clk_fall, edge, side="right")
+        if read == clk_fall.size:
+            raise MeasureError(f"the record ends before the falling CLK edge after {edge:.6e} s")
+        when = clk_fall[read]
+        if (value_at(t, outp, when, "OUTP") < level) and (value_at(t, outn, when, "OUTN") < level):
+            found.append(edge)
+    return found
 
 
 def measure(args):
@@ -106,6 +148,9 @@ def measure(args):
         if trim_code is not None and code_at(data, edge, level) != trim_code:
             code_off.append((edge, code_at(data, edge, level)))
     lines.append(("decisions", len(decisions)))
+    lines.append(("reversed_decisions", len(reversed_decisions(t, data["v(out)"], edges, clk_rise, level, period))))
+    lines.append(("undecided_decisions", len(undecided_decisions(
+        t, data["v(xdut.outp)"], data["v(xdut.outn)"], edges, clk_fall, level))))
     why = []
     wanted = args.hold_cycles + args.ramp_cycles
     if len(decisions) != wanted:

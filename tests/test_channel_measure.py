@@ -25,7 +25,7 @@ PERIOD = 5e-9
 EDGE = 50e-12  # the benches' clock and logic edges
 FIRST_EDGE = 3e-9  # 50% point of rising CLK edge 0
 TRIM = ["v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
-COLUMNS = ["time", "v(clk)", "v(out)", "v(vin)", "v(done)", "v(rst_n)"] + TRIM
+COLUMNS = ["time", "v(clk)", "v(out)", "v(vin)", "v(done)", "v(rst_n)"] + TRIM + ["v(xdut.outp)", "v(xdut.outn)"]
 
 
 def rising(n):
@@ -73,14 +73,22 @@ def write_wrdata(path, signals, t_end, seed=7, order=None):
 
 def channel_record(folder, *, vdd=1.8, release_cycle=3, cal_cycles=102, done=True, code=37,
                    ramp_gap=2, hold=2, ramp=150, trip_mv=-0.53, decisions=None, leftover=1,
-                   delay=1.0e-9, code_change=None, early_release=False, seed=7, drop=None):
+                   delay=1.0e-9, code_change=None, early_release=False, seed=7, drop=None,
+                   pulses=None, late=None, undecided=None, garble=None):
     """Write channel.dat for one synthetic run; returns (ramp_start, inputs of the ramp decisions in mV).
 
     rst_n rises 0.3 periods after rising edge release_cycle; DONE rises at the falling edge of
     the edge cal_cycles later. The calibration moves the code from 32 and sets `code` one period
     before DONE. OUT carries the votes, then holds `leftover` until the first ramp decision,
     then each decision (vin > trip_mv, or the list `decisions`) from `delay` after its edge.
+    OUTP (a 1) or OUTN (a 0) is high from 0.1 ns before OUT changes to 0.15 ns after the falling
+    edge. Ramp decision k may be drawn otherwise:
+      pulses {k: (on, off)}  OUT leaves its held level `on` after the edge and returns `off`
+                             after it (decision k equals decision k - 1); OUTP and OUTN swap at `off`
+      late {k: when}         OUT (and OUTP or OUTN) changes `when` after the edge
+      undecided {k}          OUTP and OUTN rise only 0.3 ns after the falling edge (OUT as usual)
     """
+    pulses, late, undecided = pulses or {}, late or {}, set(undecided or ())
     last_cal = release_cycle + cal_cycles  # the last rising edge before DONE
     done_at = falling(last_cal)
     first = last_cal + ramp_gap  # the ramp's first rising edge
@@ -98,7 +106,25 @@ def channel_record(folder, *, vdd=1.8, release_cycle=3, cal_cycles=102, done=Tru
     rng = np.random.default_rng(seed + 1)
     out_changes = [(rising(n) + delay, int(rng.integers(2))) for n in range(release_cycle + 3, last_cal)]
     out_changes.append((rising(last_cal) + delay, leftover))
-    out_changes += [(rising(first + k) + delay, decision) for k, decision in enumerate(decisions)]
+    outp_changes, outn_changes = [], []
+    for k, decision in enumerate(decisions):
+        edge = rising(first + k)
+        held = decisions[k - 1] if k else leftover
+        when = edge + late.get(k, delay)
+        sides = [(outp_changes, outn_changes)[1 - decision]]
+        if k in pulses:
+            on, off = pulses[k]
+            assert decision == held and off < PERIOD / 2
+            out_changes += [(edge + on, 1 - held), (edge + off, held)]
+            sides = [(outp_changes, outn_changes)[held], sides[0]]
+            starts = [edge + on - 0.1e-9, edge + off - 0.05e-9]
+            ends = [edge + off - 0.05e-9, falling(first + k) + 0.15e-9]
+        else:
+            out_changes.append((when, decision))
+            start = falling(first + k) + 0.3e-9 if k in undecided else when - 0.1e-9
+            starts, ends = [start], [max(falling(first + k), start) + 0.15e-9]
+        for side, start, end in zip(sides, starts, ends):
+            side += [(start, 1), (end, 0)]
 
     codes = [(0.0, 32)] + [(falling(release_cycle + 3 + 16 * b), c) for b, c in enumerate([48, 40, 36, 38, 37 ^ 8])]
     codes.append((falling(last_cal - 1), code))
@@ -114,6 +140,8 @@ def channel_record(folder, *, vdd=1.8, release_cycle=3, cal_cycles=102, done=Tru
         "v(vin)": vin,
         "v(done)": logic_pwl(0, [(done_at, 1)] if done else [], vdd),
         "v(rst_n)": logic_pwl(0, resets, vdd),
+        "v(xdut.outp)": logic_pwl(0, outp_changes, vdd),
+        "v(xdut.outn)": logic_pwl(0, outn_changes, vdd),
     }
     for bit, name in enumerate(TRIM):
         weight = 1 << (5 - bit)
@@ -207,6 +235,88 @@ def test_low_supply_threshold(tmp_path):
     ramp_start, _ = channel_record(tmp_path, vdd=1.62, trip_mv=-0.21, leftover=0)
     values, _ = measured(tmp_path, ramp_start, vdd="1.62")
     assert values["residual_offset_mv"] == pytest.approx(0.20, abs=0.002)
+
+
+# --- reversed and undecided decisions ---
+
+def ramp_index(inputs, trip_mv, above):
+    """Index of a ramp decision 20 steps from the trip point, below it or above it."""
+    k = int(np.argmax(inputs > trip_mv))
+    return k + 20 if above else k - 20
+
+
+def test_three_reversed_one_undecided(tmp_path):
+    """OUT pulses away and back within three periods (two below the trip point, one above);
+    at one edge OUTP and OUTN are both low at the falling edge. Read at the rising edge, every
+    decision would be undecided (OUTP and OUTN are reset there)."""
+    _, inputs = channel_record(tmp_path)
+    below, above = ramp_index(inputs, -0.53, False), ramp_index(inputs, -0.53, True)
+    pulses = {5: (0.9e-9, 2.0e-9), below: (1.0e-9, 2.3e-9), above: (0.8e-9, 1.9e-9)}
+    ramp_start, _ = channel_record(tmp_path, pulses=pulses, undecided={below + 7}, leftover=0)
+    values, _ = measured(tmp_path, ramp_start)
+    assert values["reversed_decisions"] == 3
+    assert values["undecided_decisions"] == 1
+    assert values["residual_offset_mv"] == pytest.approx(0.52, abs=0.002)
+
+
+def test_one_reversed_two_undecided(tmp_path):
+    """The other order of unequal counts: a swapped pair of figures would show."""
+    _, inputs = channel_record(tmp_path)
+    above = ramp_index(inputs, -0.53, True)
+    ramp_start, _ = channel_record(tmp_path, pulses={above: (1.1e-9, 2.2e-9)}, undecided={3, above + 4},
+                                   leftover=0)
+    values, _ = measured(tmp_path, ramp_start)
+    assert values["reversed_decisions"] == 1
+    assert values["undecided_decisions"] == 2
+
+
+def test_clean_ramp_counts_nothing(tmp_path):
+    ramp_start, _ = channel_record(tmp_path)
+    values, _ = measured(tmp_path, ramp_start)
+    assert values["reversed_decisions"] == 0
+    assert values["undecided_decisions"] == 0
+
+
+def test_late_crossing_is_not_reversed(tmp_path):
+    """The decision that turns the ramp lands 4.9 ns after its edge, just before the next
+    rising edge: OUT crosses VDD/2 once in that period (and not at all in the next). It is not
+    reversed; it is undecided at the falling edge."""
+    _, inputs = channel_record(tmp_path)
+    k = int(np.argmax(inputs > -0.53))
+    ramp_start, _ = channel_record(tmp_path, late={k: 4.9e-9}, leftover=0)
+    values, _ = measured(tmp_path, ramp_start)
+    assert values["reversed_decisions"] == 0
+    assert values["undecided_decisions"] == 1
+    # read at the falling edge, that decision is 0: the ramp turns one step later
+    assert values["residual_offset_mv"] == pytest.approx(0.48, abs=0.002)
+
+
+def test_crossing_after_the_next_edge_belongs_to_the_next_period(tmp_path):
+    """OUT of one decision changes 5.2 ns after its edge, and the next decision (the same)
+    changes nothing: each period holds one crossing at most."""
+    _, inputs = channel_record(tmp_path)
+    k = int(np.argmax(inputs > -0.53))
+    ramp_start, _ = channel_record(tmp_path, late={k: 5.2e-9}, leftover=0)
+    values, _ = measured(tmp_path, ramp_start)
+    assert values["reversed_decisions"] == 0
+
+
+def test_missing_outp_column(tmp_path):
+    ramp_start, _ = channel_record(tmp_path, drop="v(xdut.outp)")
+    assert "v(xdut.outp)" in failed(run(tmp_path, "--ramp-start", ramp_start))
+
+
+def test_garbled_outn_cell(tmp_path):
+    ramp_start, _ = channel_record(tmp_path)
+    path = tmp_path / "channel.dat"
+    lines = path.read_text().split("\n")
+    at = lines[0].split().index("v(xdut.outn)")
+    cells = lines[700].split()
+    cells[at] = "1.2.3"
+    lines[700] = " ".join(cells)
+    path.write_text("\n".join(lines))
+    message = failed(run(tmp_path, "--ramp-start", ramp_start))
+    assert "v(xdut.outn)" in message and "not a number" in message
 
 
 # --- no residual value, other figures stand ---
