@@ -38,12 +38,12 @@ set num_threads=1
 option reltol=1e-5
 * variants: code; source at the pins (Ohm); source on the core's inputs (Ohm); clock edges
 * skipped (CMP_EN low) between the two decisions; SR latch cleared between them (1)
-let nv = 10
-let vcode = 0*vector(10) + 32
-let vrs = 0*vector(10) + 1000
-let vrb = 0*vector(10) + 1e12
-let vskip = 0*vector(10)
-let vclr = 0*vector(10)
+let nv = 14
+let vcode = 0*vector(14) + 32
+let vrs = 0*vector(14) + 1000
+let vrb = 0*vector(14) + 1e12
+let vskip = 0*vector(14)
+let vclr = 0*vector(14)
 let vcode[1] = 0
 let vcode[2] = 63
 let vrs[3] = 1e-3
@@ -55,6 +55,14 @@ let vrb[8] = 1e-3
 let vclr[8] = 1
 let vrb[9] = 1e-3
 let vskip[9] = 1
+let vcode[10] = 0
+let vrb[10] = 1e-3
+let vcode[11] = 0
+let vskip[11] = 3
+let vcode[12] = 63
+let vrb[12] = 1e-3
+let vcode[13] = 63
+let vskip[13] = 3
 let vth = 0
 let vh = 0
 let iv = 0
