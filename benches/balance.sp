@@ -34,7 +34,7 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda) v(clk) v(vin) v(xdut.outp) v(xdut.outn)
 .control
 set num_threads=1
-* trip search and ramp at one tolerance: 1e-4 moves a trip point by tens of uV
+* search and ramp at 1e-5: the ramp at 1e-4 turned 10 uV (two steps) away at slow_cold
 option reltol=1e-5
 set wr_singlescale
 set wr_vecnames
