@@ -491,6 +491,123 @@ the run is named with each.
     OUT before each next edge and measures the falling edge only where OUT is still high there;
     otherwise delay_ns is the rising edge's and the fall-back time is printed (delay_reversal_ns).
 
+### Decisions near balance (benches/channel_measure.py, balance.sp, memory.sp, kickback.sp)
+
+The figures below are of the present core, drawn and extracted, before the rework of its latch
+stage (architecture, Beyond the specification: the first stage decides). Reversed: OUT crosses
+VDD/2 twice or more between a decision's rising CLK edge and the next; undecided: OUTP and OUTN
+both under VDD/2 at the falling CLK edge, where the logic samples OUT.
+
+53. **Reversed and undecided decisions in the channel's ramp** (rows reversed_decisions and
+    undecided_decisions, at most 0, 8 samples at each corner; `signoff sim signoff/ristrim.toml
+    channel --corner C --samples 8 -j 1 --out build/ch_C`, extracted core, 152 ramp decisions).
+    Reversed, typical and samples 1-8: tt 14; 49, 8, 47, 80, 84, 63, 17, 75; slow_cold 0; 7, 0,
+    0, 36, 25, 5, 0, 98; fast_hot 10; 26, 10, 26, 52, 71, 50, 8, 81. Undecided: tt 0, and 1 in
+    sample 6 (the latch stage's 0 overturned 2.3-2.5 ns after CLK, OUT rising 2.67 ns after it);
+    slow_cold 0; 34, 0, 37, 43, 49, 41, 0, 37; fast_hot none. Every undecided decision at
+    slow_cold is one whose winning latch output had risen and fell back under VDD/2 2 to 376 ps
+    before the sampling edge with the other output still low, within 2.4 mV of the trip point:
+    the first stage's late resolution turns on the winner's reset device (item 22) before the
+    precharge, and OUT keeps what the SR latch took earlier. The same runs' residual offset over
+    the 8 samples, 0.02-0.58 / 0.06-0.74 / 0.06-0.46 mV at tt / slow_cold / fast_hot, and tt
+    supply current, 143.0-158.3 uA, are the README's.
+    Cause: items 22, 34 and 45 (the latch stage decides on its own offset before the first
+    stage, which overturns it later). Open until the core's rework (signoff/pending).
+54. **In a fine ramp at code 32 nearly every decision is reversed at tt and fast_hot** (rows
+    balance_reversed and balance_undecided at the three corners and at ff, 1.98 V, 85 C, vcm 0.9 V;
+    `signoff sim signoff/ristrim.toml balance --corner C --samples 0 -j 1`, extracted core, no
+    mismatch: the first decision's trip point found to 0.08 uV, then 81 decisions 5 uV apart
+    from 200 uV below it to 200 uV above). Reversed / undecided: tt 81 / 0, slow_cold 0 / 1,
+    fast_hot 73 / 0, ff/1.98 V/85 C/vcm 0.9 V 81 / 0 (trip points +0.008, -0.539, +0.019 and
+    +0.170 mV). At tt the latch stage gives 1 at 0.97-1.06 ns after CLK in every decision and the
+    first stage turns it to 0 at 1.88-2.16 ns; no decision of the ramp ends 1 at tt, fast_hot
+    or the crossing, since after a 0 the trip point lies 0.23-0.25 mV above the first
+    decision's at tt and fast_hot (item 55), beyond the ramp's end. At slow_cold the ramp turns at +115 uV, and the
+    decision 10 uV below that is still metastable at the sampling edge (OUTP 0.78 V, OUTN 0.68 V
+    on a 1.62 V supply). Tolerance: the search and the ramp both at reltol 1e-5. A copy of the
+    run's deck with the ramp's transient at 1e-4 (`ngspice -b run.sp` in a copy of the run
+    folder) gave the same 81 / 0 at tt in 54 s against 95 s, but at slow_cold the ramp turned at
+    +105 uV and its undecided decision was gone: 1e-4 moves a decision within two steps of the
+    trip point, so the row keeps 1e-5. Open until the core's rework (signoff/pending).
+55. **A decision repeats the last by 87-101 uV** (row decision_memory, at most 50 uV; `signoff
+    sim signoff/ristrim.toml memory --corner C --samples 0 -j 1`, extracted core, code 32, the
+    1 kOhm source): the trip point of the decision at 7.5 ns after a decision at 2.5 ns on
+    +20 mV or -20 mV from the first decision's trip point (the first input removed 1.5 ns after
+    its edge), each by 20 halvings. Trip points first / after a 1 / after a 0, memory (half the
+    difference): tt +0.008 / +0.066 / +0.240 mV, 86.8 uV; slow_cold -0.538 / -0.474 / -0.272 mV,
+    101.1 uV; fast_hot +0.019 / +0.080 / +0.264 mV, 91.6 uV. The kickback bench's residue at
+    the pins (0.21-0.29 mV, item 44) moves the next trip point by 0.35-0.43 of itself.
+    Cause, simulated apart at tt (`signoff sim signoff/ristrim.toml memory_study --corner tt
+    --samples 0 -j 1`, benches/memory_study.sp, the same searches in each variant);
+    memory_repeat is half of (trip after a 0 - trip after a 1), positive when the next decision
+    leans towards the last:
+
+    | Variant | Code | First, mV | After a 1, mV | After a 0, mV | memory_repeat, uV |
+    |---|---|---|---|---|---|
+    | 1 kOhm source (as the memory bench) | 32 | +0.008 | +0.066 | +0.240 | +86.8 |
+    | 1 kOhm source | 0 | -29.475 | -26.571 | -26.546 | +12.5 |
+    | 1 kOhm source | 63 | +28.539 | +25.950 | +26.032 | +40.9 |
+    | source 1 mOhm at the pins | 32 | -0.264 | -0.126 | -0.126 | +0.08 |
+    | source 1 mOhm on the core's inputs (xdut.cinp, xdut.cinn) | 32 | -0.298 | -0.160 | -0.160 | +0.19 |
+    | one clock edge skipped (CMP_EN low), decisions 10 ns apart | 32 | +0.008 | +0.153 | +0.154 | +0.15 |
+    | three edges skipped, 20 ns apart | 32 | +0.008 | +0.153 | +0.153 | +0.19 |
+    | SR latch cleared between the decisions | 32 | +0.008 | +0.065 | +0.240 | +87.4 |
+    | core's inputs driven, SR latch cleared | 32 | -0.298 | -0.159 | -0.160 | -0.50 |
+    | core's inputs driven, one edge skipped | 32 | -0.298 | -0.161 | -0.161 | +0.34 |
+    | core's inputs driven | 0 | -30.287 | -26.862 | -27.015 | -76.3 |
+    | three edges skipped | 0 | -29.475 | -26.538 | -26.662 | -62.1 |
+    | core's inputs driven | 63 | +28.703 | +25.776 | +25.702 | -37.1 |
+    | three edges skipped | 63 | +28.539 | +26.085 | +25.980 | -52.5 |
+
+    Reading. At code 32 the memory lives in the source: the kick's residue (item 44) settling
+    through the 1 kOhm source and the front end. With either end driven stiffly, or with one edge
+    skipped, it is 0.5 uV at most; clearing the SR latch leaves it as it is, so neither the
+    core's nodes nor the SR latch's state carry it, and it has decayed within 10 ns. At codes 0
+    and 63 the core carries a term of its own of the opposite sign (the next decision leans away
+    from the last), -76 and -37 uV with its inputs driven, which three skipped edges do not
+    remove (-62 and -52 uV); with the 1 kOhm source the source's +90 uV or so adds to it, leaving
+    +12.5 and +40.9 uV. The core's term was not localised (the trim array's nodes, set by the
+    code, are the candidates). Fix, for the rework: less kick at the inputs (the pair's
+    gate-drain charge) or faster settling; votes on every other cycle would remove the source's
+    part (architecture, The second trim loop), not the core's at the code ends. The study's
+    runs took 23.7 minutes on one core (14 variants).
+56. **A decision after any decision trips away from a first decision, by up to 3.4 mV at the
+    code ends** (memory bench and study above, tt; first decisions from the operating point, as
+    in the offset, trim and calgap benches). At code 32 the mean of the trips after a 1 and
+    after a 0 lies 145 / 165 / 153 uV above the first decision's trip point at tt / slow_cold /
+    fast_hot (after_decision_shift_uv), 137-138 uV with a stiff source or the core's inputs
+    driven, and 145 uV after one or three skipped edges: the core's, whatever the previous
+    decision, and no hysteresis. At code 0 it is +2.92 mV (+3.35 mV with the core's inputs
+    driven), at code 63 -2.55 mV (-2.96 mV): the trip points of consecutive decisions at codes 0
+    and 63 lie 52.6 mV apart against 58.0 mV for first decisions, so the trim step that a running
+    comparator sees is 0.834 mV against 0.921 mV (9 % less, tt, no mismatch). The calibration
+    and the signal ramp take consecutive decisions while the trim, calgap and model benches take
+    first decisions; item 51's second decisions (tt, sample 1: +0.14 mV at code 32, +0.89 mV
+    at code 0) show the same shift. Cause not found: it does not decay in 20 ns with the
+    comparator held in precharge. The architecture's memory target (a decision after a decision
+    within 50 uV of a first decision) covers it; open with the row decision_memory
+    (signoff/pending).
+57. **Kickback charge, before the rework** (not a failure: the datasheet's figures;
+    `signoff sim signoff/ristrim.toml kickback --corner C --samples 0 -j 1`, extracted core,
+    code 32, input held at +20, -20 and 0 mV, the fourth decision of a 25 ns transient).
+    (a) Through the specification's 1 kOhm, the pins' own capacitance only: charge into each
+    pin, integrated in its 1 kOhm from the rising CLK edge to the falling one (decision) and from
+    there to the next rising edge (precharge). Differential (p - n) after a 1 / after a 0, common
+    mode ((p + n) / 2): slow_cold +21.4 / -20.8 fC, 13.7 fC; tt +30.6 / -30.0 fC, 17.7 fC;
+    fast_hot +39.1 / -38.4 fC, 22.2 fC. The precharge returns the same charge within 0.03 fC. At
+    0 mV: tt -27.3 fC (a 0) and fast_hot -37.1 fC, but slow_cold -0.65 fC, 11.9 fC common: at
+    balance the slow_cold decision is still unresolved within the half period (item 43).
+    (b) Floating: 1 pF from each pin to ground, charged through the 1 kOhm source while the
+    comparator runs, the source cut off by an ideal bench switch 0.2 ns before the fourth
+    decision; charge = -1 pF times the pin's voltage step (the pins' own capacitance, tens of fF,
+    left out). Differential / common mode over the decision: slow_cold +17.7 / -17.3 fC,
+    10.6 fC; tt +23.3 / -22.9 fC, 13.2 fC; fast_hot +29.5 / -29.1 fC, 16.5 fC; the precharge
+    returns it within 0.1 fC. What the capacitors hold against the source when the switch opens
+    (the third decision's residue through 1 kOhm and 1 pF, a 1 ns time constant, 2.3 ns after
+    its precharge began): +4.34 / -4.25 mV differential and 3.0 mV common mode at slow_cold,
+    +4.99 / -4.90 mV and 3.1 mV at tt, +5.95 / -5.85 mV and 3.6 mV at fast_hot (after a 1 /
+    after a 0).
+
 ## Mismatch depth
 
 Two records: the first with the comparator core **drawn and extracted** (what `make mc` runs

@@ -74,6 +74,11 @@ The project's own rows, from the same run:
 | SR latch: SR_RST clears OUT | = 1 | 1 / 1 / 1 | srlatch |
 | Logic: rising edges from EN rising to the first decision on the signal, worst phase | <= 3 | 3 | logic |
 
+Rows added after that run, for the decisions near balance (reversed and undecided decisions in
+the channel's ramp and in a fine ramp, the decision memory), are missed by the present core,
+except the fine ramp's undecided count at ff, 1.98 V, 85 C, vcm 0.9 V (0), and stand in
+`signoff/pending` with their figures (DESIGN-NOTES, Decisions near balance).
+
 Outside CI: `make record` (the model, 2000 seeded noisy calibrations a corner with the
 extracted core's mismatch record) gives a worst residual offset of 0.98 / 0.87 / 1.10 mV and
 none above 2 mV; `make mc` (100 samples a corner, extracted core) gives an untrimmed offset
@@ -151,6 +156,14 @@ Python packages and fails when a tool is missing.
   reference of 200 Ohm per channel held at the clock rate: at slow_cold the gap between the
   calibrated code and the signal's trip point moves by about 0.5 mV per kOhm of source error and
   by up to 0.8 mV per kOhm of VCM impedance (schematic, 4 samples; design review, cases 3-4).
+- Each decision draws charge through the source into the pins and its precharge returns it
+  (21-39 fC differential and 14-22 fC common mode through 1 kOhm; datasheet, Kickback at the
+  inputs). What is left at the next decision moves its trip point towards the last decision by
+  87-101 uV at code 32, and is gone at tt when a clock edge is skipped between two decisions. A
+  capacitor DAC that samples through 1 kOhm while the comparator is clocked keeps the last
+  kick's residue when its switches open, 4.2-5.9 mV differential and 3.0-3.6 mV common mode on
+  1 pF a side (kickback bench, extracted core, the present core before its rework): stop the
+  comparator (EN low) while the DAC samples.
 - VDDD and VDDA are one supply (1.62-1.98 V) on two pins: the logic's outputs and the clock
   arrive at VDDD levels and drive PMOS gates on VDDA. With VDDD 0.1 V below VDDA the analog
   current rises by at most 2.3 uA at ff, 85 C and not measurably at tt; VDDD at 1.62 V under a
@@ -163,7 +176,7 @@ Python packages and fails when a tool is missing.
 | analog/ | one block a file: ristrim_frontend, ristrim_clkdrv, ristrim_core, ristrim_srlatch; ristrim_analog wires them |
 | rtl/ | ristrim_cal.sv (calibration logic), ristrim_cal_cosim.sv (its d_cosim wrapper), rtl.mk |
 | model/ | ristrim_model.sv (real-number model of the channel around rtl/ristrim_cal.sv), ristrim_model_cal.sv (one calibration, `make model`), ristrim_model_record.sv (many calibrations, `make record`), model.mk |
-| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap, trim_late, delay_overdrive and kickback for the datasheet (and benches/blocks/ for each block alone); the measurement scripts in Python, mc_summary.py for `make mc` and model_record.py for `make record`; model_bench.py, the model bench, with its decks in benches/model/ |
+| benches/ | ngspice decks: channel, offset, trim, delay, noise, calgap, balance (a fine ramp about the trip point), memory (the decision memory), trim_late, delay_overdrive and kickback for the datasheet, memory_study (the memory's cause, outside CI) (and benches/blocks/ for each block alone); the measurement scripts in Python, mc_summary.py for `make mc` and model_record.py for `make record`; model_bench.py, the model bench, with its decks in benches/model/ |
 | tests/ | pytest tests of the measurement scripts and of the model's runner, the logic bench around the model (tests/logic), planted faults (tests/faults), recorded-style reports for the flow bench (tests/cases/flow) and logs of the model bench's decks (tests/cases/model) |
 | flow/ | run.sh (the logic through the stock OpenROAD flow), config.mk, ristrim_cal.sdc, post_cts.tcl, final_slack.tcl, flow_figures.py (the flow bench's figures from its reports) |
 | layout/ | ristrim_core.py (the core drawn with klayout.db; `make layout` writes build/gds/ristrim_core.gds), ristrim_core_png.py (the picture) |

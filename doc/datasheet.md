@@ -147,8 +147,10 @@ Outside CI (records too long for it; commands in the design notes):
 **Open items** (the project's list, signoff/pending): decisions near the trip point can be
 overturned late in the cycle (decision_monotonic), which raises the supply current with
 mismatch above 150 uA in six of eight samples (idd_mismatch) and one edge of the delay with
-mismatch above 1.5 ns at tt (delay_mismatch); a decision that follows a decision trips up to
-0.9 mV away from a first one (decision_memory); the calibration moves with the VCM reference's
+mismatch above 1.5 ns at tt (delay_mismatch); a decision repeats the last one by 87-101 uV of
+trip point at code 32, against the project's 50 uV (decision_memory), and reversed and
+undecided decisions are counted in the channel's ramp and in a fine ramp (reversed_decisions,
+undecided_decisions, balance_reversed, balance_undecided); the calibration moves with the VCM reference's
 impedance (vcm_impedance); the vote errors exceed the architecture's 0.1 mV budget at tt and
 fast_hot (vote_error_budget); the calibration legs' resistor is of a width the kit does not
 characterise (frontend_resistor); the stretch delay is missed at slow_cold.
@@ -184,22 +186,47 @@ These decisions at balance are the open item decision_monotonic of the project.
 
 ## Kickback at the inputs
 
-A decision kicks the input pins through the input pair's capacitances; the specification's
-1 kOhm source absorbs it. From `signoff sim signoff/ristrim.toml kickback --corner C --samples 0`
-(extracted core, code 32, input held at +20, -20 and 0 mV; the error is the pins' differential
-voltage less the source's):
+A decision kicks the input pins through the input pair's capacitances, and its precharge kicks
+them back; the specification's 1 kOhm source absorbs both. From `signoff sim
+signoff/ristrim.toml kickback --corner C --samples 0` (extracted core, code 32, input held at
++20, -20 and 0 mV, the fourth decision of a 25 ns transient; the error is the pins' differential
+voltage less the source's; charge into a pin is positive, differential p - n, common mode
+(p + n) / 2). These are the figures of the present core, before the rework of its latch stage
+(architecture, Beyond the specification):
 
 | | slow_cold | tt | fast_hot |
 |---|---|---|---|
 | Peak differential kick at the pins during a decision | 26 mV | 43 mV | 59 mV |
 | Left at the next decision after a 1 / after a 0 | +0.29 / -0.29 mV | +0.23 / -0.23 mV | +0.22 / -0.21 mV |
 | The same at the comparator's inputs (after the front end) | +0.36 / -0.35 mV | +0.26 / -0.25 mV | +0.24 / -0.21 mV |
+| Charge through each 1 kOhm during a decision, differential after a 1 / after a 0 | +21.4 / -20.8 fC | +30.6 / -30.0 fC | +39.1 / -38.4 fC |
+| The same, common mode | 13.7 fC | 17.7 fC | 22.2 fC |
+| Charge during the precharge that follows | the same, opposite sign | the same, opposite sign | the same, opposite sign |
+| Floating inputs (1 pF to ground each, no source): charge during a decision, differential after a 1 / after a 0, common mode | +17.7 / -17.3 fC, 10.6 fC | +23.3 / -22.9 fC, 13.2 fC | +29.5 / -29.1 fC, 16.5 fC |
+| 1 pF each, sampled through 1 kOhm while clocked: held when the switches open 0.2 ns before a decision, differential after a 1 / after a 0, common mode | +4.3 / -4.2 mV, 3.0 mV | +5.0 / -4.9 mV, 3.1 mV | +5.9 / -5.8 mV, 3.6 mV |
+| Decision memory: half the difference of the trip points after a 1 and after a 0 (memory bench) | 101 uV | 87 uV | 92 uV |
 
-The residue follows the previous decision and pushes the next one the same way: about 0.2 to
-0.3 mV of hysteresis with a 1 kOhm source. In a SAR conversion it is an error of each bit that
-depends on the bit before. It settles through the source impedance, so it should shrink with a
-lower one (not simulated here).
-The calibration's votes, all taken near balance, include it.
+The precharge returns the decision's charge to within 0.03 fC through 1 kOhm and 0.1 fC on
+floating inputs. At 0 mV the slow_cold decision, still unresolved in its half period, moves
+only 0.65 fC differential (11.9 fC common mode). On floating inputs the charge is 1 pF times
+the pin's voltage step; the pins' own capacitance, tens of fF, is left out.
+
+The residue left at the next decision follows the previous decision and pushes the next one the
+same way: the trip point after a 1 lies 0.17-0.20 mV below the trip point after a 0 (`signoff
+sim signoff/ristrim.toml memory --corner C --samples 0`, code 32), a hysteresis of about the
+noise's size. In a SAR conversion it is an error of each bit that depends on the bit before.
+It lives in the source: with the source at the pins or at the comparator's inputs 1 mOhm in
+place of 1 kOhm, or with one clock edge skipped between the two decisions, the difference is
+0.5 uV at most (`signoff sim signoff/ristrim.toml memory_study --corner tt --samples 0`). A
+decision after any decision also trips 0.15-0.17 mV above a first decision at code 32, whatever the
+previous decision and with a stiff source too, and 2.5-2.9 mV nearer the middle at codes 0 and 63,
+so that consecutive decisions see a trim step 9 % smaller than the trim bench's first decisions
+(tt; design notes, items 55 and 56). The calibration's votes, all taken near balance, include
+both.
+
+A capacitor DAC that samples through 1 kOhm while the comparator is clocked keeps the last
+kick's residue when its switches open (the row above: about 5 mV with 1 pF a side and a 1 ns
+time constant); with the comparator stopped (EN low) while the DAC samples, no kick reaches it.
 
 ## Mismatch and calibration records
 
