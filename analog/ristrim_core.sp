@@ -1,9 +1,9 @@
-* ristrim_core: double-tail comparator with control transistors and 6-bit trim array
+* ristrim_core: double-tail comparator with control transistors, 6-bit trim array and fine trim array
 
-* trim unit: gate capacitor, S and D joined
-* 0.42/0.22 um: step near 0.65 mV at slow_cold extracted, room for ff 1.62 V
+* trim unit: gate capacitor, S and D joined; its own island, gate shared along a column
+* 0.42/0.23 um: step near 0.65 mV at slow_cold extracted, room for ff 1.62 V
 .subckt ristrim_trimunit G SD VSSA
-XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ristrim_trimunit
 
 * 2^i units, each its own instance (own mismatch draw)
@@ -37,7 +37,14 @@ XMn2 SDP SDN VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn
 XMp2 SDP SDN VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends ristrim_trimdrv
 
-.subckt ristrim_core CINP CINN CK CKB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VDDA VSSA
+* fine bit 0 driver: SDN = not TRIM (its FP unit is always on)
+.subckt ristrim_trimdrvn TRIM SDN VDDA VSSA wn=0.42 wp=0.84
+XMn1 SDN TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMp1 SDN TRIM VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends ristrim_trimdrvn
+
+.subckt ristrim_core CINP CINN CK CKB TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ FTRIM4 FTRIM3 FTRIM2 FTRIM1 FTRIM0 OUTP OUTN VDDA VSSA
 
 * input pair
 * 32/0.2 um, 4 fingers, drains inside: 2.4 mV sigma(dVth), gm/I 14-20 /V, half the drain junction
@@ -94,15 +101,32 @@ Xtp2 FP SDP2 VSSA ristrim_trim4
 Xtp1 FP SDP1 VSSA ristrim_trim2
 Xtp0 FP SDP0 VSSA ristrim_trimunit
 
-* dummy units, both ends of each of the two rows a side
-Xdn1 VSSA VSSA VSSA ristrim_trimunit
-Xdn2 VSSA VSSA VSSA ristrim_trimunit
-Xdn3 VSSA VSSA VSSA ristrim_trimunit
-Xdn4 VSSA VSSA VSSA ristrim_trimunit
-Xdp1 VSSA VSSA VSSA ristrim_trimunit
-Xdp2 VSSA VSSA VSSA ristrim_trimunit
-Xdp3 VSSA VSSA VSSA ristrim_trimunit
-Xdp4 VSSA VSSA VSSA ristrim_trimunit
+* fine trim drivers: bit j > 0 as a main bit of 2^(j-1) units, bit 0 on FN only
+Xf4 FTRIM4 SDNF4 SDPF4 VDDA VSSA ristrim_trimdrv wn=0.84 wp=1.68
+Xf3 FTRIM3 SDNF3 SDPF3 VDDA VSSA ristrim_trimdrv wn=0.42 wp=0.84
+Xf2 FTRIM2 SDNF2 SDPF2 VDDA VSSA ristrim_trimdrv wn=0.42 wp=0.84
+Xf1 FTRIM1 SDNF1 SDPF1 VDDA VSSA ristrim_trimdrv wn=0.42 wp=0.84
+Xf0 FTRIM0 SDNF0 VDDA VSSA ristrim_trimdrvn wn=0.42 wp=0.84
+
+* fine trim units on FN: (FN on) - (FP on) = f - 16, half a main step a code
+Xtfn4 FN SDNF4 VSSA ristrim_trim8
+Xtfn3 FN SDNF3 VSSA ristrim_trim4
+Xtfn2 FN SDNF2 VSSA ristrim_trim2
+Xtfn1 FN SDNF1 VSSA ristrim_trimunit
+Xtfn0 FN SDNF0 VSSA ristrim_trimunit
+
+* fine trim units on FP; bit 0's always on: 8 a side on at the middle code 16
+Xtfp4 FP SDPF4 VSSA ristrim_trim8
+Xtfp3 FP SDPF3 VSSA ristrim_trim4
+Xtfp2 FP SDPF2 VSSA ristrim_trim2
+Xtfp1 FP SDPF1 VSSA ristrim_trimunit
+Xtfp0 FP VSSA VSSA ristrim_trimunit
+
+* dummy units, both ends of each of the 20 rows a side (40 a side)
+Xdn1 VSSA VSSA VSSA ristrim_trim32
+Xdn2 VSSA VSSA VSSA ristrim_trim8
+Xdp1 VSSA VSSA VSSA ristrim_trim32
+Xdp2 VSSA VSSA VSSA ristrim_trim8
 
 * latch tail
 * 2 um: 5 uA less supply at tt, delay +6 % at slow_cold
