@@ -15,7 +15,7 @@ ristrim noise bench: input-referred noise of the first stage during integration 
 .include analog/ristrim_core.sp
 .include analog/ristrim_srlatch.sp
 * the block under test first (design review R5)
-xdut cinp cinn ck ckb t5 t4 t3 t2 t1 t0 outp outn vdda 0 ristrim_core
+xdut cinp cinn ck ckb t5 t4 t3 t2 t1 t0 vdda 0 0 0 0 outp outn vdda 0 ristrim_core
 xsr outp outn srr out vdda 0 ristrim_srlatch
 Vdda vdda 0 {vdd}
 Vcm cms 0 {vcm}

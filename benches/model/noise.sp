@@ -6,7 +6,7 @@ ristrim model bench, noise: input-referred noise during integration (.noise esti
 .include @NETLIST@
 .include @ROOT@/analog/ristrim_analog.sp
 * the analog top first (design review R5)
-xdut inp inn vcmp clk cmp_en cal t5 t4 t3 t2 t1 t0 srr out vdda 0 ristrim_analog
+xdut inp inn vcmp clk cmp_en cal t5 t4 t3 t2 t1 t0 vddd 0 0 0 0 srr out vdda 0 ristrim_analog
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 * the differential test source in the INP leg; the bench's legs and VCM feed noiseless
