@@ -1,8 +1,11 @@
 ristrim trim bench: trip points across the code range, the trim step and its major carries
-* Architecture, Benches (trim): the trip point at codes 0, 15, 16, 31, 32, 47, 48 and 63, each by a
-* binary search (one decision a trial, the input stepped with `alter`, design review R7). Prints
-* trim_step_mv four times: the average step over the range, (trip(63) - trip(0))/63, and the
-* step at each major carry, 15->16, 31->32 and 47->48 (design review R4).
+* Architecture, Benches (trim): the trip point at codes 0, 15, 16, 31, 32, 47, 48 and 63 (fine code
+* at its middle, 16), each by a binary search (one decision a trial, the input stepped with `alter`,
+* design review R7). Prints trim_step_mv four times: the average step over the range,
+* (trip(63) - trip(0))/63, and the step at each major carry, 15->16, 31->32 and 47->48 (design
+* review R4). Then the fine array at main code 32: trip points at fine codes 0, 8, 24 and 31 (16 is
+* main code 32's), fine_step_mv = (trip(31) - trip(0))/31 and fine_ratio = fine_step_mv over the
+* average main step (half a step by construction).
 .include analog/ristrim_analog.sp
 * the blocks: signoff drops these copies of the cells that it supplies
 .include analog/ristrim_frontend.sp
@@ -11,8 +14,8 @@ ristrim trim bench: trip points across the code range, the trim step and its maj
 .include analog/ristrim_srlatch.sp
 .include benches/ristrim_fixture.sp
 * the analog top first (design review R5)
-xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
-xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
+xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 ftrim4 ftrim3 ftrim2 ftrim1 ftrim0 sr_rst out vdda 0 ristrim_analog
+xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s f4_s f3_s f2_s f1_s f0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 ftrim4 ftrim3 ftrim2 ftrim1 ftrim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 * bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
@@ -24,7 +27,7 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 * the clock: one rising edge at 2.5 ns (50 ps edges); the decision is read at 4.9 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* the logic's levels: the code set by the search below, CAL = 0, comparator enabled, the SR latch cleared in the first 1 ns
+* the logic's levels: the codes set by the search below, CAL = 0, comparator enabled, the SR latch cleared in the first 1 ns
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vt5 t5_s 0 {vddd}
@@ -33,6 +36,11 @@ Vt3 t3_s 0 0
 Vt2 t2_s 0 0
 Vt1 t1_s 0 0
 Vt0 t0_s 0 0
+Vf4 f4_s 0 {vddd}
+Vf3 f3_s 0 0
+Vf2 f2_s 0 0
+Vf1 f1_s 0 0
+Vf0 f0_s 0 0
 Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda) v(vddd)
 .control
@@ -43,7 +51,9 @@ option reltol=1e-5
 * vectors made before the first analysis live in the constant plot and outlive each `destroy`
 let vth = 0
 let vh = 0
-let codes = vector(8)
+* (main, fine) codes: the main code's range at fine 16, then the fine code's range at main 32
+let codes = vector(12)
+let fines = vector(12)
 let codes[0] = 0
 let codes[1] = 15
 let codes[2] = 16
@@ -52,10 +62,20 @@ let codes[4] = 32
 let codes[5] = 47
 let codes[6] = 48
 let codes[7] = 63
-let trips = vector(8)
+let codes[8] = 32
+let codes[9] = 32
+let codes[10] = 32
+let codes[11] = 32
+let fines = 0*fines + 16
+let fines[8] = 0
+let fines[9] = 8
+let fines[10] = 24
+let fines[11] = 31
+let trips = vector(12)
 let ok = 1
 let k = 0
 let c = 0
+let f = 0
 let lo = 0
 let hi = 0
 let x = 0
@@ -67,14 +87,20 @@ op
 let vh = v(vddd)
 let vth = v(vdda)/2
 destroy
-while k < 8
+while k < 12
   let c = codes[k]
+  let f = fines[k]
   alter Vt5 dc = vh*(floor(c/32) - 2*floor(c/64))
   alter Vt4 dc = vh*(floor(c/16) - 2*floor(c/32))
   alter Vt3 dc = vh*(floor(c/8) - 2*floor(c/16))
   alter Vt2 dc = vh*(floor(c/4) - 2*floor(c/8))
   alter Vt1 dc = vh*(floor(c/2) - 2*floor(c/4))
   alter Vt0 dc = vh*(c - 2*floor(c/2))
+  alter Vf4 dc = vh*(floor(f/16) - 2*floor(f/32))
+  alter Vf3 dc = vh*(floor(f/8) - 2*floor(f/16))
+  alter Vf2 dc = vh*(floor(f/4) - 2*floor(f/8))
+  alter Vf1 dc = vh*(floor(f/2) - 2*floor(f/4))
+  alter Vf0 dc = vh*(f - 2*floor(f/2))
   let lo = -0.1
   let hi = 0.1
   alter Vdp dc = lo/2
@@ -88,7 +114,7 @@ while k < 8
   let dhi = v(out)[length(v(out))-1]
   destroy
   if (dlo > vth) | (dhi < vth)
-    echo "trim: code $&c: trip point outside +-100 mV (OUT $&dlo V at -100 mV, $&dhi V at +100 mV)"
+    echo "trim: code $&c fine $&f: trip point outside +-100 mV (OUT $&dlo V at -100 mV, $&dhi V at +100 mV)"
     let ok = 0
   end
   let n = 0
@@ -107,7 +133,11 @@ while k < 8
   end
   let trips[k] = 1000*(lo + hi)/2
   let tk = trips[k]
-  echo "trip_mv_code_$&c = $&tk"
+  if k < 8
+    echo "trip_mv_code_$&c = $&tk"
+  else
+    echo "trip_mv_fine_$&f = $&tk"
+  end
   let k = k + 1
 end
 if ok > 0
@@ -115,12 +145,16 @@ if ok > 0
   let s15 = trips[2] - trips[1]
   let s31 = trips[4] - trips[3]
   let s47 = trips[6] - trips[5]
+  let s_fine = (trips[11] - trips[8])/31
+  let r_fine = s_fine/s_avg
   echo "trim_step_mv = $&s_avg"
   echo "trim_step_mv = $&s15"
   echo "trim_step_mv = $&s31"
   echo "trim_step_mv = $&s47"
+  echo "fine_step_mv = $&s_fine"
+  echo "fine_ratio = $&r_fine"
 else
-  echo "trim: a trip point lay outside the search range: no trim_step_mv"
+  echo "trim: a trip point lay outside the search range: no trim_step_mv, fine_step_mv or fine_ratio"
 end
 .endc
 .end
