@@ -183,7 +183,7 @@ XRING = 6.27                           # met1 (VSSA) down the guard ring's sides
 # cross; the latch's reset devices Mr outside it; the FN and FP tracks just under the row.
 YR1 = 12.7                             # row 1 (parameter)
 WMC, WMP, WMR = 2, 3, 1                # Mc, Mp, Mr widths, as in the schematic
-c2 = Channel(10.4, ["CINP", "CINN"])   # the pair's gates, over its guard ring
+c2 = Channel(10.4, ["CINN", "CINP"])   # the pair's gates; CINP lower: FN-CINP near FP-CINN
 cF = Channel(YR1 - 0.65, ["FP", "FN"])  # FN and FP under row 1
 YVDD = YR1 + WMP + 1.35                # VDDA rail over row 1
 cK = Channel(YVDD - 0.25, ["CK"])      # the precharge gates
