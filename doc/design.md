@@ -162,13 +162,19 @@ overlap and depletion only). Bit i = 1 turns its FN units on and its FP units of
 the reverse, so the sum of capacitance on FN and FP is the same for every code. More capacitance
 on FN slows FN and moves the trip point up: the input-referred trip point is
 offset + s (code - 31.5), with s the trim step. The unit is 0.42 um (the kit's minimum width) by
-0.22 um: its on/off difference, about 0.5 fF on a node of about 120 fF with the drawn wiring,
-gives a step of 0.64 to 0.66 mV at slow_cold, 0.92 to 0.93 mV at tt and 1.09 to 1.10 mV at
-fast_hot (trim bench, extracted core), and 1.28 to 1.31 mV at ff, 1.62 V, 85 C with vcm 1.1 V,
-the crossing where the step is largest. On the schematic with 5 fF estimates, 0.2 um gave
-0.73 mV at slow_cold; the drawn core's wiring diluted it to 0.57 mV, and the length was chosen
-again with the layout. Dummy units with every terminal at VSSA stand at both ends of each
-node's row; they load neither node.
+0.23 um: its on/off difference on a node that also carries the fine array gives a step of 0.65
+to 0.66 mV at slow_cold, 0.89 to 0.92 mV at tt and 1.09 to 1.10 mV at fast_hot (trim bench,
+extracted core), and 1.24 to 1.31 mV at ff, 1.62 V, 85 C with vcm 1.1 V, the crossing where the
+step is largest. The length is chosen with the layout, whose wiring dilutes the step: on the
+schematic with 5 fF estimates, 0.2 um gave 0.73 mV at slow_cold, on the first drawing 0.57 mV.
+Dummy units with every terminal at VSSA stand at both ends of each row; they load neither node.
+
+**Fine trim array.** A second, 5-bit array of the same unit serves a later tracking loop (pins
+FTRIM4 to FTRIM0, offset-binary, middle code 16). Fine bit j > 0 has 2^(j-1) units on FN and as
+many on FP, driven like a main bit; fine bit 0 has one unit on FN driven by not FTRIM0 and one on
+FP that is always on. So (FN units on) - (FP units on) = f - 16: a fine code moves one unit where
+a main code moves two, half a step by construction (0.495 to 0.497 of the main step at the three
+corners, trim bench). At f = 16 each node has 8 fine units on.
 
 Each bit's driver is a pair of inverters on VDDA: SDN = not TRIM drives the FN units, SDP = TRIM
 the FP units. The driver's width follows the bit's units (0.42 um of NMOS for up to four units,
@@ -369,44 +375,49 @@ The core is drawn by one KLayout script, layout/ristrim_core.py, from the kit's 
 rules; `make layout` writes build/gds/ristrim_core.gds, and doc/ristrim_core_layout.png shows
 it (`make layout-png`). The block is mirror-symmetric about a vertical axis: every device that
 belongs to the FN side lies on the left and its FP twin at the mirrored place on the right. It
-measures about 46 by 50 um (2303 um2 of bounding box, signoff's area figure).
+measures about 46 by 43 um.
 
-From the top down, the PMOS row sits in one n-well with an n-tap strip and the VDDA rail above
-it: the latch tail (two fingers of 1 um) on the axis, the latch PMOS beside it, then the
-control transistors and the precharge devices, each pair mirrored about the axis. Below a
-routing channel lies the latch's NMOS row, where the reset device and the inverter NMOS of
-each side share their output strip. The input pair follows inside a p-tap guard ring: each
-device has four fingers of 8 um drawn as two-finger groups with the drain in the middle,
-placed ABBA (M1, M2, M2, M1) so that both devices have the same centroid on the axis, with a
-dummy finger tied to VSSA at each end. Under the pair, the eight switch fingers share one
-diffusion in the same ABBA order (the switch under M1 at the ends, the one under M2 in the
-middle), again with a dummy at each end, and below them the tail device lies across the axis
-with its gate horizontal.
+**Floor plan.** The input pair sits in the middle inside a p-tap guard ring: each device has
+four fingers of 8 um drawn as two-finger groups with the drain in the middle, placed ABBA (M1,
+M2, M2, M1) so that both devices have the same centroid on the axis, with a dummy finger at each
+end. Under it, the eight switch fingers share one diffusion in the same order, with their gate
+bars on top, and the tail lies across the axis below them. The pair's drains meet on FN's and
+FP's tracks just under the ring. The trim units stand beside the pair, FN's to the left and FP's
+to the right, their gate poly contacted in one row level with those tracks, so that the units
+join FN and FP without a trunk. From the tracks, FN and FP rise on met3 beside the guard ring to
+row 1, over the pair: the precharge and control PMOS in one n-well (the control pair at the
+centre, where their crosswise gates cross) and the latch's reset devices outside it, with FN's
+and FP's tracks right under the row. The latch itself (its tail and PMOS in the same n-well over
+the VDDA rail, its NMOS on top) stands apart above, with free room on both sides for more
+devices; the rows' heights and the devices' widths are parameters at the head of each part of
+the script. The trim drivers stand outside the units, each beside its bit's rows: NMOS, gate
+pads, PMOS in an n-well, with a p-tap (VSSA) rail on the units' side and an n-tap (VDDA) rail
+outside. The inverter that makes SDN is on the FN side, the one that makes SDP at the mirrored
+place; SDN crosses the core on met2 over the top or under the bottom.
 
-The trim array fills the bottom: FN's units on the left and FP's units in the mirrored places
-on the right. Each side has two rows of 0.42/0.22 um units that share one poly bar, FN's or
-FP's, between them; the upper row holds bit 5 and bit 0, the lower row bits 4 to 1, and each
-row ends in a dummy unit at both ends. The bar is contacted at three places joined by a short
-met2 strap, the first under the node's met3 trunk; no metal runs along the rest of it. Each
-bit's units share their source/drain strips, tied by a local-interconnect bar, held clear of
-the gate ends, to the bit's driver, which stands in a row of drivers under the array: the
-inverter that makes SDN under the FN bits, the one that makes SDP under the FP bits at the
-mirrored place, joined by a met3 line under the drivers. A p-tap rail runs between the core
-and the array and between the array and its drivers; the drivers' PMOS share an n-well with
-its own n-tap rail.
+**Unit structure.** The units stand in columns: each column's gate is one poly line shared by
+the units above and below the contact row, and each unit is its own diffusion island, so its
+own device. A row of four units (islands of two, one and one) holds one bit, or in the outermost
+rows one bit an island; two neighbouring rows of one bit share the local-interconnect bar in
+the gap between them that joins their source/drain strips, and a met3 lane beside the array
+joins a bit's rows to its driver. A dummy unit, its gate and strips at VSSA, ends every row at
+both ends. Beyond its gate a unit carries only the poly across one gap between islands, where
+the earlier floor plan gave each unit a finger of poly to a bar and a share of the bar.
 
-The wiring runs in channels between the rows: met1 drops from the strips and gate contacts to
-horizontal met2 tracks, and met3 trunks join the channels. FN and FP each have a trunk at the
-mirrored place, tracks of equal length on the same layers (in the top channel one empty track
-apart) and the same contacts into the array, so the two nodes are mirror images in their
-wiring; the extracted wiring is 21.9 fF on FN and 21.8 fF on FP (`signoff extract
-signoff/ristrim_core.toml ristrim_core`, sums of the capacitors on each net). Of it about
-7 fF is the trim array's poly, about 3 fF the li of the pair's drain strips beside the source
-strips, and the rest the channels and the trunk. The pair's and the switches' strips are on
-local interconnect alone, which keeps the coupling between FN/FP and the source nodes low.
+**Fine array.** The fine units are the main array's unit in the same columns (bits 4 to 0 of the
+fine code in six rows a side), with their drivers beside them like the main ones; fine bit 0's
+FP unit has its source/drain on the neighbouring dummy's VSSA strip, always on.
+
+**Wiring.** FN and FP have the same tracks, rise and contacts at mirrored places on the same
+layers; the extracted wiring is 16.55 fF on FN and 16.47 fF on FP (`signoff extract
+signoff/ristrim_core.toml ristrim_core`, sums of the capacitors on each net), against 21.9 fF
+in the earlier floor plan with the trim array in a block under the core. Of it about 5.4 fF is
+the trim units' columns and contacts, about 6.6 fF the pair's strips, their track and the
+switches' gates (3.7 fF of it between the pair's drain and source strips on local
+interconnect), 1.4 fF the rise and 3.2 fF row 1 with its tracks (DESIGN-NOTES, item 40).
 Every port is labelled on metal in the top cell: CINP, CINN, CKB, OUTP and OUTN on their met2
-tracks, CK on its met3 trunk, VDDA and VSSA on their met1 rails, TRIM5 to TRIM0 on met2 at the
-bottom edge.
+tracks, CK on its met3 line, VDDA and VSSA on their met1 rails, TRIM5 to TRIM0 and FTRIM4 to
+FTRIM0 on the FN-side drivers' gate contacts (met1).
 
 ## Model bench
 
