@@ -302,6 +302,69 @@ the run is named with each.
     the cause: reversed decisions near the trip point, set by the latch stage's mismatch
     (item 45). Listed in signoff/pending (idd_mismatch).
 
+40. **The compact floor plan's trial left FN and FP at 19 fF.** The trim units beside the pair
+    (columns of units under shared gate lines, contacted in one row level with the FN/FP track
+    under the pair), FN and FP rising on met3 beside the guard ring to the old PMOS row and latch
+    channel, no drivers yet: FN 19.06 fF, FP 19.27 fF. Of FN's: the trim columns with their
+    contact row and strap 5.5 fF (2.35 fF of it to the bits' S/D nets, 0.115 fF a row; the rest
+    the poly across the gaps between islands and the contacts), the pair's strips, their track
+    and the switches' gates 6.6 fF (3.7 fF between the pair's drain and source strips), the rise
+    1.6 fF, and the top channel 5.4 fF (1.6 fF to FP: the two tracks ran side by side over about
+    7 um, and three 4 um drops from the PMOS row crossed the channel). Commands: Magic's
+    extraction as `signoff extract` runs it (`extract do local`, `ext2spice lvs`, `ext2spice
+    cthresh 0`, `extract no resistance`) on the trial's GDS with labels FN and FP added on the
+    pair's drain strips, and the rise's vias left out in a copy, each piece labelled, to part
+    the contributors. Fix: row 1 over the pair holds only what FN and FP touch (precharge and
+    control PMOS, the control pair at the centre where their crosswise gates cross, the reset
+    devices beside them) with FN's and FP's tracks right under it, the latch apart above; FN/FP
+    drain strips on li alone; two neighbouring rows of one bit share one S/D bar. A second trial
+    gave 15.4 fF, but its PMOS drain strips were not yet joined to their tracks (LVS found it
+    later), so its top part read about 0.8 fF low. The drawn core, drivers and lanes included:
+    FN 16.55 fF, FP 16.47 fF (`signoff extract signoff/ristrim_core.toml ristrim_core`, sums of the
+    capacitors on each net, LVS matched, DRC clean): 5.4 fF the units' columns and contacts
+    (2.5 fF of it to the S/D nets), 6.6 fF the pair, its track and the switches' gates, 1.4 fF
+    the rise, 3.2 fF row 1 and its tracks. Not reached: "well under" by more than a quarter; what
+    is left lies in the pair's own strips and one gap of poly a unit.
+41. **With the fine array the trim step fell near its floor at slow_cold.** First full drawing,
+    unit 0.42/0.22 um: 0.621-0.638 mV at slow_cold and 1.181-1.258 mV at ff, 1.62 V, 85 C, vcm
+    1.1 V (`signoff sim signoff/ristrim_core.toml trim --corner slow_cold --samples 0`, and
+    `--corner fast_hot --at vdd=1.62 --at vddd=1.62 --at vcm=1.1`, extracted); 0.884-0.891 mV at
+    tt against 0.922-0.931 mV before. Cause: the fine array's 16 units a side (8 on at the middle
+    code) add more to FN and FP than the 5.4 fF of wiring removed. Fix: the unit length 0.22 ->
+    0.23 um in the schematic and the layout script, where the two extremes sit about the window's
+    geometric middle (their ratio is 2.02 of the window's 2.33). A length of 0.235 um put the
+    gate lines' centres off the 5 nm grid (contacts 0.175 um long, DRC). Figures with 0.23 um
+    below.
+
+Runs of the drawn compact core (extracted, FN 16.55 fF, FP 16.47 fF of wiring; unit 0.42/0.23 um),
+`signoff sim signoff/ristrim.toml trim --corner C --samples 0 -j 2 --out build/trim_C` with C
+tt, slow_cold and fast_hot (the last also runs the two crossing rows). Trim step: the average
+over codes 0-63 and the 15->16, 31->32, 47->48 carries (fine code 16); fine step: (trip(31) -
+trip(0))/31 at main code 32, and its ratio to the average main step.
+
+| Corner | Trim step, mV | Fine step, mV | Fine ratio | Before (earlier floor plan) |
+|---|---|---|---|---|
+| slow_cold | 0.647-0.662 | 0.320 | 0.495 | 0.644-0.662 |
+| tt | 0.888-0.925 | 0.456 | 0.496 | 0.922-0.931 |
+| fast_hot | 1.090-1.100 | 0.547 | 0.497 | 1.093-1.103 |
+| ff, 1.62 V, 85 C, vcm 1.1 V (trim_step_ff_low_supply) | 1.236-1.307 | 0.647 | 0.495 | 1.276-1.311 |
+| ff, 1.98 V, 85 C, vcm 0.9 V (trim_step_ff_vcm_low) | 0.681-0.721 | 0.355 | 0.492 | 0.705-0.720 |
+
+The lowest value at tt and at the vcm crossing is the 31->32 carry (items 9 and 22). Delay at 1 mV,
+both edges: 1.361-1.398 ns at slow_cold and 1.359-1.449 ns at ss, 1.62 V, 85 C (row
+delay_slow_hot), against 1.377 and 1.340-1.433 ns before (`signoff sim signoff/ristrim.toml delay
+--corner slow_cold --samples 0`). Untrimmed offset at slow_cold, 30 samples: sigma 5.23 mV, mean
++0.99 mV, from -9.55 to +11.90 mV (`signoff sim signoff/ristrim.toml offset --corner slow_cold
+--samples 30 -j 2`), against 4.54 mV before; the extracted netlist's device order is new, so the
+samples draw other dies, and 30 samples hold sigma only to about 13 %. 5 sigma + |mean| (27 mV)
+still exceeds the trim range at slow_cold (31.5 x 0.647 = 20.4 mV), as item 33 found.
+`signoff run signoff/ristrim_core.toml -j 1` on this layout: SIGNOFF PASS (Magic and KLayout DRC
+clean, LVS match, extraction, core_trim_step 0.647-1.100 mV over the three corners, 611 s), the
+layout fault caught by LVS (tests/faults/trim_driver_row.patch: Xd5's devices 1.68/3.36 um in the
+layout for 3.36/6.72 um). The circuit fault tests/faults/trim_unit_length.patch, applied to a
+copy: trim step 1.843-1.891 mV at fast_hot (`signoff sim signoff/ristrim_core.toml trim --corner
+fast_hot --samples 0` in the copy), outside 1.4 mV.
+
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
 14. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB
