@@ -364,6 +364,9 @@ layout fault caught by LVS (tests/faults/trim_driver_row.patch: Xd5's devices 1.
 layout for 3.36/6.72 um). The circuit fault tests/faults/trim_unit_length.patch, applied to a
 copy: trim step 1.843-1.891 mV at fast_hot (`signoff sim signoff/ristrim_core.toml trim --corner
 fast_hot --samples 0` in the copy), outside 1.4 mV.
+The channel at tt (`signoff sim signoff/ristrim.toml channel --corner tt --samples 0`, extracted
+core, fine code 16): idd 143.3 uA (144.0 before), code 31, DONE at cycle 113, residual offset
+0.579 mV; the mismatch samples, the model bench and the noise bench were not run on this layout.
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
