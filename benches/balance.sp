@@ -2,8 +2,8 @@ ristrim balance bench: a ramp of 5 uV a decision about the trip point at code 32
 .include analog/ristrim_analog.sp
 .include benches/ristrim_fixture.sp
 * the analog top first (design review R5)
-xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
-xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
+xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 ftrim4 ftrim3 ftrim2 ftrim1 ftrim0 sr_rst out vdda 0 ristrim_analog
+xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s vddd 0 0 0 0 srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 ftrim4 ftrim3 ftrim2 ftrim1 ftrim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 * common mode through 200 Ohm
