@@ -1,9 +1,9 @@
 * ristrim_core: double-tail comparator with control transistors, 6-bit trim array and fine trim array
 
 * trim unit: gate capacitor, S and D joined; its own island, gate shared along a column
-* 0.42/0.23 um: step near 0.65 mV at slow_cold extracted, room for ff 1.62 V
+* 0.42/0.19 um: step 0.61 mV at slow_cold, 1.33 mV at ff 1.62 V vcm 1.1 (extracted)
 .subckt ristrim_trimunit G SD VSSA
-XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ristrim_trimunit
 
 * 2^i units, each its own instance (own mismatch draw)
@@ -63,8 +63,8 @@ XMd3 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XMd4 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * tail, in triode
-* 2.5/0.3 um: CLK to OUTP 0.95 ns at slow_cold at 1 mV (1.5/0.3 gave 1.15 ns)
-XMt TAIL CK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 6.5/0.3 um: integration fast enough for the held latch (5.5 um: 1.52 ns at slow_cold)
+XMt TAIL CK VSSA VSSA sky130_fd_pr__nfet_01v8 w=6.5 l=0.3 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * precharge
 * 3 um: FN/FP level within the low half of CK (1 um left a 1 mV memory)
@@ -72,9 +72,9 @@ XMp1 FN CK VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 XMp2 FP CK VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * control transistors
-* 2 um: pull the slower node back against one side's current
-XMc1 FP FN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMc2 FN FP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt 2/0.35 um: regenerate at the stall level, 0.72 V at slow_cold
+XMc1 FP FN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMc2 FN FP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim drivers
 * NMOS 0.42 um a four units, at least the minimum; PMOS twice
@@ -129,8 +129,8 @@ Xdp1 VSSA VSSA VSSA ristrim_trim32
 Xdp2 VSSA VSSA VSSA ristrim_trim8
 
 * latch tail
-* 2 um: 5 uA less supply at tt, delay +6 % at slow_cold
-XMl LT CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* 1.5 um: weaker than Mr at the stall, so the latch waits
+XMl LT CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 
 * cross-coupled inverters
 * 2 um / 1 um: twice the area for offset; four times cost 163 uA
@@ -139,8 +139,8 @@ XMln1 OUTP OUTN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd
 XMlp2 OUTN OUTP LT VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMln2 OUTN OUTP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
 
-* reset and input devices, gated by FN/FP
-* 1 um: ~1.3 fF of gate on each of FN/FP
-XMr1 OUTP FN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XMr2 OUTN FP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+* reset devices, gated by FN/FP: hold the latch
+* lvt 5/0.15 um: on at the stall, off once FN/FP split (1 um svt reversed)
+XMr1 OUTP FN VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMr2 OUTN FP VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ristrim_core

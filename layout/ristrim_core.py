@@ -9,10 +9,10 @@ top = ly.create_cell("ristrim_core")
 L = {name: ly.layer(n, d) for name, (n, d) in {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
-    "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "lvtn": (125, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "lilab": (67, 5), "m1lab": (68, 5), "m2lab": (69, 5), "m3lab": (70, 5)}.items()}
 NDIFF, PDIFF, PTAP, NTAP = db.Region(), db.Region(), db.Region(), db.Region()
-NPC, NWELL = db.Region(), db.Region()
+NPC, NWELL, LVTN = db.Region(), db.Region(), db.Region()
 
 
 def g(v):
@@ -182,24 +182,25 @@ XRING = 6.27                           # met1 (VSSA) down the guard ring's sides
 # Mp (precharge) and Mc (control) in one n-well, Mc at the centre where their crosswise gates
 # cross; the latch's reset devices Mr outside it; the FN and FP tracks just under the row.
 YR1 = 12.7                             # row 1 (parameter)
-WMC, WMP, WMR = 2, 3, 1                # Mc, Mp, Mr widths, as in the schematic
+WMC, WMP, WMR = 2, 3, 5                # Mc, Mp, Mr widths, as in the schematic
+LMC = 0.35                             # Mc length (lvt)
 c2 = Channel(10.4, ["CINN", "CINP"])   # the pair's gates; CINP lower: FN-CINP near FP-CINN
 cF = Channel(YR1 - 0.65, ["FP", "FN"])  # FN and FP under row 1
-YVDD = YR1 + WMP + 1.35                # VDDA rail over row 1
+YVDD = YR1 + max(WMP + 1.35, WMR + 0.6)  # VDDA rail over row 1, clear of Mr
 cK = Channel(YVDD - 0.25, ["CK"])      # the precharge gates
 
 SWAP = {"OUTN": "OUTP", "OUTP": "OUTN", "FP": "FN", "FN": "FP"}
 
 
-def dev(s, x0, y, w, nets, gate, kind="p"):
+def dev(s, x0, y, w, nets, gate, kind="p", l=0.15):
     """one finger; (x0, nets, gate) as drawn on the right (s = +1), mirrored with FN/FP and
     OUTP/OUTN swapped on the left. FN/FP strips on li alone, an mcon at their lower end.
     Returns the strips' x, the gate's x and the nets."""
     if s < 0:
         nets = [SWAP.get(n, n) for n in nets][::-1]
         gate = SWAP.get(gate, gate)
-        x0 = -x0 - 0.73
-    xs, gx, _ = mos(kind, x0, y, w, 0.15, nets, m1=False)
+        x0 = -x0 - 0.58 - l
+    xs, gx, _ = mos(kind, x0, y, w, l, nets, m1=False)
     for x, n in zip(xs, nets):
         if n in ("FN", "FP"):
             ym = cols(y, y + w, 0.17, 0.34, 0.06)[0]
@@ -212,10 +213,11 @@ def dev(s, x0, y, w, nets, gate, kind="p"):
 
 def row1_side(s):
     # Mc: [D | g | VDDA], D to the centre; its gate to a pad beyond its VDDA strip
-    xs, gxc, nets, gate = dev(s, 0.15, YR1, WMC, ["FP", "VDDA"], "FN")
+    xs, gxc, nets, gate = dev(s, 0.15, YR1, WMC, ["FP", "VDDA"], "FN", l=LMC)
+    rbox(LVTN, s * 0.15 - s * 0.18, YR1 - 0.18, s * (0.73 + LMC + 0.18), YR1 + WMC + 0.18)
     pad = s * 1.2
     gate_bar([gxc], 0.15, YR1 - 0.35, [pad])
-    box("poly", gxc - 0.075, YR1 - 0.35, gxc + 0.075, YR1)
+    box("poly", gxc - LMC / 2, YR1 - 0.35, gxc + LMC / 2, YR1)
     cF.pin(gate, pad, YR1 - 0.35)
     for x, n in zip(xs, nets):
         if n == "VDDA":
@@ -235,6 +237,7 @@ def row1_side(s):
             cF.pin(n, x, YR1)
     # Mr: NMOS [OUT | g | VSSA] outside the n-well, gate FN (left) / FP (right)
     xs, gxr, nets, gate = dev(s, 2.8, YR1, WMR, ["OUTN", "VSSA"], "FP", kind="n")
+    rbox(LVTN, s * 2.62, YR1 - 0.18, s * 3.71, YR1 + WMR + 0.18)
     gate_bar([gxr], 0.15, YR1 - 0.35, [gxr])
     box("poly", gxr - 0.075, YR1 - 0.35, gxr + 0.075, YR1)
     cF.pin(gate, gxr, YR1 - 0.35)
@@ -250,7 +253,7 @@ def row1_side(s):
 # --- the latch: Ml and Mlp (row 2, same n-well, over the VDDA rail), Mln on top (row 3) ---
 # free room beside rows 2 and 3, |x| 3 to 6 um, for more latch devices
 YR2 = YVDD + 0.5                       # row 2 (parameter)
-WML, WMLP, WMLN = 1.0, 2, 1            # Ml finger, Mlp, Mln widths, as in the schematic
+WML, WMLP, WMLN = 0.75, 2, 1            # Ml finger, Mlp, Mln widths, as in the schematic
 YCL = YR2 + WMLP + 2.4                 # top of the latch's channel
 cL = Channel(YCL, ["CKB", "LT", "OUTP", "OUTN"])   # between rows 2 and 3
 YR3 = YCL + 0.4                        # row 3 (parameter)
@@ -370,9 +373,10 @@ for s in (-1, 1):
 
 # --- tail: one finger, gate horizontal, drain (TAIL) above, source (VSSA) below ---
 YT = -11.7
-NDIFF.insert(db.Box(g(-1.25), g(YT - 0.88), g(1.25), g(YT)))
+WT = 6.5                               # tail width, as in the schematic
+NDIFF.insert(db.Box(g(-WT / 2), g(YT - 0.88), g(WT / 2), g(YT)))
 for yc, net in ((YT - 0.145, "TAIL"), (YT - 0.735, "VSSA")):
-    xl = cols(-1.25, 1.25, 0.17, 0.34, 0.06)
+    xl = cols(-WT / 2, WT / 2, 0.17, 0.34, 0.06)
     for x in xl:
         cbox("licon", x, yc, 0.17, 0.17)
     box("li", xl[0] - 0.175, yc - 0.085, xl[-1] + 0.175, yc + 0.085)
@@ -380,12 +384,13 @@ for yc, net in ((YT - 0.145, "TAIL"), (YT - 0.735, "VSSA")):
     for x in xm:
         cbox("mcon", x, yc, 0.17, 0.17)
     box("m1", xm[0] - 0.145, yc - 0.13, xm[-1] + 0.145, yc + 0.13)
-for x in (-0.88, 0, 0.88):
+for x in (-1.76, -0.88, 0, 0.88, 1.76):
     c4.pin("TAIL", x, YT - 0.145)
-box("poly", -1.9, YT - 0.59, 1.9, YT - 0.29)
+XTP = max(WT / 2 + 0.65, 4.4)         # gate pads clear of the switch dummies' VSSA drops
+box("poly", -XTP, YT - 0.59, XTP, YT - 0.29)
 for s in (-1, 1):
-    pcont(s * 1.9, YT - 0.44)
-    c4.pin("CK", s * 1.9, YT - 0.44)
+    pcont(s * XTP, YT - 0.44)
+    c4.pin("CK", s * XTP, YT - 0.44)
 box("m1", -0.13, YT - 0.735, 0.13, -13.1)
 YVSS = -13.1                           # VSSA rail under the core
 
@@ -417,7 +422,7 @@ label("m3", "CK", 0, 0)
 # below the contact row, each unit its own diffusion island (its own device). A row's S/D strips
 # join on an li bar in the gap beside the row (away from the contact row). A row is a bit, or
 # (the outermost rows) one bit an island. Dummy units at both ends of every row.
-LU, WU = 0.23, 0.42                    # unit length and width, as in the schematic
+LU, WU = 0.19, 0.42                    # unit length and width, as in the schematic
 GAPY = 0.30                            # island gap along a column: room for a row's S/D bar
 PY = WU + GAPY                         # row pitch
 GAPX = 0.27                            # island gap along a row
@@ -751,7 +756,7 @@ def closed(r, d):
 nsdm = closed(NDIFF.sized(g(0.125)) + NTAP.sized(g(0.125)), 0.19)
 psdm = closed(PDIFF.sized(g(0.125)) + PTAP.sized(g(0.125)), 0.19)
 for name, r in (("diff", NDIFF + PDIFF), ("tap", PTAP + NTAP), ("nsdm", nsdm), ("psdm", psdm),
-                ("nwell", NWELL), ("npc", closed(NPC, 0.14))):
+                ("nwell", NWELL), ("lvtn", LVTN), ("npc", closed(NPC, 0.14))):
     top.shapes(L[name]).insert(r.merged())
 for ch in (cF, cK, cL, c2, c3, c4):
     ch.draw()
