@@ -302,7 +302,7 @@ the run is named with each.
     the cause: reversed decisions near the trip point, set by the latch stage's mismatch
     (item 45). Listed in signoff/pending (idd_mismatch).
 
-40. **The compact floor plan's trial left FN and FP at 19 fF.** The trim units beside the pair
+58. **The compact floor plan's trial left FN and FP at 19 fF.** The trim units beside the pair
     (columns of units under shared gate lines, contacted in one row level with the FN/FP track
     under the pair), FN and FP rising on met3 beside the guard ring to the old PMOS row and latch
     channel, no drivers yet: FN 19.06 fF, FP 19.27 fF. Of FN's: the trim columns with their
@@ -325,7 +325,7 @@ the run is named with each.
     (2.5 fF of it to the S/D nets), 6.6 fF the pair, its track and the switches' gates, 1.4 fF
     the rise, 3.2 fF row 1 and its tracks. Not reached: "well under" by more than a quarter; what
     is left lies in the pair's own strips and one gap of poly a unit.
-41. **With the fine array the trim step fell near its floor at slow_cold.** First full drawing,
+59. **With the fine array the trim step fell near its floor at slow_cold.** First full drawing,
     unit 0.42/0.22 um: 0.621-0.638 mV at slow_cold and 1.181-1.258 mV at ff, 1.62 V, 85 C, vcm
     1.1 V (`signoff sim signoff/ristrim_core.toml trim --corner slow_cold --samples 0`, and
     `--corner fast_hot --at vdd=1.62 --at vddd=1.62 --at vcm=1.1`, extracted); 0.884-0.891 mV at
@@ -367,6 +367,56 @@ fast_hot --samples 0` in the copy), outside 1.4 mV.
 The channel at tt (`signoff sim signoff/ristrim.toml channel --corner tt --samples 0`, extracted
 core, fine code 16): idd 143.3 uA (144.0 before), code 31, DONE at cycle 113, residual offset
 0.579 mV; the mismatch samples, the model bench and the noise bench were not run on this layout.
+
+### Core rework: the first stage decides (analog/ristrim_core.sp)
+
+63. **A latch held by a detector of FN and FP decided too late.** Study (schematic core, a
+    scratch copy with its widths as parameters and 20 fF added on FN and FP for the drawn
+    wiring and the fine array, not kept; a fine ramp of 84 decisions 5 uV apart from 200 uV below
+    the trip point, as benches/balance.sp, and the delay bench; `signoff sim
+    signoff/ristrim.toml BENCH --schematic --at NAME=VALUE`). A NAND of FN and FP (1 um series
+    NMOS, 0.42/0.5 um PMOS) and an inverter drove a second PMOS in series with the latch tail, so
+    that the latch could not regenerate before one node had fallen below about 0.45 V. At tt no
+    decision was reversed, but one was undecided (OUT's last edge 2.19 ns after CLK); at
+    slow_cold the delay bench's search ended at +14.3 mV, where decisions were still taken
+    (delay 2.29 ns). Cause: the first stage alone regenerates slowly at slow_cold: 1 mV in, FN and
+    FP stall near 0.72 V and are only 40 mV apart 1.3 ns after CK (standard-threshold control
+    PMOS 2 um, at |Vgs| 0.9 V), and the detector's weak PMOS took another 0.3 ns. Not adopted.
+64. **The reset devices as the hold, and what it costs.** Same study. With the latch's reset
+    devices Mr low-threshold and wide, they stay on at the stall level and hold OUTP and OUTN
+    low against a weak latch tail until one of FN and FP has fallen well below it, so the latch
+    regenerates only once the first stage has split (the control PMOS low-threshold 2/0.35 um,
+    which regenerate harder at the stall). Delay at slow_cold (1 mV) and counts of reversed /
+    undecided decisions in the fine ramp:
+
+    | Variant (tail, Mr lvt, latch tail; um) | Delay slow_cold, ns | tt, 7 or 8 samples | slow_cold, 7 samples |
+    |---|---|---|---|
+    | 2.5, 2, 1.5 (R1) | 1.65 | nominal 0 / 0 | - |
+    | 3.5, 2, 1.5 | 1.37 | 4 and 5 reversed in samples 2 and 7 | - |
+    | 4.5, 2, 1.5 | 1.22 | nominal: 1 reversed | - |
+    | 3.5, 3 or 4, 1 | 1.56 (Mr 3) | 0 / 0 | - |
+    | 4.5, 3, 1 | 1.40 | 0 / 0 | 12, 13 and 1 reversed (samples 7, 2, 4); 1 undecided in 6 of 7 |
+    | 4.5, 4, 1 | 1.47 | 0 / 0 | 0 / 0 (OUT's last edge up to 2.62 ns) |
+    | 5.5, 5, 1.2 (25 fF added) | 1.41 | 0 / 0 | 0 reversed; 1 undecided in 1 of 7 |
+
+    Wider switches under the pair (16 or 12 um for 24) and wider control PMOS (4 um) made the
+    delay longer, not shorter: the tail's current sets the integration time, which is most of
+    the delay once the latch waits. The hold needs Mr well stronger than the latch tail at the
+    stall; the delay then needs the tail. On the drawn core (extracted, `signoff sim
+    signoff/ristrim.toml delay --corner slow_cold --samples 0`) the 5.5 / 5 / 1.2 um sizes gave
+    1.524 ns at slow_cold and 1.574 ns at 85 C, over 1.5 ns, and a slow_cold fine ramp with one
+    undecided decision; tail 6.5 um with a 1.5 um latch tail gave 1.371 / 1.415 ns and 0 / 0
+    (tail 7.5 um with 1.2 um: 1.418 / 1.434 ns). Fix, adopted: tail 6.5/0.3 um, Mc lvt 2/0.35 um,
+    Mr lvt 5/0.15 um, latch tail 1.5 um. Slow_cold delay target, set from this trial: 1.45 ns at
+    the slow corner at both temperature ends (row delay and delay_slow_hot; limit 1.5 ns).
+65. **The stronger tail widened the trim step's spread.** With the tail at 5.5 um the step was
+    0.72-0.73 mV at slow_cold and 1.45-1.51 mV at ff, 1.62 V, 85 C, vcm 1.1 V (extracted), a ratio
+    of 2.07 against the window's 2.33 (2.02 with the 2.5 um tail): the pair moves toward strong
+    inversion at the fast corner, so I/gm grows there more than at slow_cold. Fix: the trim unit
+    0.23 -> 0.21 -> 0.19 um (layout and schematic alike): at 0.21 um 1.42-1.47 mV at the crossing;
+    at 0.19 um 0.612-0.626 mV at slow_cold and 1.288-1.335 mV at the crossing (`signoff sim
+    signoff/ristrim.toml trim --corner slow_cold --samples 0` and `--corner fast_hot --at vdd=1.62
+    --at vddd=1.62 --at vcm=1.1`). The slow_cold step sits 2 % over its floor.
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 

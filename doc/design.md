@@ -414,7 +414,7 @@ signoff/ristrim_core.toml ristrim_core`, sums of the capacitors on each net), ag
 in the earlier floor plan with the trim array in a block under the core. Of it about 5.4 fF is
 the trim units' columns and contacts, about 6.6 fF the pair's strips, their track and the
 switches' gates (3.7 fF of it between the pair's drain and source strips on local
-interconnect), 1.4 fF the rise and 3.2 fF row 1 with its tracks (DESIGN-NOTES, item 40).
+interconnect), 1.4 fF the rise and 3.2 fF row 1 with its tracks (DESIGN-NOTES, item 58).
 Every port is labelled on metal in the top cell: CINP, CINN, CKB, OUTP and OUTN on their met2
 tracks, CK on its met3 line, VDDA and VSSA on their met1 rails, TRIM5 to TRIM0 and FTRIM4 to
 FTRIM0 on the FN-side drivers' gate contacts (met1).
