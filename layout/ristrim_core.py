@@ -386,7 +386,7 @@ for yc, net in ((YT - 0.145, "TAIL"), (YT - 0.735, "VSSA")):
     box("m1", xm[0] - 0.145, yc - 0.13, xm[-1] + 0.145, yc + 0.13)
 for x in (-1.76, -0.88, 0, 0.88, 1.76):
     c4.pin("TAIL", x, YT - 0.145)
-XTP = max(WT / 2 + 0.65, 4.4)         # gate pads clear of the switch dummies' VSSA drops
+XTP = max(WT / 2 + 0.65, 4.45)        # gate pads clear of the switch dummies' VSSA drops
 box("poly", -XTP, YT - 0.59, XTP, YT - 0.29)
 for s in (-1, 1):
     pcont(s * XTP, YT - 0.44)
