@@ -1,48 +1,39 @@
 ristrim channel bench: reset, calibration with the logic running, then a ramp about the trip point
-* Architecture, Benches (channel): the whole channel on transistors with its calibration logic
-* (rtl/ristrim_cal.sv through ngspice's d_cosim and Icarus). Reset for the first 11 ns, then the
-* search runs on the shorted inputs; after DONE (about 113 cycles) the input is held at -3 mV for
-* the two decisions at 627.5 and 632.5 ns and ramped to +3 mV over 150 cycles (40 uV a cycle).
-* benches/channel_measure.py reads channel.dat and prints cal_done, cal_cycles, trim_code and
-* residual_offset_mv (design review R1); this deck prints idd_ua, the mean VDDA current over the
-* ramp (the logic's clock is gated after DONE and the logic is on VDDD, not counted).
 .include analog/ristrim_analog.sp
 .include benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg.
-* Each leg carries half the differential input: -3 mV to 635 ns, then a ramp to +3 mV at 1385 ns.
+* -3 mV to 635 ns, ramp to +3 mV
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
 Vdp sp cms PWL(0 -1.5m 635n -1.5m 1385n 1.5m)
 Vdn cms sn PWL(0 -1.5m 635n -1.5m 1385n 1.5m)
 Rsp sp inp 1k
 Rsn sn inn 1k
-* a probe of the differential input for the record (bench only)
+* differential input probe
 Evin vin 0 sp sn 1
-* the clock, 200 MHz with 50 ps edges, rising at 2.5 ns + k 5 ns; through the fixture's clock buffer
+* 200 MHz clock
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* channel pins RST_N (released at 11 ns, between a falling and a rising edge) and EN (high)
+* RST_N released at 11 ns
 Vrst rst_n 0 PWL(0 0 11n 0 11.05n {vddd})
 Ven en_pin 0 {vddd}
-* the calibration logic: CLK (the channel's clock pin), RST_N, EN, OUT in; its ten outputs out
-* through bridges of tens of ps and a d_cosim output delay of 10 ps (XSPICE and d_cosim default to
-* 1 ns), then, in the fixture, kit buffers
+* calibration logic in d_cosim
+* bridges and d_cosim delay 10-30 ps: their 1 ns default shifts every output
 .model ucal d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/rtl/ristrim_cal_cosim.vvp"]
 .model adcb adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p)
 .model dacb dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1e-15 t_rise=30p t_fall=30p)
 Aadc [clk rst_n en_pin out] [dclk drst den dout] adcb
 Acal [dclk drst den dout] [ddone dt5 dt4 dt3 dt2 dt1 dt0 dcal den_o dsrr] ucal
 Adac [ddone dt5 dt4 dt3 dt2 dt1 dt0 dcal den_o dsrr] [done_s t5_s t4_s t3_s t2_s t1_s t0_s cal_s en_s srr_s] dacb
-* DONE, a logic output, through a kit buffer as on silicon
+* DONE through a kit buffer
 Xdone done_s 0 0 vddd vddd done sky130_fd_sc_hd__buf_1
 .save v(clk) v(out) v(vin) v(done) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) vdda#branch
 .control
 set num_threads=1
-* the ramp resolves 40 uV a cycle: reltol 1e-4 (the trip benches use 1e-5; 1e-5 here took 7 minutes)
+* 40 uV a cycle needs reltol 1e-4
 option reltol=1e-4
 set wr_singlescale
 set wr_vecnames

@@ -1,26 +1,22 @@
 ristrim delay bench: clock-to-output delay 1 mV beyond the trip point, both edges
-* Architecture, Benches (delay): the trip point at code 32 by a binary search (one decision a
-* trial, design review R7), then the input alternates trip + 1 mV and trip - 1 mV, changing at
-* each falling clock edge, so OUT toggles. Prints delay_ns for OUT rising and for OUT falling:
-* the channel's CLK pin at 50 % (rising) to the OUT pin at 50 %.
 .include analog/ristrim_analog.sp
 .include benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+* common mode and signal sources
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
-* each leg: half the differential input; a constant during the search, a square wave after
+* search level, then a square wave
 Vdp sp cms PULSE(0 0 5n 50p 50p 4.95n 10n)
 Vdn cms sn PULSE(0 0 5n 50p 50p 4.95n 10n)
 Rsp sp inp 1k
 Rsn sn inn 1k
-* the clock: rising edges at 2.5 ns + k 5 ns (50 ps edges); a search decision is read at 4.9 ns
+* rising at 2.5 ns + k 5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* the logic's levels: code 32, CAL = 0, comparator enabled, the SR latch cleared in the first 1 ns
+* code 32, CAL = 0, SR latch cleared
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vt5 t5_s 0 {vddd}
@@ -33,10 +29,9 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda) v(clk)
 .control
 set num_threads=1
-* trip searches resolve microvolts on nodes that swing the supply: at the default reltol (1e-3)
-* a trip point moved by up to 2 mV between maximum steps of 100 and 50 ps; at 1e-5 by 20 uV
+* the default reltol moves the trip point by up to 2 mV
 option reltol=1e-5
-* vectors made before the first analysis live in the constant plot and outlive each `destroy`
+* made before any plot: they survive destroy
 let vth = 0
 let lo = -0.04
 let hi = 0.04
@@ -77,7 +72,7 @@ if (dlo < vth) & (dhi > vth)
   end
   let x = 1000*(lo + hi)/2
   echo "delay: trip point at code 32: $&x mV"
-* +1 mV for the decisions at 2.5 and 12.5 ns, -1 mV for the one at 7.5 ns (each leg half)
+* trip + 1 mV, - 1 mV, + 1 mV
   let a = ((lo + hi)/2 + 0.001)/2
   let b = ((lo + hi)/2 - 0.001)/2
   alter @Vdp[pulse] = [ $&a $&b 5n 50p 50p 4.95n 10n ]

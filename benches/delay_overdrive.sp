@@ -1,7 +1,7 @@
 ristrim delay against overdrive: clock to OUT from 3 nV to 100 mV beyond the trip point
 .include analog/ristrim_analog.sp
 .include benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
@@ -9,16 +9,16 @@ Vddd vddd 0 {vddd}
 * common mode through 200 Ohm
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
-* each leg: the trip point (dc, set by value) plus the overdrive (a square wave)
+* trip (dc) plus overdrive (pulse)
 Vdp sp xp dc 0
 Vqp xp cms PULSE(0 0 5n 50p 50p 4.95n 10n)
 Vdn xn sn dc 0
 Vqn cms xn PULSE(0 0 5n 50p 50p 4.95n 10n)
 Rsp sp inp 1k
 Rsn sn inn 1k
-* clock: rising at 2.5 ns + k 5 ns
+* rising at 2.5 ns + k 5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* code 32, CAL = 0, SR latch cleared in the first 1 ns
+* code 32, CAL = 0, SR latch cleared
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vt5 t5_s 0 {vddd}
@@ -44,7 +44,7 @@ let od = 0
 let h = 0
 let tr = 0
 let tf = 0
-* overdrives, V: one decision each below 1 mV, three (rise, fall, rise) from 1 mV
+* overdrives, V
 let ods = vector(14)
 let ods[0] = 3e-9
 let ods[1] = 1e-8
@@ -63,8 +63,7 @@ let ods[13] = 3e-4
 op
 let vth = v(vdda)/2
 destroy
-* trip point at code 32: the ends, then 34 halvings (5 pV); one decision a trial (rising edge at
-* 2.5 ns), read at 7.4 ns, before the next rising edge
+* trip point to 5 pV
 alter Vdp dc = lo/2
 alter Vdn dc = lo/2
 tran 20p 7.4n
@@ -99,7 +98,7 @@ if (dlo < vth) & (dhi > vth)
     let od = ods[k]
     let h = od/2
     if od < 1e-3
-* above the bracket's upper end by od: one decision, OUT rises
+* above the trip by od
       alter @Vqp[pulse] = [ $&h $&h 5n 50p 50p 4.95n 10n ]
       alter @Vqn[pulse] = [ $&h $&h 5n 50p 50p 4.95n 10n ]
       tran 20p 7.4n
@@ -111,7 +110,7 @@ if (dlo < vth) & (dhi > vth)
       echo "overdrive: od_mv = $&x rise_ns = $&tr"
       echo "balance: above by $&x mV: OUT $&os V at the sampling edge (5 ns), $&of V at 7.35 ns"
       destroy
-* below the bracket's lower end by od: OUT at the sampling edge and at the end
+* below the trip by od
       alter Vdp dc = lo/2
       alter Vdn dc = lo/2
       alter @Vqp[pulse] = [ -$&h -$&h 5n 50p 50p 4.95n 10n ]
@@ -123,7 +122,7 @@ if (dlo < vth) & (dhi > vth)
       alter Vdp dc = hi/2
       alter Vdn dc = hi/2
     else
-* rise at 2.5 ns, fall at 7.5 ns, rise at 12.5 ns
+* rise, fall, rise
       alter @Vqp[pulse] = [ $&h -$&h 5n 50p 50p 4.95n 10n ]
       alter @Vqn[pulse] = [ $&h -$&h 5n 50p 50p 4.95n 10n ]
       tran 20p 15n

@@ -1,26 +1,21 @@
 ristrim offset bench: untrimmed trip point at the reset code (32)
-* Architecture, Benches (offset): the analog top with the code held at 32 by the bench, CAL = 0,
-* the comparator clocked; a binary search of the trip point, one decision a trial. The input is
-* stepped with `alter` on its sources (design review R7); the mismatch draw is kept across the
-* trials (signoff's fixed seed). Prints offset_mv (signed: the differential input at which the
-* decision turns from 0 to 1).
 .include analog/ristrim_analog.sp
 .include benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+* common mode and signal sources
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
 Vdp sp cms dc 0
 Vdn cms sn dc 0
 Rsp sp inp 1k
 Rsn sn inn 1k
-* the clock: one rising edge at 2.5 ns (50 ps edges); the decision is read at 4.9 ns
+* one rising edge at 2.5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* the logic's levels: code 32, CAL = 0, comparator enabled, the SR latch cleared in the first 1 ns
+* code 32, CAL = 0, SR latch cleared
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vt5 t5_s 0 {vddd}
@@ -33,11 +28,9 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda)
 .control
 set num_threads=1
-* trip searches resolve microvolts on nodes that swing the supply: at the default reltol (1e-3)
-* a trip point moved by up to 2 mV between maximum steps of 100 and 50 ps; at 1e-5 by 20 uV
+* the default reltol moves the trip point by up to 2 mV
 option reltol=1e-5
-* vectors made before the first analysis live in the constant plot and outlive each
-* `destroy` of a transient plot below
+* made before any plot: they survive destroy
 let vth = 0
 let lo = -0.04
 let hi = 0.04
@@ -46,11 +39,11 @@ let dhi = 0
 let x = 0
 let n = 0
 let offset = 0
-* half the supply, read from the running circuit (the deck's .param is not visible here)
+* half the supply
 op
 let vth = v(vdda)/2
 destroy
-* the ends must give 0 and 1 (OUT read at the end of the cycle), or the trip point is out of range
+* the ends must give 0 and 1
 alter Vdp dc = lo/2
 alter Vdn dc = lo/2
 tran 100p 5n

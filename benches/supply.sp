@@ -1,30 +1,24 @@
 ristrim supply bench: VDDA current with the comparator stopped and running, at codes 0, 32 and 63
-* The logic's outputs reach the channel at VDDD levels and drive PMOS gates on VDDA (the trim
-* drivers' inputs, the clock driver's CMP_EN and CLK inputs): with VDDD under VDDA those PMOS
-* are not fully off. For each code: the clock runs throughout; CMP_EN low to 61 ns (stopped),
-* high after (running). Prints the mean VDDA current over 20-60 ns (stopped) and 80-120 ns
-* (running, OUT toggling), eight whole clock periods each.
 .include analog/ristrim_analog.sp
 .include benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+* common mode and signal sources
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
-* each leg: +-25 mV (50 mV differential, beyond the trip point at every code), changing at
-* the falling clock edges, so that OUT toggles at every decision
+* +-50 mV: OUT toggles
 Vdp sp cms PULSE(25m -25m 5n 50p 50p 4.95n 10n)
 Vdn cms sn PULSE(25m -25m 5n 50p 50p 4.95n 10n)
 Rsp sp inp 1k
 Rsn sn inn 1k
-* the clock, 200 MHz with 50 ps edges, rising at 2.5 ns + k 5 ns
+* 200 MHz clock
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* CMP_EN rises at 61 ns, while the clock is low (as the logic changes it)
+* CMP_EN rises at 61 ns
 Ven en_s 0 PWL(0 0 61n 0 61.05n {vddd})
-* the logic's levels: the code set below, CAL = 0, the SR latch cleared in the first 1 ns
+* code set below, CAL = 0, SR latch cleared
 Vcal cal_s 0 0
 Vt5 t5_s 0 0
 Vt4 t4_s 0 0
@@ -37,7 +31,7 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .control
 set num_threads=1
 option reltol=1e-4
-* vectors made before the first analysis live in the constant plot and outlive each `destroy`
+* made before any plot: they survive destroy
 let vh = 0
 let codes = vector(3)
 let codes[0] = 0

@@ -1,30 +1,26 @@
 ristrim trim bench: trip points across the code range, the trim step and its major carries
-* Architecture, Benches (trim): the trip point at codes 0, 15, 16, 31, 32, 47, 48 and 63, each by a
-* binary search (one decision a trial, the input stepped with `alter`, design review R7). Prints
-* trim_step_mv four times: the average step over the range, (trip(63) - trip(0))/63, and the
-* step at each major carry, 15->16, 31->32 and 47->48 (design review R4).
 .include analog/ristrim_analog.sp
-* the blocks: signoff drops these copies of the cells that it supplies
+* block copies, dropped by signoff
 .include analog/ristrim_frontend.sp
 .include analog/ristrim_clkdrv.sp
 .include analog/ristrim_core.sp
 .include analog/ristrim_srlatch.sp
 .include benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+* common mode and signal sources
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
 Vdp sp cms dc 0
 Vdn cms sn dc 0
 Rsp sp inp 1k
 Rsn sn inn 1k
-* the clock: one rising edge at 2.5 ns (50 ps edges); the decision is read at 4.9 ns
+* one rising edge at 2.5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* the logic's levels: the code set by the search below, CAL = 0, comparator enabled, the SR latch cleared in the first 1 ns
+* code set below, CAL = 0, SR latch cleared
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vt5 t5_s 0 {vddd}
@@ -37,10 +33,9 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda) v(vddd)
 .control
 set num_threads=1
-* trip searches resolve microvolts on nodes that swing the supply: at the default reltol (1e-3)
-* a trip point moved by up to 2 mV between maximum steps of 100 and 50 ps; at 1e-5 by 20 uV
+* the default reltol moves the trip point by up to 2 mV
 option reltol=1e-5
-* vectors made before the first analysis live in the constant plot and outlive each `destroy`
+* made before any plot: they survive destroy
 let vth = 0
 let vh = 0
 let codes = vector(8)

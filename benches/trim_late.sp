@@ -1,41 +1,33 @@
 ristrim trim-late bench: the trip point after a code change shortly before the decision
-* The analog top with CAL = 0 and one rising clock edge at 2.5 ns, as in the offset bench. TRIM
-* changes between 31 and 32 (every bit flips: the largest kick on FN and FP) once before that
-* edge; a binary search finds the trip point of the decision (one decision a trial, the input
-* stepped with `alter`). The reference search changes the code 2.3 ns before the edge, the late
-* one tlead before it (both at the sources; the pins' lead is measured). Prints late_trip_err_mv
-* (late minus reference, each direction) and lead_ns (TRIM0 pin 50 % to CLK pin 50 %).
-* A bench with no row: it sets the logic's output timing (flow SDC).
 .param tlead=1.5n
 .param ref=0
 .param up=1
 .include analog/ristrim_analog.sp
-* the blocks: signoff drops these copies of the cells that it supplies
+* block copies, dropped by signoff
 .include analog/ristrim_frontend.sp
 .include analog/ristrim_clkdrv.sp
 .include analog/ristrim_core.sp
 .include analog/ristrim_srlatch.sp
 .include benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+* common mode and signal sources
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
 Vdp sp cms dc 0
 Vdn cms sn dc 0
 Rsp sp inp 1k
 Rsn sn inn 1k
-* the clock: one rising edge at 2.5 ns (50 ps edges); the decision is read at 4.9 ns
+* one rising edge at 2.5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* CAL = 0, comparator enabled, the SR latch cleared in the first 1 ns
+* CAL = 0, SR latch cleared
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
-* the code: 31 to 32 (up = 1) or 32 to 31 (up = 0), 50 ps edges, at 0.2 ns (ref = 1) or tlead
-* before the clock edge
+* code 31 to 32 (up) or back, early (ref) or late
 Vt5 t5_s 0 PWL(0 {vddd*(1-up)} {ref*0.2n+(1-ref)*(2.5n-tlead)} {vddd*(1-up)} {ref*0.2n+(1-ref)*(2.5n-tlead)+50p} {vddd*up})
 Vt4 t4_s 0 PWL(0 {vddd*up} {ref*0.2n+(1-ref)*(2.5n-tlead)} {vddd*up} {ref*0.2n+(1-ref)*(2.5n-tlead)+50p} {vddd*(1-up)})
 Vt3 t3_s 0 PWL(0 {vddd*up} {ref*0.2n+(1-ref)*(2.5n-tlead)} {vddd*up} {ref*0.2n+(1-ref)*(2.5n-tlead)+50p} {vddd*(1-up)})
@@ -45,9 +37,9 @@ Vt0 t0_s 0 PWL(0 {vddd*up} {ref*0.2n+(1-ref)*(2.5n-tlead)} {vddd*up} {ref*0.2n+(
 .save v(out) v(vdda) v(vddd) v(clk) v(trim0)
 .control
 set num_threads=1
-* trip searches resolve microvolts: as in the offset and trim benches
+* the default reltol moves the trip point by up to 2 mV
 option reltol=1e-5
-* vectors made before the first analysis live in the constant plot
+* made before any plot: they survive destroy
 let vth = 0
 let vh = 0
 let lead = 0
@@ -65,7 +57,7 @@ op
 let vth = v(vdda)/2
 let vh = v(vddd)/2
 destroy
-* k: 0 reference 31->32, 1 late 31->32, 2 reference 32->31, 3 late 32->31
+* k: ref up, late up, ref down, late down
 while k < 4
   if k < 2
     alterparam up = 1

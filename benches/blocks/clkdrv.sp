@@ -1,26 +1,24 @@
 ristrim_clkdrv block bench: clock gating, CK delay and edges, CK/CKB skew
-* The block under test first, so that its mismatch draw does not depend on the bench cells.
-* CLK: 200 MHz, 50 ps source edges, through the kit clock buffer (sky130_fd_sc_hd__clkbuf_4).
-* CMP_EN: kit buffer on VDDD; it rises at 3.6 ns and falls at 18.6 ns, both while CLK is low,
-* so CK pulses at the rising edges of 6, 11 and 16 ns and is held low at 1 ns and from 21 ns.
-* Loads: the core's gates, CK 30 fF and CKB 12 fF, plus 5 fF of wire on each.
 
 xdut clk_pin cmp_en ck ckb vdda 0 ristrim_clkdrv
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
+* 200 MHz through a kit clock buffer
 vclk clk_s 0 pulse(0 {vddd} 1n 50p 50p 2.45n 5n)
 xclkb clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
-* zero-volt probe of the charge into the CLK pin
+* CLK pin charge probe
 vclkp clk clk_pin 0
+* CMP_EN: up at 3.6 ns, down at 18.6 ns
 ven en_s 0 pwl(0 0 3.6n 0 3.65n {vddd} 18.6n {vddd} 18.65n 0)
 xenb en_s 0 0 vddd vddd cmp_en sky130_fd_sc_hd__buf_1
 
+* core gates and wire
 cck ck 0 35f
 cckb ckb 0 17f
 
-* tight tolerance: the delays are read to the ps and the charge integrals to the fC
+* delays to the ps, charges to the fC
 .options reltol=1e-5
 .save v(clk) v(cmp_en) v(ck) v(ckb) v(vdda) i(vdda) i(vclkp)
 
@@ -31,7 +29,7 @@ let vsup = v(vdda)[0]
 let v50 = 0.5*vsup
 let v10 = 0.1*vsup
 let v90 = 0.9*vsup
-* second clocked pulse: CLK rises at 11 ns, falls at 13.5 ns
+* second clocked pulse (11 ns)
 meas tran tclkr when v(clk)=$&v50 rise=1 from=10.5n
 meas tran tckr when v(ck)=$&v50 rise=1 from=10.5n
 meas tran tckbf when v(ckb)=$&v50 fall=1 from=10.5n
@@ -58,8 +56,7 @@ echo ck_rise_ps = $&ck_rise_ps
 echo ck_fall_ps = $&ck_fall_ps
 echo ckb_fall_ps = $&ckb_fall_ps
 echo ckb_rise_ps = $&ckb_rise_ps
-* gated: CMP_EN low while CLK pulses at 1 ns and from 21 ns on; CK must stay low, CKB high
-* (from 20 ns: 1.5 ns after the last clocked falling edge, which CKB follows slowly)
+* gated: CK low, CKB high
 meas tran ckmax1 max v(ck) from=0.5n to=3.5n
 meas tran ckbmin1 min v(ckb) from=0.5n to=3.5n
 meas tran ckmax2 max v(ck) from=20n to=36n
@@ -68,17 +65,16 @@ let ckmax = max(ckmax1, ckmax2)
 let ckbmin = min(ckbmin1, ckbmin2)
 let ck_hold_ok = (ckmax lt v10) and (ckbmin gt v90)
 echo ck_hold_ok = $&ck_hold_ok
-* first clocked pulse after CMP_EN rose (6 ns): full swing on both outputs
+* first pulse after CMP_EN (6 ns)
 meas tran ckmaxp max v(ck) from=6n to=8.5n
 meas tran ckbminp min v(ckb) from=6n to=8.5n
 let ck_pulse_ok = (ckmaxp gt v90) and (ckbminp lt v10)
 echo ck_pulse_ok = $&ck_pulse_ok
-* CLK pin capacitance: charge into the pin over the rising edge of 11 ns, over the swing
+* CLK pin capacitance
 meas tran qpin integ i(vclkp) from=10.9n to=11.8n
 let clk_cin_ff = qpin/vsup*1e15
 echo clk_cin_ff = $&clk_cin_ff
-* VDDA charge a clocked cycle (10 to 15 ns), and mean VDDA current while gated with CLK
-* running (25 to 35 ns, two whole periods): leakage and what the clock edges couple in
+* VDDA charge a cycle, current gated
 meas tran qcyc integ i(vdda) from=10n to=15n
 meas tran qoff integ i(vdda) from=25n to=35n
 let q_cycle_fc = -qcyc*1e15

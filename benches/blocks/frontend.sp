@@ -1,28 +1,11 @@
 ristrim_frontend block bench: input settling and switch resistance
-* The block under test first, so that its mismatch draw does not depend on the bench cells.
-* Inputs: INP/INN through 1 kOhm each, VCM through 200 Ohm. CAL from a kit flip-flop clocked
-* on the falling clock edge (as the calibration logic does) and a kit buffer on VDDD.
-* Load: the core's input pair gates, 40 fF each, and 5 fF of gate-drain overlap to a drain
-* that swings the full supply: the P side's drain falls at each rising clock edge and
-* recovers at each falling one (the losing side of every decision), the N side's stays high,
-* which is the largest differential kick that the core can give.
-* Decisions are taken at the rising clock edges (1, 6, 11, 16, 21, 26 ns); CAL falls after the
-* falling edge at 13.5 ns, so 16 ns is the first decision on the signal; the input steps
-* differentially from +4 mV to -6 mV at 18.5 ns.
-* Figures: settle_err_mv, the largest error of CINP, CINN or their difference against the
-* source at a decision instant (calibration, first decision on the signal, after the step);
-* settle_diff_mv, the largest error of the difference alone, which is what a decision sees;
-* r_tg_ohm, the signal switch's resistance, and r_tg_cal_ohm, the calibration leg's (resistor and
-* switch) (2 uA through static copies); tau_ps, the input time constant (1 kOhm + R_TG) * C from
-* a 10 mV step.
-* The deck keeps reltol at 1e-5: at the default the settled levels scatter by 0.1 mV.
 
 xdut inp inn vcm cal cinp cinn vdda 0 ristrim_frontend
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* signal sources through the source impedance of the specification
+* +4 mV, then -6 mV at 18.5 ns
 vinp inp_s 0 pwl(0 {vcm+0.002} 18.5n {vcm+0.002} 18.6n {vcm-0.003})
 vinn inn_s 0 pwl(0 {vcm-0.002} 18.5n {vcm-0.002} 18.6n {vcm+0.003})
 rinp inp_s inp 1k
@@ -30,25 +13,25 @@ rinn inn_s inn 1k
 vvcm vcm_s 0 {vcm}
 rvcm vcm_s vcm 200
 
-* 200 MHz clock, 50 ps edges, through the kit clock buffer
+* 200 MHz through a kit clock buffer
 vclk clk_s 0 pulse(0 {vddd} 1n 50p 50p 2.45n 5n)
 xclkb clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 
-* CAL: D falls at 12 ns, sampled at the falling clock edge of 13.5 ns
+* CAL falls at 13.5 ns
 vcald cald_s 0 pwl(0 {vddd} 12n {vddd} 12.05n 0)
 xcaldb cald_s 0 0 vddd vddd cal_d sky130_fd_sc_hd__buf_1
 xclkn clk 0 0 vddd vddd clk_n sky130_fd_sc_hd__clkinv_1
 xcalff clk_n cal_d 0 0 vddd vddd cal_q sky130_fd_sc_hd__dfxtp_1
 xcalb cal_q 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1
 
-* core input pair load and kickback
+* input pair load and kick
 cgp cinp 0 40f
 cgn cinn 0 40f
 xkick clk 0 0 vdda vdda drp sky130_fd_sc_hd__inv_1
 ckp cinp drp 5f
 ckn cinn vdda 5f
 
-* static copies for the switch resistance: 2 uA drawn through each switch from an ideal level
+* switch resistance: 2 uA copies
 xr0 r0inp r0inn r0vcm 0 r0cinp r0cinn vdda 0 ristrim_frontend
 xr1 r1inp r1inn r1vcm vdda r1cinp r1cinn vdda 0 ristrim_frontend
 vr0p r0inp 0 {vcm}
@@ -62,8 +45,7 @@ ir0n r0cinn 0 2u
 ir1p r1cinp 0 2u
 ir1n r1cinn 0 2u
 
-* static copy for the input time constant (1 kOhm + R_TG) * C: a 10 mV step through 1 kOhm
-* into the signal switch, CINP loaded with the 45 fF of the core's gate and overlap
+* input time constant: 10 mV step
 xr2 r2inp r2inn r2vcm 0 r2cinp r2cinn vdda 0 ristrim_frontend
 vr2s r2s 0 pwl(0 {vcm} 1n {vcm} 1.01n {vcm+0.01})
 rr2 r2s r2inp 1k
@@ -72,13 +54,14 @@ vr2c r2vcm 0 {vcm}
 cr2p r2cinp 0 45f
 cr2n r2cinn 0 45f
 
+* the default reltol scatters the levels by 0.1 mV
 .options reltol=1e-5
 .save v(r2cinp) v(r2vcm) v(inp_s) v(inn_s) v(vcm_s) v(cinp) v(cinn) v(cal) v(clk) v(r0inp) v(r0cinp) v(r0cinn) v(r1vcm) v(r1cinp) v(r1cinn) v(xdut.cald)
 
 .control
 set num_threads=1
 tran 50p 28n
-* switch resistances (static copies, read at 0.5 ns)
+* switch resistances
 meas tran vs0p find v(r0cinp) at=0.5n
 meas tran vs0n find v(r0cinn) at=0.5n
 meas tran vs1p find v(r1cinp) at=0.5n
@@ -98,8 +81,7 @@ let r2d = v(r2cinp) - v(r2vcm)
 meas tran t63 when r2d=0.00632 rise=1 from=1n
 let tau_ps = (t63 - 1.005e-9)*1e12
 echo tau_ps = $&tau_ps
-* settling errors at the decision instants: the start of the clock source edge, before the
-* bench drain begins to fall (the core evaluates only after its CK has risen)
+* settling errors at the decisions
 let ep = v(cinp) - v(inp_s)
 let en = v(cinn) - v(inn_s)
 let ed = ep - en
@@ -128,8 +110,7 @@ echo settle_step_mv = $&settle_step_mv
 echo settle_err_mv = $&settle_err_mv
 let settle_diff_mv = 1000*max(max(abs(c1d), abs(f1d)), max(abs(s1d), abs(s2d)))
 echo settle_diff_mv = $&settle_diff_mv
-* time left for the injection of the CAL edge to settle: CALD crossing the common mode
-* (about mid-supply) to the first decision on the signal
+* CAL edge to first decision
 meas tran tcal when v(xdut.cald)=v(vcm_s) fall=1 from=13n
 let cal_window_ns = (16e-9 - tcal)*1e9
 echo cal_window_ns = $&cal_window_ns

@@ -1,22 +1,14 @@
 ristrim_srlatch block bench: set and clear delay, reset, common-mode rise
-* The block under test first, so that its mismatch draw does not depend on the bench cells.
-* OUTP/OUTN: the comparator latch stage's outputs, through 2 kOhm (its output resistance),
-* with 80 ps edges. At each decision both rise together to vcmr (the common-mode rise),
-* stay 150 ps, then one goes to VDDA and the other back to 0; both return to 0 at
-* precharge, 2.5 ns later. Decisions at 5 (P), 10 (P), 15 (N), 20 (N), 25 (P) and 35 ns (P).
-* SR_RST (kit buffer on VDDD) is high from 0 to 2 ns and from 28 to 29.5 ns.
-* Two slow common-mode ramps of both inputs to 70% of the supply, with OUT held at 0
-* (31 to 34 ns) and at 1 (38.5 to 41.5 ns), find the common level that first moves OUT.
-* Load: a kit flip-flop D input (sky130_fd_sc_hd__dfxtp_1, clocked 2.5 ns after each
-* decision as the logic does) and 10 fF of wire.
 
 xdut outp outn sr_rst out vdda 0 ristrim_srlatch
 
+* common-mode rise of a decision
 .param vcmr=0.4
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
+* decisions P P N N P, ramps, P
 vp outp_s 0 pwl(0n 0 5n 0 5.08n {vcmr} 5.23n {vcmr} 5.31n {vdd} 7.5n {vdd} 7.58n 0
 + 10n 0 10.08n {vcmr} 10.23n {vcmr} 10.31n {vdd} 12.5n {vdd} 12.58n 0
 + 15n 0 15.08n {vcmr} 15.23n {vcmr} 15.31n 0
@@ -33,22 +25,24 @@ vn outn_s 0 pwl(0n 0 5n 0 5.08n {vcmr} 5.23n {vcmr} 5.31n 0
 + 31n 0 33n {0.7*vdd} 33.2n {0.7*vdd} 34n 0
 + 35n 0 35.08n {vcmr} 35.23n {vcmr} 35.31n 0
 + 38.5n 0 40.5n {0.7*vdd} 40.7n {0.7*vdd} 41.5n 0)
+* latch stage output resistance
 rp outp_s outp_r 2k
 rn outn_s outn_r 2k
-* zero-volt probes of the charge into the input pins
+* input charge probes
 vpp outp_r outp 0
 vpn outn_r outn 0
 
+* SR_RST: 0-2 ns, 28-29.5 ns
 vrst rst_s 0 pwl(0 {vddd} 2n {vddd} 2.05n 0 28n 0 28.05n {vddd} 29.5n {vddd} 29.55n 0)
 xrstb rst_s 0 0 vddd vddd sr_rst sky130_fd_sc_hd__buf_1
 
-* load: flip-flop D input, clocked at 2.5 ns after each decision, and wire
+* flip-flop and wire load
 vfck fck_s 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 xfckb fck_s 0 0 vddd vddd fck sky130_fd_sc_hd__buf_1
 xff fck out 0 0 vddd vddd ffq sky130_fd_sc_hd__dfxtp_1
 cwire out 0 10f
 
-* tight tolerance: the delays are read to the ps and the charge integrals to the fC
+* delays to the ps, charges to the fC
 .options reltol=1e-5
 .save v(outp) v(outn) v(sr_rst) v(out) v(vdda) i(vpp) i(vpn)
 
@@ -59,7 +53,7 @@ let vsup = v(vdda)[0]
 let v50 = 0.5*vsup
 let v10 = 0.1*vsup
 let v90 = 0.9*vsup
-* delays: OUTP (OUTN) 50% to OUT 50%
+* set and clear delays
 meas tran tps when v(outp)=$&v50 rise=1 from=4.9n
 meas tran tos when v(out)=$&v50 rise=1 from=4.9n
 meas tran tnc when v(outn)=$&v50 rise=1 from=14.9n
@@ -74,12 +68,12 @@ let out_rise_ps = orise*1e12
 let out_fall_ps = ofall*1e12
 echo out_rise_ps = $&out_rise_ps
 echo out_fall_ps = $&out_fall_ps
-* reset: OUT low in the first reset and after the second one (which clears a 1)
+* reset clears OUT
 meas tran or1 find v(out) at=1.5n
 meas tran or2 find v(out) at=29.4n
 let reset_ok = (or1 lt v10) and (or2 lt v10)
 echo reset_ok = $&reset_ok
-* decisions: OUT before each precharge
+* OUT before each precharge
 meas tran od1 find v(out) at=7.4n
 meas tran od2 find v(out) at=12.4n
 meas tran od3 find v(out) at=17.4n
@@ -88,12 +82,12 @@ meas tran od5 find v(out) at=27.4n
 meas tran od6 find v(out) at=37.4n
 let decide_ok = (od1 gt v90) and (od2 gt v90) and (od3 lt v10) and (od4 lt v10) and (od5 gt v90) and (od6 gt v90)
 echo decide_ok = $&decide_ok
-* a decision that repeats the held state (common rise, then the same winner) must not move OUT
+* repeated decision: no glitch
 meas tran gmin min v(out) from=10n to=12.5n
 meas tran gmax max v(out) from=20n to=22.5n
 let glitch_mv = 1000*max(vsup - gmin, gmax)
 echo glitch_mv = $&glitch_mv
-* common level that first moves OUT by 10% of the supply (70% of the supply if none)
+* common level that moves OUT
 meas tran cmax0 max v(out) from=31n to=33.2n
 let cm_tol0 = 0.7*vsup
 if cmax0 gt v10
@@ -110,7 +104,7 @@ if cmin1 lt v90
 end
 let cm_tol_mv = 1000*min(cm_tol0, cm_tol1)
 echo cm_tol_mv = $&cm_tol_mv
-* input capacitance: charge into the pin over the winner's rise (common rise included)
+* input capacitance
 meas tran qinp integ i(vpp) from=4.95n to=5.9n
 meas tran qinn integ i(vpn) from=14.95n to=15.9n
 let cin_outp_ff = qinp/vsup*1e15

@@ -1,30 +1,26 @@
 ristrim model bench, channel: reset and calibration with the logic running, to DONE
-* Architecture, Benches (channel and model): the channel bench's circuit, sources and logic
-* (rtl/ristrim_cal.sv through d_cosim and Icarus), stopped a few cycles after DONE (falling edge
-* 113 after reset release, about 575 ns): the transistor code is TRIM one period after DONE.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/ristrim_analog.sp
 .include @ROOT@/benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg,
-* each leg half the channel bench's input (-3 mV until after DONE)
+* the channel bench's input
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
 Vdp sp cms PWL(0 -1.5m 635n -1.5m 1385n 1.5m)
 Vdn cms sn PWL(0 -1.5m 635n -1.5m 1385n 1.5m)
 Rsp sp inp 1k
 Rsn sn inn 1k
-* the clock, 200 MHz with 50 ps edges, rising at 2.5 ns + k 5 ns; through the fixture's clock buffer
+* 200 MHz clock
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* channel pins RST_N (released at 11 ns, between a falling and a rising edge) and EN (high)
+* RST_N released at 11 ns
 Vrst rst_n 0 PWL(0 0 11n 0 11.05n {vddd})
 Ven en_pin 0 {vddd}
-* the calibration logic, its bridges and DONE's buffer as in the channel bench
+* calibration logic in d_cosim
 .model ucal d_cosim simulation="ivlng" delay=10p sim_args=["@ROOT@/build/rtl/ristrim_cal_cosim.vvp"]
 .model adcb adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p)
 .model dacb dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1e-15 t_rise=30p t_fall=30p)
@@ -35,14 +31,14 @@ Xdone done_s 0 0 vddd vddd done sky130_fd_sc_hd__buf_1
 .save v(clk) v(done) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .control
 set num_threads=1
-* as the channel bench
+* reltol as the channel bench
 option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 let fingerprint_uv = 0
-* d_cosim's Icarus image runs once: the transient's own operating point is the first one
+* no op first: the Icarus image runs once
 tran 100p @TSTOP@
-* fingerprint of the mismatch draw (design review R5): instance parameters, the same at every point
+* fingerprint of the draw
 let fingerprint_uv = @FINGERPRINT@
 echo "fingerprint_uv = $&fingerprint_uv"
 wrdata channel.dat v(clk) v(done) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -1,27 +1,24 @@
 ristrim model bench, delay: clock-to-output 1 mV beyond the trip point at code 32
-* The delay bench's last transient, at the trip point of the trips deck: trip + 1 mV for the
-* decision at 2.5 ns, trip - 1 mV for the one at 7.5 ns; CLK pin 50 % to OUT pin 50 %, each edge
-* where OUT makes it.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/ristrim_analog.sp
 .include @ROOT@/benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+* common mode and signal sources
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
-* each leg: half of trip + 1 mV, then of trip - 1 mV from 5 ns
+* trip + 1 mV, then trip - 1 mV
 Vdp sp cms PULSE(@VHI@ @VLO@ 5n 50p 50p 4.95n 10n)
 Vdn cms sn PULSE(@VHI@ @VLO@ 5n 50p 50p 4.95n 10n)
 Rsp sp inp 1k
 Rsn sn inn 1k
-* the clock: rising edges at 2.5 ns + k 5 ns (50 ps edges)
+* rising at 2.5 ns + k 5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* the logic's levels: code 32, CAL = 0, comparator enabled, SR latch cleared in the first 1 ns
+* code 32, CAL = 0, SR latch cleared
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vt5 t5_s 0 {vddd}
@@ -38,18 +35,18 @@ option reltol=1e-5
 let vth = 0
 let fingerprint_uv = 0
 tran 100p 10n
-* fingerprint of the mismatch draw (design review R5): instance parameters, the same at every point
+* fingerprint of the draw
 let fingerprint_uv = @FINGERPRINT@
 echo "fingerprint_uv = $&fingerprint_uv"
 let vth = v(vdda)[0]/2
 meas tran delay_rise trig v(clk) val=$&vth rise=1 targ v(out) val=$&vth rise=1
-* each decision's OUT just before the next rising edge
+* OUT before each next edge
 meas tran out_end1 find v(out) at=7.4n
 meas tran out_end2 find v(out) at=9.9n
 if out_end1 > vth
   meas tran delay_fall trig v(clk) val=$&vth rise=2 targ v(out) val=$&vth fall=1
 else
-* the first decision fell back within its cycle: OUT is low before the second edge
+* first decision fell back
   meas tran reversal trig v(clk) val=$&vth rise=1 targ v(out) val=$&vth fall=1
 end
 .endc

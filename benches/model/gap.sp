@@ -1,28 +1,25 @@
 ristrim model bench, gap: the calibration path's trip point against the signal path's
-* The code that the noiseless search reaches with CAL = 1, then at that code the trip point of the
-* calibration path (a differential current into the calibration legs' inner nodes) and of the
-* signal path (design, Model bench). One decision a trial, the inputs stepped by `alter`.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/ristrim_analog.sp
 .include @ROOT@/benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+* common mode and signal sources
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
 Vdp sp cms dc 0
 Vdn cms sn dc 0
 Rsp sp inp 1k
 Rsn sn inn 1k
-* calibration path's test input: into vcmp, out of vcmn, through both legs' resistors to VCM
+* calibration path's test current
 Igap xdut.xfe.vcmn xdut.xfe.vcmp dc 0
-* the clock: one rising edge at 2.5 ns (50 ps edges); the decision is read at 4.9 ns
+* one rising edge at 2.5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* the logic's levels: CAL and the code set below, comparator enabled, SR latch cleared in the first 1 ns
+* CAL and code set below, SR latch cleared
 Ven en_s 0 {vddd}
 Vcal cal_s 0 {vddd}
 Vt5 t5_s 0 {vddd}
@@ -35,9 +32,9 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda) v(vddd) v(xdut.xfe.vcmp) v(xdut.xfe.vcmn)
 .control
 set num_threads=1
-* microvolt trip points on nodes that swing the supply (as the trim bench)
+* the default reltol moves the trip point by up to 2 mV
 option reltol=1e-5
-* the signal path's trip at code 32 and weights (trips deck), V
+* trips deck's offset and weights, V
 let offset = @OFFSET@
 let w = vector(6)
 let w[0] = @W0@
@@ -68,21 +65,21 @@ let tries = 0
 let span = 0
 let tk = 0
 let trials = 0
-* fingerprint of the mismatch draw at the first operating point (design review R5)
+* fingerprint of the draw
 op
 let fingerprint_uv = @FINGERPRINT@
 echo "fingerprint_uv = $&fingerprint_uv"
 let vth = v(vdda)/2
 let vh = v(vddd)
 destroy
-* the legs' resistance: differential volts a test ampere
+* the legs' resistance
 alter Igap dc = 10u
 op
 let rsum = (v(xdut.xfe.vcmp) - v(xdut.xfe.vcmn))/10u
 echo "gap_rsum_ohm = $&rsum"
 destroy
 alter Igap dc = 0
-* calibration: one decision a bit, the bit kept when the decision is 1
+* search: one decision a bit
 while b >= 1
   let c = c + b
   alter Vt5 dc = vh*(floor(c/32) - 2*floor(c/64))
@@ -106,7 +103,7 @@ alter Vt2 dc = vh*(floor(c/4) - 2*floor(c/8))
 alter Vt1 dc = vh*(floor(c/2) - 2*floor(c/4))
 alter Vt0 dc = vh*(c - 2*floor(c/2))
 echo "cal_code = $&c"
-* the signal path's trip at c as the weights predict it
+* predicted signal trip at c
 let pred = offset + w[5]*(floor(c/32) - 2*floor(c/64) - 1)
 let n = 0
 let b = 1
@@ -115,8 +112,7 @@ while n < 5
   let b = 2*b
   let n = n + 1
 end
-* j = 0: the calibration path, about zero (its trip lies within a step of zero at c);
-* j = 1: the signal path (CAL = 0), about the prediction; halved down to 20 uV
+* j = 0 calibration path, j = 1 signal path
 while j < 2
   if j = 0
     let lo0 = -1.3*w[0] - 0.0002
@@ -153,7 +149,7 @@ while j < 2
       destroy
     end
     let found = 1
-* an edge never moved: the trip may lie beyond it; one decision there tells
+* unmoved edge: check beyond it
     if movedlo < 1
       if j = 0
         alter Igap dc = lo0/rsum

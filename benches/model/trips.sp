@@ -1,25 +1,23 @@
 ristrim model bench, trips: the signal path's trip points at code 32 and with each bit flipped
-* Trips at codes 32, 33, 34, 36, 40, 48 and 0 (design, Model bench); the weights are taken by
-* benches/model_bench.py. One decision a trial, the input stepped by `alter`.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/analog/ristrim_analog.sp
 .include @ROOT@/benches/ristrim_fixture.sp
-* the analog top first (design review R5)
+* analog top first
 xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vdda 0 ristrim_analog
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* bench reference: the common mode, 200 Ohm to the VCM pin; the signal from 1 kOhm in each leg
+* common mode and signal sources
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
 Vdp sp cms dc 0
 Vdn cms sn dc 0
 Rsp sp inp 1k
 Rsn sn inn 1k
-* the clock: one rising edge at 2.5 ns (50 ps edges); the decision is read at 4.9 ns
+* one rising edge at 2.5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* the logic's levels: the code set below, CAL = 0, comparator enabled, SR latch cleared in the first 1 ns
+* code set below, CAL = 0, SR latch cleared
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vt5 t5_s 0 {vddd}
@@ -32,13 +30,13 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 .save v(out) v(vdda) v(vddd)
 .control
 set num_threads=1
-* microvolt trip points on nodes that swing the supply (as the trim bench)
+* the default reltol moves the trip point by up to 2 mV
 option reltol=1e-5
-* vectors made before the first analysis outlive each `destroy`
+* made before any plot: they survive destroy
 let vth = 0
 let vh = 0
 let fingerprint_uv = 0
-* targets: code 32, then bits 0 to 4 set, then code 0 (bit 5 clear)
+* codes 32, 33, 34, 36, 40, 48, 0
 let codes = vector(7)
 let codes[0] = 32
 let codes[1] = 33
@@ -67,7 +65,7 @@ let n = 0
 let tk = 0
 let ok = 1
 let trials = 0
-* fingerprint of the mismatch draw at the first operating point (design review R5)
+* fingerprint of the draw
 op
 let fingerprint_uv = @FINGERPRINT@
 echo "fingerprint_uv = $&fingerprint_uv"
@@ -82,8 +80,7 @@ while k < 7
   alter Vt2 dc = vh*(floor(c/4) - 2*floor(c/8))
   alter Vt1 dc = vh*(floor(c/2) - 2*floor(c/4))
   alter Vt0 dc = vh*(c - 2*floor(c/2))
-* bracket: +-20 mV at code 32; bit 0 at 0.3 to 2.0 mV above it; then the binary prediction
-* (the lower weights plus w0) +-(4 % + 0.2 mV); an edge that holds the trip moves the bracket
+* bracket about the predicted trip
   if k = 0
     let lo0 = -0.02
     let hi0 = 0.02
@@ -130,7 +127,7 @@ while k < 7
       destroy
     end
     let found = 1
-* an edge never moved: the trip may lie beyond it; one decision there tells
+* unmoved edge: check beyond it
     if movedlo < 1
       alter Vdp dc = lo0/2
       alter Vdn dc = lo0/2
