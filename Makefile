@@ -3,15 +3,16 @@
 #               core's layout (build/gds/ristrim_core.gds, from layout/ristrim_core.py) and the
 #               model's runner that the model bench runs (build/model/)
 #   make layout-png  the picture of the drawn core, doc/ristrim_core_layout.png
-#   make sim    the whole channel at the typical corner: calibration and residual offset
+#   make sim    the whole channel at the typical corner: calibration and residual offset (builds
+#               the logic image and the core's layout first)
 #   make test   the measurement scripts' pytest tests and the logic's Icarus bench
 #   make model  the real-number model's one-calibration runner, build/model/ristrim_model_cal.vvp
 #   make check  make test, then `signoff run` on each configuration in signoff/, then the
 #               pending list
 #   make datasheet  outside CI: the overdrive and kickback benches at the three corners
 #               (build/datasheet/), then doc/datasheet_plots.py draws the datasheet's curves into
-#               doc/ from them, from the last `make check` (build/signoff/ristrim), `make mc` and
-#               `make record`
+#               doc/ from them, from `make record` (run first) and from the last `make check`
+#               (build/signoff/ristrim) and `make mc`, without which it stops before its runs
 #   make flow   the calibration logic through the stock OpenROAD flow on sky130hd (flow/run.sh,
 #               under build/flow/, about 2 minutes on 2 threads): route and DRC violations and
 #               the worst setup and hold slack at the slow and fast corners
@@ -29,7 +30,7 @@ PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest mc layout layout-png datasheet flow
+.PHONY: all sim test check pytest mc layout layout-png datasheet datasheet-inputs flow
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -47,7 +48,7 @@ build/gds/ristrim_core.gds: layout/ristrim_core.py
 layout-png: build/gds/ristrim_core.gds
 	$(PYTHON_EXE) layout/ristrim_core_png.py $< doc/ristrim_core_layout.png
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/ristrim.toml channel --corner tt --samples 0
 
 flow:
@@ -82,7 +83,7 @@ MC_DIR     := build/mc
 # record, on the schematic core, used 0.96 / 0.73 / 1.20 / 1.12 mV.
 MC_STEPS   := --step tt=0.93 --step slow_cold=0.65 --step fast_hot=1.10 --step slow_cold_vcm1.1=0.99
 
-mc: rtl
+mc: layout
 	@mkdir -p $(MC_DIR)
 	@set -e; for b in offset calgap; do for c in tt slow_cold fast_hot; do \
 	  echo "== $$b $$c, $(MC_SAMPLES) samples"; \
@@ -101,7 +102,14 @@ mc: rtl
 DS_DIR     := build/datasheet
 DS_JOBS    ?= 3
 
-datasheet: rtl
+# the curves also read the last `make check` and `make mc`, too long to run from here: their
+# folders are checked before the runs; `make record` (25 s) runs first
+DS_INPUTS  := build/signoff/ristrim $(MC_DIR)
+
+datasheet-inputs:
+	@for d in $(DS_INPUTS); do test -d $$d || { echo "datasheet: $$d is missing (make check, make mc)"; exit 1; }; done
+
+datasheet: datasheet-inputs layout record
 	@mkdir -p $(DS_DIR)
 	@for b in overdrive kickback; do for c in tt slow_cold fast_hot; do echo "$$b $$c"; done; done | \
 	  xargs -P $(DS_JOBS) -L 1 sh -c 'echo "== $$0 $$1"; $(SIGNOFF) sim signoff/ristrim.toml $$0 \

@@ -99,16 +99,18 @@ which `make check` prints. The core's layout, generated from the GDS by layout/r
   doc/ristrim_core_layout.png from it.
 - `make sim`: the whole channel on transistors at the typical corner, with the logic in
   d_cosim: reset, calibration, the ramp; prints cal_done, cal_cycles, trim_code,
-  residual_offset_mv and idd_ua.
+  residual_offset_mv and idd_ua. It builds the logic image and the core's GDS first, so it runs
+  in a fresh clone as well (3 to 6 minutes).
 - `make check`: the measurement scripts' pytest tests, the logic's Icarus bench around the model, then
   `signoff run` on each configuration in signoff/, then the pending list (CI runs this).
 - `make flow`: the calibration logic through the stock OpenROAD flow on sky130hd
   (flow/run.sh, about 2 minutes on 2 threads, everything under build/flow/); prints the route
   and DRC violations and the worst setup and hold slack at the slow and fast corners.
-- `make datasheet` (outside CI, about 10 minutes on 3 cores): the overdrive and kickback benches
-  at the three corners (build/datasheet/), then doc/datasheet_plots.py draws the datasheet's
-  curves into doc/ from them, from the last `make check` (build/signoff/ristrim), `make mc` and
-  `make record`; it needs matplotlib.
+- `make datasheet` (outside CI, about 10 minutes on 3 cores): `make record`, the overdrive and
+  kickback benches at the three corners (build/datasheet/), then doc/datasheet_plots.py draws
+  the datasheet's curves into doc/ from them, from the record and from the last `make check`
+  (build/signoff/ristrim) and `make mc`; without those two it stops before its runs. It needs
+  matplotlib.
 - `make mc` (outside CI, about 100 minutes on 2 cores): the offset and calgap benches with 100
   fixed-seed mismatch samples at each corner, and calgap at slow_cold with vcm 1.1 V, each run in
   its own folder under build/mc/; then `benches/mc_summary.py` prints mean, sigma and worst of
