@@ -9,7 +9,10 @@ extracted), each with the analog top first (design review R5):
   gap      the code c that the noiseless search reaches with CAL = 1; at c, the trip point of
            the calibration path (a differential current into its legs) and of the signal path
   delay    CLK pin to OUT pin at 1 mV beyond the trip point at code 32, both edges
-  noise    the noise bench's .noise estimate on this sample's analog top
+  noise    the noise bench's .noise estimate on this sample's analog top, its input at the
+           first stage's own balance (FN and FP falling together); T ends when the common mode
+           of FN and FP has fallen by |Vtp| (at zero input a die whose first stage decides early
+           pulls its losing node back before that node alone has fallen by |Vtp|)
   channel  the channel from reset to DONE with the logic in d_cosim: the transistor code
 then runs the model (build/model/ristrim_model_cal.vvp) with the parameters and the seed.
 
@@ -17,8 +20,9 @@ Parameters (mV unless named): offset_mv = trip(32); w_i = trip(bit i set) - trip
 from code 32 with bit i flipped; gap_mv = cal trip(c) - the model's trip(c), so that the
 model's calibration decision (-gap - trip(TRIM) + noise) > 0 is the transistors' at c (the
 measured gap between the paths, cal trip(c) - signal trip(c), is printed as path_gap_mv);
-noise_uv; delay_ns, the worse of the two edges (the rising edge's where the decision at
-trip + 1 mV fell back within its cycle, so that OUT had no falling edge to make).
+noise_uv (its T printed as noise_tint_ns); delay_ns, the worse of the two edges (the rising
+edge's where the decision at trip + 1 mV fell back within its cycle, so that OUT had no
+falling edge to make).
 
 Prints those parameters, transistor_code, model_code, code_diff_lsb = |model - transistor|,
 each deck's fingerprint of the mismatch draw (the input pair's threshold shift) and CPU time,
@@ -252,6 +256,14 @@ def delay_of(log):
     return found
 
 
+def tint_of(log):
+    """The noise deck's integration time T in s; it must end within CK's high half-period."""
+    tint = value(log, "noise_tint", "noise")
+    if not 0 < tint < PERIOD / 2:
+        raise MeasureError(f"noise: T = {tint:.6g} s is outside CK's high half-period (0, {PERIOD / 2:.3g} s)")
+    return tint
+
+
 def channel_code(folder, vdd):
     """(transistor code one period after DONE rose, rising CLK edges from reset release to DONE)."""
     data = read_wrdata(Path(folder) / "channel.dat",
@@ -330,7 +342,7 @@ def bench(args, say):
     if delay["reversal"] is not None:
         say(f"{PROG}: the decision at trip + 1 mV fell back {delay['reversal']:.3f} ns after its clock "
             "edge: delay_ns is the rising edge's")
-    deck("noise")
+    tint = tint_of(deck("noise"))
     noise_lines = noise_measure.measure(argparse.Namespace(dir=str(Path(folder) / "noise"), temp=temp))
     noise = dict(line for line in noise_lines if isinstance(line, tuple))
     deck("channel", {"TSTOP": CHANNEL_STOP})
@@ -352,7 +364,7 @@ def bench(args, say):
               ("additivity_mv", sig_trip - model_trip(c_cal, offset, w)),
               ("delay_rise_ns", delay["rise"])]
     lines += [(f"delay_{edge}_ns", delay[edge]) for edge in ("fall", "reversal") if delay[edge] is not None]
-    lines.append(("noise_source_uv", noise["noise_source_uv"]))
+    lines += [("noise_source_uv", noise["noise_source_uv"]), ("noise_tint_ns", tint * 1e9)]
     lines += [(f"fingerprint_{name}_uv", v) for name, v in prints.items()]
     lines += [("transistor_code", transistor_code), ("transistor_cycles", transistor_cycles),
               ("model_code", model_code), ("model_cycles", int(model["model_cycles"])),

@@ -4,10 +4,15 @@ Recorded-style logs in tests/cases/model/ are trimmed from the model bench's dec
 (extracted core): trips, gap, delay, noise (with noise.dat) and channel. delay_reordered.log is
 the delay deck of the same seed with the fixture placed before the analog top (design review R5):
 its fingerprint differs. delay_reversed.log is the delay deck at slow_cold, seed 4, whose decision
-at trip + 1 mV fell back within its cycle. Made-up records give the other known answers. The end-to-end tests run
+at trip + 1 mV fell back within its cycle. noise_early.log is the noise deck's earlier form at
+slow_cold, seed 8: T from FN and FP each falling by |Vtp| at zero input, where the first stage
+decided early and FN never got there; noise_balance.log (with noise_balance.dat) is the present
+deck on the same die: T from the common mode of FN and FP at the first stage's balance. Made-up
+records give the other known answers. The end-to-end tests run
 the script with stand-ins for ngspice (replaying the recorded logs) and for the model's runner.
 """
 
+import argparse
 import os
 import subprocess
 import sys
@@ -20,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_bench as mb  # noqa: E402
+import noise_measure  # noqa: E402
 from measure_io import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
@@ -251,6 +257,58 @@ def test_a_non_zero_exit_fails():
         mb.check_log("deck", case("delay.log"), returncode=1)
 
 
+# --- the noise deck's integration time ------------------------------------------------------
+
+def noise_log(tint):
+    return f"fingerprint_uv = 1533.47\nnoise_g0 = 0.00243254\nnoise_tint = {tint}\nnoise_rt = 1000\n"
+
+
+def test_integration_time_known_answer():
+    assert mb.tint_of(case("noise.log")) == pytest.approx(4.7313e-10)
+    assert mb.tint_of(case("noise_balance.log")) == pytest.approx(1.01257e-9)
+
+
+@pytest.mark.parametrize("tint", ["0", "-4.7e-10", "2.6e-09", "5e-09"])
+def test_integration_time_outside_ck_high_fails(tint):
+    with pytest.raises(MeasureError, match="half-period"):
+        mb.tint_of(noise_log(tint))
+
+
+def test_integration_time_missing_or_garbled_fails():
+    with pytest.raises(MeasureError, match="noise_tint"):
+        mb.tint_of(noise_log("1e-9").replace("noise_tint", "noise_t"))
+    with pytest.raises(MeasureError, match="not a number"):
+        mb.tint_of(noise_log("1.0x-9"))
+
+
+def test_early_decision_at_zero_input_fails():
+    # slow_cold, seed 8, the deck's earlier form: FN never fell by |Vtp|; T was left at 0
+    log = case("noise_early.log")
+    with pytest.raises(MeasureError, match="out of interval"):
+        mb.check_log("noise", log)
+    with pytest.raises(MeasureError, match="half-period"):
+        mb.tint_of(log)
+
+
+def test_the_same_die_at_its_balance(tmp_path):
+    # the present deck on the same die (same fingerprint): T from the common mode, a figure
+    early, balance = case("noise_early.log"), case("noise_balance.log")
+    assert mb.value(balance, "fingerprint_uv", "noise") == mb.value(early, "fingerprint_uv", "noise") == 2905.47
+    mb.check_log("noise", balance)
+    assert "first-stage balance at 3.79883 mV" in balance
+    (tmp_path / "run.log").write_text(balance)
+    (tmp_path / "noise.dat").write_text(case("noise_balance.dat"))
+    found = dict(line for line in noise_measure.measure(argparse.Namespace(dir=str(tmp_path), temp=-20.0))
+                 if isinstance(line, tuple))
+    assert found["noise_uv"] == pytest.approx(146.64, abs=0.01)
+
+
+def test_noise_deck_takes_t_from_the_common_mode():
+    deck = (mb.DECKS / "noise.sp").read_text()
+    assert "meas tran tcm when fcm=" in deck
+    assert "tfn" not in deck and "tfp" not in deck
+
+
 # --- the channel record ---------------------------------------------------------------------
 
 def write_channel(path, code=30, done_at=575.25e-9, stop=590e-9, vdd=1.8):
@@ -381,7 +439,8 @@ def test_end_to_end_known_answers(tmp_path):
     assert got["gap_mv"] == pytest.approx(0.0773, abs=1e-3)
     assert got["path_gap_mv"] == pytest.approx(-0.06324, abs=1e-5)
     assert got["delay_ns"] == pytest.approx(1.75648, abs=1e-5)
-    assert got["noise_uv"] == pytest.approx(184.52, abs=0.01)
+    assert got["noise_uv"] == pytest.approx(184.28, abs=0.01)
+    assert got["noise_tint_ns"] == pytest.approx(0.47313, abs=1e-5)
     assert got["transistor_code"] == 30
     assert got["model_code"] == 31
     assert got["code_diff_lsb"] == 1
