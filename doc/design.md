@@ -408,6 +408,146 @@ Every port is labelled on metal in the top cell: CINP, CINN, CKB, OUTP and OUTN 
 tracks, CK on its met3 trunk, VDDA and VSSA on their met1 rails, TRIM5 to TRIM0 on met2 at the
 bottom edge.
 
+## Benches
+
+The benches are plain ngspice decks (benches/, benches/blocks/, benches/model/); signoff supplies
+the kit's models, the corner, the seed and the cells, the core extracted from its layout.
+
+**Common frame.** Every channel deck instantiates the analog top first and the bench fixture
+(benches/ristrim_fixture.sp) after it: a seed draws the channel's mismatch in the order of its
+instances, devices placed after the channel do not move its draw, and so one seed is one die in
+every deck. The fixture stands for what surrounds a channel on silicon: the bench clock (50 ps
+source edges) through a kit clock buffer, as a clock tree delivers it; each logic output through
+a kit buffer on VDDD; OUT loaded by a kit flip-flop's D input, clocked by the channel clock, and
+10 fF of wire. The signal comes from 1 kOhm in each input leg, each leg carrying half the
+differential input, and the common mode from 200 Ohm to the VCM pin. The block benches put the
+block under test first for the same reason.
+
+**Trip searches.** The offset, trim, delay and calgap benches (and the model bench's trips and
+gap decks) find a trip point by bisection, one decision a trial: a transient of 5 ns with one
+rising clock edge at 2.5 ns, the SR latch cleared in the first nanosecond, OUT read at 4.9 ns.
+The input is stepped with `alter` on its sources, which keeps the mismatch draw and does not
+re-parse the deck. The search starts at +-40 mV, whose ends must decide 0 and 1 (otherwise the
+deck prints no value), and halves the bracket 14 times, to about 5 uV. These decks run at
+reltol 1e-5: at ngspice's default (1e-3) a trip point moved by up to 2 mV between maximum steps
+of 100 and 50 ps, and at 1e-5 by 20 uV (design notes, item 8). Vectors that a search keeps are
+made before the first analysis, in the constant plot, so that `destroy` of each transient plot
+leaves them.
+
+- offset: code 32, CAL = 0; offset_mv is the signed differential input at which the decision
+  turns from 0 to 1.
+- trim: the trip points at codes 0, 15, 16, 31, 32, 47, 48 and 63; trim_step_mv is printed four
+  times, the average step (trip(63) - trip(0))/63 and the step at each major carry.
+- delay: the trip point at code 32, then the input alternates trip + 1 mV and trip - 1 mV,
+  changing at each falling clock edge, so OUT toggles; delay_ns from the CLK pin at 50 % (rising)
+  to the OUT pin at 50 %, for both edges.
+- calgap: the calibration finds its code with both inputs at VCM through the calibration legs;
+  the signal reaches the comparator through the signal switches and the 1 kOhm source. Whatever
+  differs between the two paths (the switches' mismatch acting on the input pair's kick, the
+  input impedance through which the kick of FN and FP feeds back) is an offset that the code
+  does not remove. The deck runs the logic's search on transistors without its votes (a
+  noiseless transient gives the same decision every time): CAL = 1 from code 32, each bit from
+  5 down kept if its one decision is 1; then CAL = 0, the code held, and the signal's trip
+  point. It prints cal_code, cal_trip_signed_mv and its magnitude, in seconds a sample against
+  minutes for the channel bench.
+
+**Channel.** The whole channel on transistors with the calibration logic in d_cosim (Icarus):
+reset for the first 11 ns (RST_N rises between a falling and a rising edge), the search on the
+shorted inputs, and after DONE (falling edge 113) the input held at -3 mV for the decisions at
+627.5 and 632.5 ns and ramped to +3 mV over 150 cycles, 40 uV a cycle. The logic's ten outputs
+reach the fixture's buffers through bridges of tens of picoseconds and a d_cosim output delay of
+10 ps: XSPICE's and d_cosim's default of 1 ns would put every output a nanosecond after its
+edge. The deck runs at reltol 1e-4 (1e-5 took 7 minutes at tt against 3.4). It writes
+channel.dat, from which benches/channel_measure.py prints cal_done, cal_cycles, trim_code and
+residual_offset_mv; the deck prints idd_ua, the mean VDDA current over the ramp (the logic is on
+VDDD and its clock is gated after DONE).
+
+**Noise.** ngspice has no periodic noise analysis and its devices are silent in transient, so
+the noise is an estimate from .noise. The noise bench holds the core alone (its latch outputs
+loaded by the SR latch) in its integration state: CK high, CKB low, code 32, the inputs at VCM
+through the bench's 1 kOhm legs made noiseless (`noisy=0`; their share is computed apart), and
+FN and FP held at their mid-integration level, VDDA - |Vtp|/2, by sources on the inner nodes.
+The differential current into those sources is read by a noiseless transresistance of 1 kOhm.
+.ac gives the low-frequency transconductance G(0), .noise the output density S_i(f), and
+benches/noise_measure.py integrates sigma^2 = Int S_i(f) sinc^2(pi f T) df / G(0)^2. |Vtp| is
+that of a kit pfet of the control transistors' size, diode-connected at 0.1 uA W/L.
+
+T is the integration time: from CK's rising edge (CK crossing VDDA - |Vtp|) until FN and FP have
+fallen by one PMOS threshold, when the control transistors start to regenerate. The noise bench
+measures it by a transient at zero input, as the mean of the times at which FN and FP each cross
+VDDA - |Vtp|. That holds on the nominal core, which is what the noise row simulates: at zero
+input the first stage sees only code 32's half step and the extracted FN/FP asymmetry, and the
+later node falls 100 mV past the level at slow_cold (355 mV at tt, 628 mV at fast_hot), the two
+crossings 1.3 ps apart or less. It would not hold with mismatch: the same deck with 12 samples at
+slow_cold fails on 4 (design notes, item 53).
+
+The model bench's noise deck runs the method on one mismatch sample's analog top, and there the
+zero-input definition fails. At slow_cold |Vtp| is 0.84 V of a 1.62 V supply, and a first stage
+that stays near balance stalls with FN and FP at about 0.65 to 0.7 V, not far past VDDA - |Vtp|
+(0.78 V); a die whose first stage is more than about 3 mV from balance at zero input decides early, and
+its losing node is pulled back by the control transistor at 0.79 to 0.89 V (4 to 10 mV from
+balance), before it has fallen by |Vtp| (3 of 12 samples at slow_cold). The deck therefore measures T at the die's own balance:
+a bisection of the input (12 halvings of +-40 mV, to 20 uV) on the sign of FN - FP 2.3 ns after
+CK rose, when the first stage has resolved, finds the input at which the first stage's outcome
+turns; at that input FN and FP fall together, as at zero input on the nominal core, and T ends
+when their common mode, (FN + FP)/2, has fallen by |Vtp|. At balance the common mode crosses the
+level when each node does (FN - FP at T was within 7 mV in the 12 slow_cold samples), so this is
+the architecture's T for that die; the common mode tolerates what the bisection leaves of an
+imbalance, where one node's crossing would not. The input stays at the balance for the .ac and
+.noise analyses. The balance is the first stage's, not the trip point of the whole comparator:
+at slow_cold the latch stage's offset, referred to the input, moves the trip point by several
+millivolts from it (sample 5: balance +0.91 mV, trip point +5.03 mV). The search adds about 8 s
+of CPU to a sample's 120 s. On the samples where both forms ran, T moved by up to 1.6 % and the
+noise by up to 1.1 uV (design notes, item 53).
+
+**Supply.** The logic's outputs reach the channel at VDDD levels and drive PMOS gates on VDDA
+(the trim drivers' inputs, the clock driver's CMP_EN and CLK inputs); with VDDD below VDDA those
+PMOS are not fully off. For codes 0, 32 and 63 the clock runs throughout, CMP_EN is low until
+61 ns (stopped) and high after (running, the input at +-25 mV a leg changing at the falling
+edges so that OUT toggles); the deck prints the mean VDDA current over 20-60 ns and 80-120 ns,
+eight whole periods each.
+
+**Trim-late.** One decision as in the offset bench, with TRIM changing between 31 and 32 (every
+bit flips: the largest kick on FN and FP) once before the clock edge: 2.3 ns before it for the
+reference search, tlead before it for the late one. It prints late_trip_err_mv (late minus
+reference, each direction) and lead_ns (TRIM0 pin to CLK pin at 50 %). It has no row; it sets
+the logic's output timing (Calibration logic through the flow).
+
+**Delay against overdrive and kickback.** The overdrive bench finds the trip point at code 32 to
+5 pV (34 halvings, each decision read at 7.4 ns, before the next edge) and then times the
+decision from 3 nV to 100 mV beyond it: one decision below 1 mV (above and below the trip
+point), three (rise, fall, rise) from 1 mV. The kickback bench holds the input through the
+specification's source and measures what a decision leaves at the next one.
+
+**Block benches** (benches/blocks/), each block alone with its next stage as load:
+- front end: INP/INN through 1 kOhm, VCM through 200 Ohm; CAL from a kit flip-flop on the
+  falling clock edge and a kit buffer, as the logic drives it. The load is the core's input pair,
+  40 fF of gate a side and 5 fF of gate-drain overlap to a drain that swings the full supply: the
+  P side's drain falls at each rising edge and recovers at each falling one (the losing side of
+  every decision) while the N side's stays high, the largest differential kick the core can
+  give. Decisions at 1, 6, 11, 16, 21 and 26 ns; CAL falls after the falling edge at 13.5 ns, so
+  16 ns is the first decision on the signal; the input steps from +4 to -6 mV at 18.5 ns.
+  settle_err_mv is the largest error of CINP, CINN or their difference at a decision instant
+  (calibration, first decision on the signal, after the step), read at the start of the clock
+  source's edge, before the bench's drain begins to fall; settle_diff_mv the difference's alone,
+  which is what a decision sees. Static copies of the block, 2 uA through each switch, give
+  r_tg_ohm and r_tg_cal_ohm; a 10 mV step through 1 kOhm into a copy loaded with 45 fF gives
+  tau_ps. The deck runs at reltol 1e-5: at the default the settled levels scatter by 0.1 mV.
+- clock driver: CLK at 200 MHz through the kit clock buffer; CMP_EN from a kit buffer rises at
+  3.6 ns and falls at 18.6 ns, both while CLK is low, so CK pulses at 6, 11 and 16 ns and is held
+  at 1 ns and from 21 ns; loads of the core's gates plus 5 fF of wire (35 fF on CK, 17 fF on
+  CKB). Delays and edges from the pulse at 11 ns; while gated CK must stay low and CKB high
+  (checked from 20 ns, 1.5 ns after the last clocked falling edge, which CKB follows slowly);
+  the CLK pin's capacitance from the charge over its rising edge; the VDDA charge a cycle and the
+  gated current.
+- SR latch: OUTP and OUTN as the latch stage drives them, through 2 kOhm with 80 ps edges: at
+  each decision both rise together to vcmr (the common-mode rise), stay 150 ps, then one goes to
+  VDDA and the other back to 0, both returning to 0 2.5 ns later. Decisions at 5 (P), 10 (P),
+  15 (N), 20 (N), 25 (P) and 35 ns (P); SR_RST high from 0 to 2 ns and from 28 to 29.5 ns; two
+  slow common-mode ramps to 70 % of the supply, with OUT held at 0 and at 1, find the common
+  level that first moves OUT. The load is a kit flip-flop's D input, clocked 2.5 ns after each
+  decision, and 10 fF of wire.
+
 ## Model bench
 
 The command bench `model` (benches/model_bench.py, its decks in benches/model/) holds the
@@ -424,7 +564,7 @@ with those parameters and the sample's seed for its noise.
 | trips | trip points of the signal path at codes 32, 33, 34, 36, 40, 48 and 0, one decision a trial | offset_mv = trip(32); w_i = trip(bit i set) - trip(bit i clear), from code 32 with bit i flipped |
 | gap | the noiseless search with CAL = 1 (one decision a bit, as the calgap bench), then at its code c the trip point of the calibration path and of the signal path | gap_mv = calibration trip(c) - the model's trip(c) |
 | delay | the delay bench's last transient at trip(32) + 1 mV, then - 1 mV | delay_ns, the worse of the two edges; the rising edge's where the first decision falls back within its cycle |
-| noise | the noise bench's method on this sample's analog top | noise_uv, an estimate from .noise |
+| noise | the noise bench's method on this sample's analog top, T at the first stage's balance | noise_uv, an estimate from .noise |
 | channel | the channel bench's circuit and logic (d_cosim) from reset to 590 ns | the transistor code, one period after DONE |
 
 **Trip searches.** Each trial is one decision from the operating point (5 ns, one rising edge
@@ -450,9 +590,10 @@ at the 31/32 carry) and the half-step estimate -(trip(c) + trip(c + 1))/2 (gap_h
 
 **Noise.** The noise bench simulates the core alone; this deck keeps the analog top, so that the
 seed draws this sample's devices, with CAL = 0, code 32, CLK held high through the clock driver
-and FN/FP held at mid-integration (xdut.xco.fn, xdut.xco.fp). The front end's signal switches
-add their noise: 184.5 uV at tt, seed 1 (the run under Results), against 178.2 uV from the noise
-bench on the core alone (`signoff sim signoff/ristrim.toml noise --corner tt --samples 2`, seed 1).
+and FN/FP held at mid-integration (xdut.xco.fn, xdut.xco.fp); its T comes from the first stage's
+own balance (Benches, Noise). The front end's signal switches add their noise: 184.5 uV at tt,
+seed 1 (the run under Results, with T at zero input), against 178.2 uV from the noise bench on the
+core alone (`signoff sim signoff/ristrim.toml noise --corner tt --samples 2`, seed 1).
 
 **Fingerprint.** Every deck prints fingerprint_uv: the mean threshold shift (the kit's per-device
 delvto) of the input pair's CINP devices less that of its CINN devices, in uV. delvto holds the
@@ -495,3 +636,9 @@ One sample took 118 to 126 s of CPU at slow_cold, 140 to 155 s at tt and 125 to 
 fast_hot, with three samples running at once on the shared machine: the channel deck 72 to 93 s,
 trips 29 to 43 s, gap 11 to 16 s, delay about 2 s, noise about 1 s. signoff's `--samples` takes 0
 or at least 2, so no single-sample run was made.
+
+With T taken at the first stage's balance (Benches, Noise), seed 1 gives noise_uv 147.07 at
+slow_cold and 184.28 uV at tt. Twelve samples at slow_cold (`signoff sim signoff/ristrim.toml
+model --corner slow_cold --samples 12 -j 2`) give code_diff_lsb 0 in eight samples, 1 in three
+and 4 in sample 8, where the channel's clocked votes end four codes below the noiseless search
+of the same die (design notes, items 53 and 54); the row's four samples do not reach it.
