@@ -491,6 +491,85 @@ the run is named with each.
     OUT before each next edge and measures the falling edge only where OUT is still high there;
     otherwise delay_ns is the rising edge's and the fall-back time is printed (delay_reversal_ns).
 
+53. **The model bench's noise deck found no integration time on 3 of 12 dies at slow_cold.**
+    `signoff sim signoff/ristrim.toml model --corner slow_cold --samples 12 -j 2` (extracted
+    core) exits 1 with "measure tfp when(WHEN): out of interval" (sample 7) or tfn (samples 8
+    and 9); the deck's earlier form, run alone on the decks that the run wrote for each sample,
+    fails on these three and no other. Cause: T was measured at zero input as the mean of the
+    times at which FN and FP each fall by |Vtp|, which at slow_cold is 0.84 V of 1.62 V; a first
+    stage near balance stalls with both nodes at about 0.65 to 0.7 V, not far past that level
+    (0.78 V), and one more than about 3 mV from balance decides early: its losing node is pulled
+    back by its control transistor at 0.79 to 0.89 V (sample 5's deck with its input swept from
+    -10 to +10 mV). The three dies' first stages balance at -3.56, +3.80 and +3.25 mV. The zero
+    crossing of one node cannot be made safe by a margin: the common mode at zero input did
+    cross in every run of the sweep, but T moved with the input by 4 % over +-10 mV. Fix: the
+    deck bisects its input to the first stage's own balance (sign of FN - FP 2.3 ns after CK
+    rose, 12 halvings of +-40 mV, 20 uV) and ends T when the common mode of FN and FP has fallen
+    by |Vtp| (design description, Benches, Noise). The deck prints no noise_tint without a
+    balance, and benches/model_bench.py fails unless T lies within CK's high half-period.
+    pytest: `tests/test_model_bench.py::test_early_decision_at_zero_input_fails` (the earlier
+    deck's log of sample 8 must fail: its error line, and T left at 0) and
+    `::test_the_same_die_at_its_balance` (the present deck on that die, T 1.01257 ns, 146.64 uV).
+    The record, after the fix (`signoff sim signoff/ristrim.toml model --corner slow_cold
+    --samples 12 -j 2 --out build/model_sc`, extracted core, 12 m 53 s wall, 118-132 s a sample
+    with two at once; the noise deck 7-9 s of CPU, was about 1 s); "before" is the earlier deck
+    run alone on that run's decks:
+
+    | Sample | trip(32), mV | First-stage balance, mV | T before / after, ns | noise_uv before / after | Transistor / model code | code_diff_lsb |
+    |---|---|---|---|---|---|---|
+    | 1 | -2.061 | +1.045 | 1.0165 / 1.0068 | 146.84 / 147.07 | 34 / 35 | 1 |
+    | 2 | -0.049 | -0.674 | 1.0301 / 1.0302 | 146.48 / 146.65 | 32 / 32 | 0 |
+    | 3 | +2.803 | -0.439 | 1.0187 / 1.0191 | 146.86 / 146.95 | 27 / 27 | 0 |
+    | 4 | -4.111 | -0.088 | 0.9988 / 0.9985 | 147.36 / 147.40 | 38 / 38 | 0 |
+    | 5 | +5.029 | +0.908 | 1.0028 / 0.9977 | 147.57 / 147.60 | 24 / 24 | 0 |
+    | 6 | +2.275 | -1.240 | 1.0719 / 1.0552 | 143.81 / 144.91 | 28 / 28 | 0 |
+    | 7 | -1.826 | -3.564 | none (tfp) / 1.0309 | none / 146.44 | 35 / 35 | 0 |
+    | 8 | -3.115 | +3.799 | none (tfn) / 1.0126 | none / 146.64 | 33 / 37 | **4** (item 54) |
+    | 9 | +8.916 | +3.252 | none (tfn) / 1.0144 | none / 146.19 | 17 / 18 | 1 |
+    | 10 | +5.479 | +0.889 | 1.0440 / 1.0359 | 145.69 / 145.86 | 23 / 23 | 0 |
+    | 11 | -1.396 | +0.459 | 1.0492 / 1.0477 | 145.66 / 145.62 | 33 / 34 | 1 |
+    | 12 | -0.264 | -1.240 | 1.0193 / 1.0160 | 146.21 / 146.70 | 32 / 32 | 0 |
+
+    Where both ran, T moved by up to 1.6 % and noise_uv by up to 1.1 uV. FN - FP at T, at the
+    balance, was within 6.7 mV. The first stage's balance is not the trip point: the latch
+    stage's offset moves the latter by several millivolts at slow_cold (sample 5: +0.91 against
+    +5.03 mV). At tt, seed 1, the present deck gives T 0.4731 ns and 184.28 uV (earlier 0.4726 ns,
+    184.52 uV). The noise bench itself (benches/noise.sp, the core alone) keeps the zero-input
+    definition, and it holds there, since its row simulates the nominal core: at zero input the
+    later node falls 100 / 355 / 628 mV past VDDA - |Vtp| at slow_cold / tt / fast_hot and the two
+    crossings lie 1.3 / 0.1 / 0.4 ps apart (a copy of the deck that prints both nodes' lowest
+    level, `signoff sim` at each corner with `--samples 0`: 139.27 / 178.19 / 229.05 uV, the CI
+    figures). The same copy with 12 mismatch samples at slow_cold fails on 4 of them in the same
+    way, so the noise bench's definition must change as this deck's did before its row is ever
+    run with samples.
+54. **The model and the transistors differ by 4 codes at slow_cold, sample 8** (the record of
+    item 53: transistor code 33, model 37; the locked row model_agreement allows 1 LSB; CI runs
+    samples 1 to 4 at each corner, where the difference is 0 or 1). The noiseless search on
+    transistors (gap deck, one decision a bit) also ends on 37, so the difference lies between
+    single decisions and the channel's clocked votes, not in the model: the channel's TRIM went
+    32, 48, 40, 36, 34, 33, that is, it cleared bit 2 at code 36 and bit 1 at code 34, whose
+    single-decision trip points are -0.60 and -1.85 mV (trips deck), where the noiseless single
+    decision is 1. This die's decision at trip + 1 mV falls back 2.55 ns after its clock edge,
+    after the logic's sampling edge (delay deck: delay_reversal_ns 2.549). Reading, not
+    simulated apart: near the trip point the votes take the latch stage's decisions
+    (decision_monotonic) and follow the last decision (decision_memory, item 51), which moves
+    this die's clocked trip point by more than 1.85 mV, against the 0.9 mV of item 51 at tt.
+    Not fixed; the cause lies in the core (items 22, 34, 45). An earlier run of the same
+    command gave the same twelve codes.
+
+### Make targets (Makefile)
+
+55. **`make sim` stopped in a fresh clone**: "layout of ristrim_core: there is no file
+    build/gds/ristrim_core.gds". Cause: the target depended on the logic image only, while the
+    channel bench simulates the extracted core; `make mc` and `make datasheet` had the same gap,
+    and `make datasheet` ran its ten minutes of benches before it found the `make check` and
+    `make mc` records missing. Fix: sim depends on the logic image and the GDS, mc on the GDS,
+    datasheet on the GDS and `make record`, and it stops at once without the other two records
+    (`make check` and `make model` already built what they use). `git clone -q` of the branch
+    into /tmp/x, then `make sim` there: the logic image, the GDS, then the channel at tt in
+    3 m 12 s (cal_done 1, 113 cycles, code 31, residual 0.539 mV, 144.02 uA); `make datasheet`
+    there stops with "build/signoff/ristrim is missing".
+
 ## Mismatch depth
 
 Two records: the first with the comparator core **drawn and extracted** (what `make mc` runs
