@@ -19,6 +19,10 @@
 #   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
 #               at each corner and calgap at slow_cold with vcm 1.1 V (build/mc/), then their
 #               mean, sigma and worst (about 100 minutes on 2 cores)
+#   make offset-groups  outside CI: the offset bench at OG_CORNER (slow_cold) with OG_SAMPLES (30)
+#               fixed-seed samples, the core extracted, then again with one device group's
+#               mismatch scaled to 1e-3 at a time (benches/study/offset_groups.py), each run under
+#               build/offset_groups/CORNER/; then each group's share of the offset's variance
 # `signoff` is the project's sign-off tool (not part of this repository); only a last line
 # SIGNOFF PASS is signed off.
 
@@ -30,7 +34,7 @@ PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest mc layout layout-png datasheet datasheet-inputs flow
+.PHONY: all sim test check pytest mc layout layout-png datasheet datasheet-inputs flow offset-groups
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -118,3 +122,25 @@ datasheet: datasheet-inputs layout record
 	@grep -h "kickback:" $(DS_DIR)/kickback_*/spec/kickback/*/run.log
 	$(PYTHON) doc/datasheet_plots.py --signoff build/signoff/ristrim --overdrive $(DS_DIR) \
 	  --mc $(MC_DIR) --record $(RECORD_DIR) --out doc
+
+# the untrimmed offset's contributors, outside CI: one --out folder a run under OG_DIR
+OG_CORNER  ?= slow_cold
+OG_SAMPLES ?= 30
+OG_JOBS    ?= 2
+OG_DIR     := build/offset_groups/$(OG_CORNER)
+OG_GROUPS  := none pair switches tail precharge control latch_mr latch_mlmp latch_tail trim \
+              frontend clkdrv srlatch
+
+offset-groups: layout
+	@mkdir -p $(OG_DIR)
+	@start=$$(date +%s); set -e; run() { echo "== $$1: $(OG_SAMPLES) samples at $(OG_CORNER)"; \
+	  $(SIGNOFF) sim $$2 offset --corner $(OG_CORNER) --samples $(OG_SAMPLES) -j $(OG_JOBS) \
+	    --out $(OG_DIR)/offset_$$1 > $(OG_DIR)/offset_$$1.log 2>&1 || \
+	    { echo "offset-groups: $$1 failed ($(OG_DIR)/offset_$$1.log)"; exit 1; }; }; \
+	run all signoff/ristrim.toml; \
+	$(PYTHON) benches/study/offset_groups.py prepare --out $(OG_DIR)/cells \
+	  --netlist $(OG_DIR)/offset_all/spec/offset/$(OG_CORNER)_sample_1/cells.spice; \
+	for g in $(OG_GROUPS); do run $$g $(OG_DIR)/cells/$$g.toml; done; \
+	$(PYTHON) benches/study/offset_groups.py table --samples $(OG_SAMPLES) $(OG_DIR)/offset_all \
+	  $(addprefix $(OG_DIR)/offset_,$(OG_GROUPS)); \
+	echo "== make offset-groups: $$(( $$(date +%s) - start )) s wall"
