@@ -22,7 +22,8 @@
 #   make offset-groups  outside CI: the offset bench at OG_CORNER (slow_cold) with OG_SAMPLES (30)
 #               fixed-seed samples, the core extracted, then again with one device group's
 #               mismatch scaled to 1e-3 at a time (benches/study/offset_groups.py), each run under
-#               build/offset_groups/CORNER/; then each group's share of the offset's variance
+#               build/offset_groups/CORNER_SAMPLES/ (OG_GROUPS: which groups); then each
+#               group's share of the offset's variance
 # `signoff` is the project's sign-off tool (not part of this repository); only a last line
 # SIGNOFF PASS is signed off.
 
@@ -127,8 +128,8 @@ datasheet: datasheet-inputs layout record
 OG_CORNER  ?= slow_cold
 OG_SAMPLES ?= 30
 OG_JOBS    ?= 2
-OG_DIR     := build/offset_groups/$(OG_CORNER)
-OG_GROUPS  := none pair switches tail precharge control latch_mr latch_mlmp latch_tail trim \
+OG_DIR     := build/offset_groups/$(OG_CORNER)_$(OG_SAMPLES)
+OG_GROUPS  ?= none pair switches tail precharge control latch_mr latch_mlmp latch_tail trim \
               frontend clkdrv srlatch
 
 offset-groups: layout

@@ -116,11 +116,12 @@ which `make check` prints. The core's layout, generated from the GDS by layout/r
   its own folder under build/mc/; then `benches/mc_summary.py` prints mean, sigma and worst of
   offset_mv and cal_trip_signed_mv for each run, and the calibration gap's sigma (the record's
   variance less the quantisation's, step^2/12, with the trim step of that corner).
-- `make offset-groups` (outside CI, OG_CORNER = slow_cold, OG_SAMPLES = 30, OG_JOBS = 2): the
-  offset bench with the core extracted, then once more for each device group with that group's
-  mismatch scaled to 1e-3 (benches/study/offset_groups.py writes copies of the cells and a
-  configuration a group under build/offset_groups/CORNER/cells/); prints each group's share of
-  the untrimmed offset's variance (DESIGN-NOTES, Untrimmed offset by device group).
+- `make offset-groups` (outside CI, OG_CORNER = slow_cold, OG_SAMPLES = 30, OG_JOBS = 2; about
+  37 minutes on 2 cores): the offset bench with the core extracted, then once more for each
+  device group with that group's mismatch scaled to 1e-3 (benches/study/offset_groups.py writes
+  copies of the cells and a configuration a group under build/offset_groups/CORNER_SAMPLES/cells/;
+  OG_GROUPS names the groups); prints each group's share of the untrimmed offset's variance
+  (DESIGN-NOTES, Untrimmed offset by device group).
 - `make model`: the real-number model's one-calibration runner, build/model/ristrim_model_cal.vvp
   (`vvp -n build/model/ristrim_model_cal.vvp +offset_mv=... +w0_mv=... +w5_mv=... +gap_mv=...
   +noise_uv=... +delay_ns=... +seed=...`); prints model_code, model_cycles and model_residual_mv.
