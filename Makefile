@@ -3,21 +3,27 @@
 #               core's layout (build/gds/ristrim_core.gds, from layout/ristrim_core.py) and the
 #               model's runner that the model bench runs (build/model/)
 #   make layout-png  the picture of the drawn core, doc/ristrim_core_layout.png
-#   make sim    the whole channel at the typical corner: calibration and residual offset
+#   make sim    the whole channel at the typical corner: calibration and residual offset (builds
+#               the logic image and the core's layout first)
 #   make test   the measurement scripts' pytest tests and the logic's Icarus bench
 #   make model  the real-number model's one-calibration runner, build/model/ristrim_model_cal.vvp
 #   make check  make test, then `signoff run` on each configuration in signoff/, then the
 #               pending list
 #   make datasheet  outside CI: the overdrive and kickback benches at the three corners
 #               (build/datasheet/), then doc/datasheet_plots.py draws the datasheet's curves into
-#               doc/ from them, from the last `make check` (build/signoff/ristrim), `make mc` and
-#               `make record`
+#               doc/ from them, from `make record` (run first) and from the last `make check`
+#               (build/signoff/ristrim) and `make mc`, without which it stops before its runs
 #   make flow   the calibration logic through the stock OpenROAD flow on sky130hd (flow/run.sh,
 #               under build/flow/, about 2 minutes on 2 threads): route and DRC violations and
 #               the worst setup and hold slack at the slow and fast corners
 #   make mc     outside CI: the offset and calgap benches with 100 fixed-seed mismatch samples
 #               at each corner and calgap at slow_cold with vcm 1.1 V (build/mc/), then their
 #               mean, sigma and worst (about 100 minutes on 2 cores)
+#   make offset-groups  outside CI: the offset bench at OG_CORNER (slow_cold) with OG_SAMPLES (30)
+#               fixed-seed samples, the core extracted, then again with one device group's
+#               mismatch scaled to 1e-3 at a time (benches/study/offset_groups.py), each run under
+#               build/offset_groups/CORNER_SAMPLES/ (OG_GROUPS: which groups); then each
+#               group's share of the offset's variance
 # `signoff` is the project's sign-off tool (not part of this repository); only a last line
 # SIGNOFF PASS is signed off.
 
@@ -29,7 +35,7 @@ PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest mc layout layout-png datasheet flow
+.PHONY: all sim test check pytest mc layout layout-png datasheet datasheet-inputs flow offset-groups
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -47,7 +53,7 @@ build/gds/ristrim_core.gds: layout/ristrim_core.py
 layout-png: build/gds/ristrim_core.gds
 	$(PYTHON_EXE) layout/ristrim_core_png.py $< doc/ristrim_core_layout.png
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/ristrim.toml channel --corner tt --samples 0
 
 flow:
@@ -82,7 +88,7 @@ MC_DIR     := build/mc
 # record, on the schematic core, used 0.96 / 0.73 / 1.20 / 1.12 mV.
 MC_STEPS   := --step tt=0.93 --step slow_cold=0.65 --step fast_hot=1.10 --step slow_cold_vcm1.1=0.99
 
-mc: rtl
+mc: layout
 	@mkdir -p $(MC_DIR)
 	@set -e; for b in offset calgap; do for c in tt slow_cold fast_hot; do \
 	  echo "== $$b $$c, $(MC_SAMPLES) samples"; \
@@ -101,7 +107,14 @@ mc: rtl
 DS_DIR     := build/datasheet
 DS_JOBS    ?= 3
 
-datasheet: rtl
+# the curves also read the last `make check` and `make mc`, too long to run from here: their
+# folders are checked before the runs; `make record` (25 s) runs first
+DS_INPUTS  := build/signoff/ristrim $(MC_DIR)
+
+datasheet-inputs:
+	@for d in $(DS_INPUTS); do test -d $$d || { echo "datasheet: $$d is missing (make check, make mc)"; exit 1; }; done
+
+datasheet: datasheet-inputs layout record
 	@mkdir -p $(DS_DIR)
 	@for b in overdrive kickback; do for c in tt slow_cold fast_hot; do echo "$$b $$c"; done; done | \
 	  xargs -P $(DS_JOBS) -L 1 sh -c 'echo "== $$0 $$1"; $(SIGNOFF) sim signoff/ristrim.toml $$0 \
@@ -110,3 +123,25 @@ datasheet: rtl
 	@grep -h "kickback:" $(DS_DIR)/kickback_*/spec/kickback/*/run.log
 	$(PYTHON) doc/datasheet_plots.py --signoff build/signoff/ristrim --overdrive $(DS_DIR) \
 	  --mc $(MC_DIR) --record $(RECORD_DIR) --out doc
+
+# the untrimmed offset's contributors, outside CI: one --out folder a run under OG_DIR
+OG_CORNER  ?= slow_cold
+OG_SAMPLES ?= 30
+OG_JOBS    ?= 2
+OG_DIR     := build/offset_groups/$(OG_CORNER)_$(OG_SAMPLES)
+OG_GROUPS  ?= none pair switches tail precharge control latch_mr latch_mlmp latch_tail trim \
+              frontend clkdrv srlatch
+
+offset-groups: layout
+	@mkdir -p $(OG_DIR)
+	@start=$$(date +%s); set -e; run() { echo "== $$1: $(OG_SAMPLES) samples at $(OG_CORNER)"; \
+	  $(SIGNOFF) sim $$2 offset --corner $(OG_CORNER) --samples $(OG_SAMPLES) -j $(OG_JOBS) \
+	    --out $(OG_DIR)/offset_$$1 > $(OG_DIR)/offset_$$1.log 2>&1 || \
+	    { echo "offset-groups: $$1 failed ($(OG_DIR)/offset_$$1.log)"; exit 1; }; }; \
+	run all signoff/ristrim.toml; \
+	$(PYTHON) benches/study/offset_groups.py prepare --out $(OG_DIR)/cells \
+	  --netlist $(OG_DIR)/offset_all/spec/offset/$(OG_CORNER)_sample_1/cells.spice; \
+	for g in $(OG_GROUPS); do run $$g $(OG_DIR)/cells/$$g.toml; done; \
+	$(PYTHON) benches/study/offset_groups.py table --samples $(OG_SAMPLES) $(OG_DIR)/offset_all \
+	  $(addprefix $(OG_DIR)/offset_,$(OG_GROUPS)); \
+	echo "== make offset-groups: $$(( $$(date +%s) - start )) s wall"

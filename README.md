@@ -104,21 +104,29 @@ which `make check` prints. The core's layout, generated from the GDS by layout/r
   doc/ristrim_core_layout.png from it.
 - `make sim`: the whole channel on transistors at the typical corner, with the logic in
   d_cosim: reset, calibration, the ramp; prints cal_done, cal_cycles, trim_code,
-  residual_offset_mv and idd_ua.
+  residual_offset_mv and idd_ua. It builds the logic image and the core's GDS first, so it runs
+  in a fresh clone as well (3 to 6 minutes).
 - `make check`: the measurement scripts' pytest tests, the logic's Icarus bench around the model, then
   `signoff run` on each configuration in signoff/, then the pending list (CI runs this).
 - `make flow`: the calibration logic through the stock OpenROAD flow on sky130hd
   (flow/run.sh, about 2 minutes on 2 threads, everything under build/flow/); prints the route
   and DRC violations and the worst setup and hold slack at the slow and fast corners.
-- `make datasheet` (outside CI, about 10 minutes on 3 cores): the overdrive and kickback benches
-  at the three corners (build/datasheet/), then doc/datasheet_plots.py draws the datasheet's
-  curves into doc/ from them, from the last `make check` (build/signoff/ristrim), `make mc` and
-  `make record`; it needs matplotlib.
+- `make datasheet` (outside CI, about 10 minutes on 3 cores): `make record`, the overdrive and
+  kickback benches at the three corners (build/datasheet/), then doc/datasheet_plots.py draws
+  the datasheet's curves into doc/ from them, from the record and from the last `make check`
+  (build/signoff/ristrim) and `make mc`; without those two it stops before its runs. It needs
+  matplotlib.
 - `make mc` (outside CI, about 100 minutes on 2 cores): the offset and calgap benches with 100
   fixed-seed mismatch samples at each corner, and calgap at slow_cold with vcm 1.1 V, each run in
   its own folder under build/mc/; then `benches/mc_summary.py` prints mean, sigma and worst of
   offset_mv and cal_trip_signed_mv for each run, and the calibration gap's sigma (the record's
   variance less the quantisation's, step^2/12, with the trim step of that corner).
+- `make offset-groups` (outside CI, OG_CORNER = slow_cold, OG_SAMPLES = 30, OG_JOBS = 2; about
+  37 minutes on 2 cores): the offset bench with the core extracted, then once more for each
+  device group with that group's mismatch scaled to 1e-3 (benches/study/offset_groups.py writes
+  copies of the cells and a configuration a group under build/offset_groups/CORNER_SAMPLES/cells/;
+  OG_GROUPS names the groups); prints each group's share of the untrimmed offset's variance
+  (DESIGN-NOTES, Untrimmed offset by device group).
 - `make model`: the real-number model's one-calibration runner, build/model/ristrim_model_cal.vvp
   (`vvp -n build/model/ristrim_model_cal.vvp +offset_mv=... +w0_mv=... +w5_mv=... +gap_mv=...
   +noise_uv=... +delay_ns=... +seed=...`); prints model_code, model_cycles and model_residual_mv.
