@@ -1,9 +1,9 @@
 * ristrim_core: double-tail comparator with control transistors, 6-bit trim array and fine trim array
 
 * trim unit: gate capacitor, S and D joined; its own island, gate shared along a column
-* 0.42/0.19 um: step 0.61 mV at slow_cold, 1.33 mV at ff 1.62 V vcm 1.1 (extracted)
+* 0.42/0.18 um: step 0.65 mV at slow_cold, 1.36 mV at ff 1.62 V vcm 1.1 (extracted)
 .subckt ristrim_trimunit G SD VSSA
-XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ristrim_trimunit
 
 * 2^i units, each its own instance (own mismatch draw)
@@ -52,15 +52,15 @@ XM1 FN CINP SN VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.2 nf=4 ad=4.64 as=9.28 pd=3
 XM2 FP CINN SP VSSA sky130_fd_pr__nfet_01v8 w=32 l=0.2 nf=4 ad=4.64 as=9.28 pd=33.16 ps=66.32
 
 * switches under the pair, gated crosswise
-* 24/0.15 um: ~10 mV in triode, their dVth reaches the input at ~1/8
-XMsw1 SN FP TAIL VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMsw2 SP FN TAIL VSSA sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* 16/0.15 um: less gate on FN/FP (24 um: 154 uA at tt with the held latch)
+XMsw1 SN FP TAIL VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMsw2 SP FN TAIL VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * dummy fingers, ends of the pair and of the switch rows
 XMd1 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMd2 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMd3 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMd4 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMd3 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMd4 VSSA VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail, in triode
 * 6.5/0.3 um: integration fast enough for the held latch (5.5 um: 1.52 ns at slow_cold)

@@ -344,14 +344,15 @@ for s in (-1, 1):
 
 # --- switches: T SN T SP T SP T SN T; FP gates the SN fingers (ends), FN the SP fingers (middle) ---
 # all gate bars on top, under the FN/FP tracks: FP at the ends, FN in the middle
-YS = -8.7
-YSB = YS + 6.4                         # the switches' gate bars
+WSW = 4                                # switch finger width, as in the schematic
+YS = -2.7 - WSW
+YSB = YS + WSW + 0.4                         # the switches' gate bars
 c4 = Channel(-9.4, ["TAIL", "CK"])
 nets = ["TAIL", "SN", "TAIL", "SP", "TAIL", "SP", "TAIL", "SN", "TAIL"]
-xs, gx, _ = mos("n", -1.905, YS, 6, 0.15, nets, m1=False)     # strips on li: less coupling
-ysw = cols(YS, YS + 6, 0.17, 0.34, 0.06)
+xs, gx, _ = mos("n", -1.905, YS, WSW, 0.15, nets, m1=False)     # strips on li: less coupling
+ysw = cols(YS, YS + WSW, 0.17, 0.34, 0.06)
 for x in gx:
-    box("poly", x - 0.075, YS + 6, x + 0.075, YSB)
+    box("poly", x - 0.075, YS + WSW, x + 0.075, YSB)
 gate_bar(gx[:2], 0.15, YSB, [-2.3])
 gate_bar(gx[6:], 0.15, YSB, [2.3])
 gate_bar(gx[2:6], 0.15, YSB, [0])
@@ -366,10 +367,10 @@ for x, n in zip(xs, nets):
         mcon(x, ysw[-1])
         c3.pin(n, x, ysw[-1])
 for s in (-1, 1):
-    d = dummy(s * 3.77, YS, 6, 0.15, s)
+    d = dummy(s * 3.77, YS, WSW, 0.15, s)
     x = d[0] if s < 0 else d[1]
-    mcon(x, YS + 3)
-    box("m1", x - 0.13, -13.1, x + 0.13, YS + 3)
+    mcon(x, YS + WSW / 2)
+    box("m1", x - 0.13, -13.1, x + 0.13, YS + WSW / 2)
 
 # --- tail: one finger, gate horizontal, drain (TAIL) above, source (VSSA) below ---
 YT = -11.7
@@ -422,7 +423,7 @@ label("m3", "CK", 0, 0)
 # below the contact row, each unit its own diffusion island (its own device). A row's S/D strips
 # join on an li bar in the gap beside the row (away from the contact row). A row is a bit, or
 # (the outermost rows) one bit an island. Dummy units at both ends of every row.
-LU, WU = 0.19, 0.42                    # unit length and width, as in the schematic
+LU, WU = 0.18, 0.42                    # unit length and width, as in the schematic
 GAPY = 0.30                            # island gap along a column: room for a row's S/D bar
 PY = WU + GAPY                         # row pitch
 GAPX = 0.27                            # island gap along a row
@@ -528,6 +529,9 @@ def trim_array(s):
         box("poly", s * u - LU / 2, lo - 0.13, s * u + LU / 2, hi + 0.13)
         pcont(s * u, YC, m1=True, w=0.27)
     ucon = sorted(col_span)
+    for ua, ub in zip(ucon, ucon[1:]):
+        if ub - ua - 0.27 < 0.21:                           # pads too close: joined
+            box("poly", s * ua, YC - 0.165, s * ub, YC + 0.165)
     box("m1", s * XLANE, YC - 0.145, s * (ucon[-1] + 0.115), YC + 0.145)
     via1(s * XLANE, YC)
     via2(s * XLANE, YC)
