@@ -413,10 +413,25 @@ core, fine code 16): idd 143.3 uA (144.0 before), code 31, DONE at cycle 113, re
     0.72-0.73 mV at slow_cold and 1.45-1.51 mV at ff, 1.62 V, 85 C, vcm 1.1 V (extracted), a ratio
     of 2.07 against the window's 2.33 (2.02 with the 2.5 um tail): the pair moves toward strong
     inversion at the fast corner, so I/gm grows there more than at slow_cold. Fix: the trim unit
-    0.23 -> 0.21 -> 0.19 um (layout and schematic alike): at 0.21 um 1.42-1.47 mV at the crossing;
-    at 0.19 um 0.612-0.626 mV at slow_cold and 1.288-1.335 mV at the crossing (`signoff sim
-    signoff/ristrim.toml trim --corner slow_cold --samples 0` and `--corner fast_hot --at vdd=1.62
-    --at vddd=1.62 --at vcm=1.1`). The slow_cold step sits 2 % over its floor.
+    0.23 -> 0.19 um (tail 6.5 um: 0.612-0.626 mV at slow_cold, 1.288-1.335 mV at the crossing),
+    then 0.18 um with the narrower switches of item 66 (0.646-0.659 and 1.309-1.358 mV; `signoff
+    sim signoff/ristrim.toml trim --corner slow_cold --samples 0` and `--corner fast_hot --at
+    vdd=1.62 --at vddd=1.62 --at vcm=1.1`). At 0.18 um two neighbouring gate columns' contact
+    pads stood 0.20 um apart (poly.2, 0.21 um): pads closer than the rule are joined by poly.
+66. **The held latch raised the supply current over 150 uA.** Channel bench at tt, extracted
+    (`signoff run signoff/ristrim.toml`, the channel rows): idd 153.5-154.3 uA over the typical
+    run and its 8 mismatch samples (143.0-158.3 uA before the rework; the spread of the reversed
+    decisions is gone). Cause, from the supply bench on the schematic core (`signoff sim
+    signoff/ristrim.toml supply --corner tt --samples 0 --schematic`, code 32, 122.1 uA): the
+    5 um lvt reset devices' gate on FN and FP and their current while they hold the latch
+    (1 um svt: 115.5 uA), the lvt control PMOS (svt 2/0.15: 119.9 uA), the latch tail (1.0 um:
+    119.6 uA); the first stage's tail does not matter (2.5 um: 123.0 uA). The extracted core adds
+    about 0.7 uA a fF on FN and FP, and the fine array's units added more than the compact floor
+    plan removed (item 59). Fix: the switches under the pair 24 -> 16 um (their gates are the
+    largest load on FN and FP): idd 146.0 uA (`signoff sim signoff/ristrim.toml channel --corner tt
+    --samples 0`); delay at slow_cold 1.398 / 1.444 ns (-20 / 85 C), against 1.371 / 1.415 ns with
+    24 um. Mr 4 um with a 1.2 um latch tail gave 141.0 uA but put the crossing's trim step at
+    1.383 mV (unit 0.18 um); not adopted. The target of 130 uA is not reached.
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
