@@ -661,6 +661,84 @@ mV; final 0.23 mV. At fast_hot (final) the switches' share is under 0.05 mV.
 Target met with attempt 3 (the record above): mean +- 3 sigma within -1.70 to +0.53 mV at every run, worst
 sample 1.25 mV.
 
+## Untrimmed offset by device group
+
+Which devices make the untrimmed offset on the drawn core, **extracted** as signoff simulates it
+(front end, clock driver and SR latch schematic). Each run is the offset bench with fixed seeds
+1 to 30; in each run but the first, one group's mismatch is scaled to 1e-3 by `mult=1e6` on its
+devices. The kit's `mult` enters only the mismatch term (AGAUSS(0,1,1)/sqrt(l w mult)), and
+every device still takes its draw, so the other devices keep theirs (as items 4 and 45 did).
+The copies hold the extracted core from signoff's own netlist of the first run; the group
+"none", with no device changed, repeats that run sample for sample. A group's share of the
+variance is sigma_all^2 - sigma_without^2.
+
+Command: `make offset-groups` (OG_CORNER = slow_cold, OG_SAMPLES = 30, OG_JOBS = 2): `signoff
+sim signoff/ristrim.toml offset --corner slow_cold --samples 30 -j 2 --out
+build/offset_groups/slow_cold_30/offset_all`; `python3 benches/study/offset_groups.py prepare
+--netlist .../offset_all/spec/offset/slow_cold_sample_1/cells.spice --out .../cells`; for each
+group `signoff sim .../cells/GROUP.toml offset --corner slow_cold --samples 30 -j 2 --out
+.../offset_GROUP`; then `python3 benches/study/offset_groups.py table --samples 30 ...`. 2232 s
+wall on 2 cores. Groups (devices of the extracted core): input pair (8 fingers), switches under
+the pair (8), tail (1), precharge PMOS (2), control PMOS (2), latch Mr (2), latch Mln/Mlp (4),
+latch tail (2 fingers), trim units and drivers (126 units, 28 driver devices); the 12 dummies
+(every terminal on VSSA) in none; front end, clock driver and SR latch whole. The same at tt
+(`make offset-groups OG_CORNER=tt`, build/offset_groups/tt_30/): 2376 s wall.
+
+| Group off | slow_cold: sigma, mV | Share, mV^2 | Share, % | tt: sigma, mV | Share, mV^2 | Share, % |
+|---|---|---|---|---|---|---|
+| none (every device's mismatch) | 4.538 | 0 | 0 | 2.378 | 0 | 0 |
+| input pair | 3.669 | +7.13 | +34.6 | 0.546 | +5.36 | +94.7 |
+| switches under the pair | 4.546 | -0.07 | -0.4 | 2.382 | -0.02 | -0.4 |
+| tail | 4.536 | +0.02 | +0.1 | 2.378 | 0.00 | 0.0 |
+| precharge PMOS | 4.544 | -0.05 | -0.3 | 2.379 | -0.01 | -0.1 |
+| control PMOS | 4.537 | +0.01 | 0.0 | 2.373 | +0.02 | +0.4 |
+| latch Mr | 3.221 | **+10.22** | **+49.6** | 2.362 | +0.08 | +1.3 |
+| latch Mln/Mlp | 4.260 | +2.44 | +11.9 | 2.389 | -0.05 | -0.9 |
+| latch tail | 4.537 | +0.01 | +0.1 | 2.378 | 0.00 | 0.0 |
+| trim units + drivers | 4.541 | -0.03 | -0.1 | 2.386 | -0.04 | -0.7 |
+| front end | 4.548 | -0.09 | -0.4 | 2.377 | 0.00 | 0.0 |
+| clock driver | 4.538 | 0.00 | 0.0 | 2.378 | 0.00 | 0.0 |
+| SR latch | 4.537 | +0.01 | +0.1 | 2.378 | 0.00 | 0.0 |
+| sum of the groups | | +19.59 | +95.1 |  | +5.33 | +94.3 |
+
+Reading (slow_cold). The latch stage's reset devices Mr (1/0.15 um, gated by FN and FP) are the
+largest group: half the variance, 10.2 of 20.6 mV^2; alone they would give a sigma of 3.20 mV,
+and without them the sigma is 3.22 mV. The input pair follows with 7.1 mV^2 (35 %; 2.67 mV
+alone), then the latch's Mln/Mlp with 2.4 mV^2 (12 %); the latch stage as a whole (Mr, Mln/Mlp)
+carries 62 %. Every other group is within +-0.1 mV^2, the switches under the pair, the front end
+and the trim array included. The shares add up to 95 %, so the groups act nearly independently.
+Mr leads the pair by 3.1 mV^2 (1.43 times the pair's share) on these 30 samples, but the
+ranking is not firm at this depth: resampling the 30 samples (20000 draws) puts Mr's share at
+2.3 to 18.2 mV^2 and the pair's at 2.0 to 12.2 mV^2 (5 to 95 %), and Mr above the pair in 78 %
+of the draws. The FN/FP wiring, which raised the slow_cold sigma from 3.2 to 7.6 mV (item 33),
+has no mismatch of its own: it lowers the first stage's gain before the latch releases, so
+what it enlarges is the latch stage's share. Cutting that share means larger Mr devices (item 7:
+area costs supply current) or a first stage that has resolved further before the latch
+releases (the held latch of item 34), not wider input devices.
+
+At 100 samples (`make offset-groups OG_SAMPLES=100 OG_GROUPS="pair latch_mr latch_mlmp"`,
+build/offset_groups/slow_cold_100/, 2347 s wall; its first 30 samples are the 30 above, value
+for value) the ranking is firm:
+
+| Group off | slow_cold, 100 samples: sigma, mV | Share, mV^2 | Share, % | Share, 5 to 95 % of 20000 resamplings, mV^2 |
+|---|---|---|---|---|
+| none (every device's mismatch) | 5.517 | 0 | 0 | |
+| input pair | 4.906 | +6.37 | +20.9 | 2.4 to 10.3 |
+| latch Mr | 3.386 | **+18.98** | **+62.3** | 13.8 to 24.0 |
+| latch Mln/Mlp | 4.919 | +6.24 | +20.5 | 1.9 to 10.5 |
+| sum of the three | | +31.60 | +103.8 | |
+
+Mr is the largest group at slow_cold by 12.6 mV^2 over the input pair (about three times its
+share; 7.0 to 18.3 mV^2 over the resamplings, Mr ahead in every one), and the latch stage
+(Mr, Mln/Mlp) carries 83 % of the variance; without Mr the sigma would be 3.39 mV, against the
+architecture's 4 mV target. (The 30-sample sigma, 4.54 mV, sits low against 5.52 mV over 100.)
+
+Reading (tt). The input pair is 95 % of the variance (5.36 of 5.65 mV^2; 0.55 mV is left
+without it) and Mr 1.3 %: at tt the latch stage's offset hardly reaches the input (the first
+stage's gain before the latch releases was not measured here). So slow_cold's larger sigma (4.54 against 2.38 mV) is almost all the latch
+stage's: the pair's share is of the same order at both corners (7.1 and 5.4 mV^2), while the latch
+stage's grows from about 0 to 12.7 mV^2.
+
 ## Residual offset over noisy calibrations (make record)
 
 The **model's** record, not a transistor run: model/ristrim_model.sv (a real-number comparator
