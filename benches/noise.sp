@@ -28,8 +28,10 @@ Rhfp hfp xdut.fp 1e12 noisy=0
 * noiseless current sense, 1 kOhm
 Hsense isense 0 poly(2) Vhfn Vhfp 0 1000 -1000
 * |Vtp|: control PMOS size, 0.1 uA W/L
-Xref nref nref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Iref nref 0 dc 1.333u
+Xref nref nref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Iref nref 0 dc 0.571u
+* FN/FP common mode, for T
+Bcm fcm 0 V=(v(xdut.fn)+v(xdut.fp))/2
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,14 +45,13 @@ let rsrc = 1000
 op
 let vtp = v(vdda) - v(nref)
 let vlevel = v(vdda) - vtp
-echo "noise: |Vtp| = $&vtp V (kit pfet 2/0.15 at 0.1 uA W/L)"
+echo "noise: |Vtp| = $&vtp V (the control PMOS, lvt 2/0.35, at 0.1 uA W/L)"
 destroy
 tran 50p 3n
 meas tran tck when v(ck)=$&vlevel rise=1
 let vcross = v(vdda)[0] - vtp
-meas tran tfn when v(xdut.fn)=$&vcross fall=1
-meas tran tfp when v(xdut.fp)=$&vcross fall=1
-let tint = (tfn + tfp)/2 - tck
+meas tran tfcm when v(fcm)=$&vcross fall=1
+let tint = tfcm - tck
 destroy
 * FN/FP held at VDDA - |Vtp|/2
 let vmid = vlevel + vtp/2

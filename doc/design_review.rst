@@ -126,3 +126,66 @@ off switches is negligible (estimate, not run). Outside the change: at fast_hot,
 search stopped at code 30 with a calibration-mode trip point 1.56 mV below zero, more than one
 trim step; the core's decision near its trip point (DESIGN-NOTES, item 22) is the likely cause,
 not checked.
+
+ristrim: the review of the plan beyond the specification
+=========================================================
+
+Findings D3 and B1 to B5 of the review of the plan beyond the specification (and of the built
+channel), each with the test or run that shows it for the reworked core. D1, D2 and B2 belong to
+the tracking loop and are not built yet (signoff/pending).
+
+D3: the trim range against the untrimmed offset
+-----------------------------------------------
+
+*Test: `make mc` (offset bench, 100 samples) at each corner, the range against 5 sigma + |mean|.*
+
+TRIM at 0 or 63 marks a channel whose untrimmed offset may lie outside the range: the search
+then ends on the range's edge and the residual offset is not bounded by the step. The README and
+the datasheet state this and give the coverage in sigma at each corner (DESIGN-NOTES, Mismatch
+depth: the reworked core's record).
+
+B1: the tracking dead band against the decision memory
+------------------------------------------------------
+
+*Test: the memory bench (row decision_memory, at most 50 uV, three corners); open.*
+
+The memory bench finds the trip point of a decision taken right after a 1 and right after a 0
+(benches/memory.sp). Its cause was simulated apart at tt (benches/memory_study.sp, DESIGN-NOTES
+items 55 and 56): the kick's residue settling through the 1 kOhm source and the front end; it
+vanishes with a stiff source, with the core's inputs driven, or with one clock edge skipped, so
+it decays with time and the tracking loop may space its votes. The held latch did not change it
+(DESIGN-NOTES item 67); neutralising capacitors between each F node and the opposite input cut it
+in a study but cost delay. The row stays open with its figure (signoff/pending).
+
+B3: the held latch's delay and the counts near balance
+------------------------------------------------------
+
+*Test: rows reversed_decisions and undecided_decisions (the channel's ramp, 8 samples a corner),
+balance_reversed and balance_undecided (a fine ramp of 81 decisions 5 uV apart, three corners and
+ff, 1.98 V, 85 C, vcm 0.9 V), delay, delay_slow_hot and delay_mismatch.*
+
+The trial on the drawn core came first (DESIGN-NOTES items 63 and 64): the slow_cold delay target,
+1.45 ns at both temperature ends, was set from it. The counts and delays of the reworked core are
+in the README's results.
+
+B4: FN and FP wiring
+--------------------
+
+*Run: the trial extraction and the drawn core's extraction (DESIGN-NOTES items 58 and 59).*
+
+The compact floor plan (trim units beside the pair in columns of shared gates, the contact row
+level with the FN/FP track) carries 16.3 fF on FN and 16.2 fF on FP against 21.9 fF before, mirror
+images on the same layers; "well under" was not reached by more than a quarter. The offset's
+contributors at slow_cold were found by device group (DESIGN-NOTES, Untrimmed offset by device
+group): the latch's reset devices Mr, half the variance; the rework holds the latch until the
+first stage has split and draws Mr five times as wide.
+
+B5: CI time and a tracking row that cannot fail
+-----------------------------------------------
+
+*Run: the CI log's configuration times; the new rows are short benches.*
+
+The rows added here are short benches (the fine ramp, the two-decision memory deck, the delay
+bench's samples) or figures of runs that CI already makes (the channel's counts and supply
+current); `make check` prints each configuration's wall and CPU time (README, Results). The
+transistor tracking run belongs to the tracking loop (signoff/pending).

@@ -33,8 +33,8 @@ Rhfp hfp xdut.xco.fp 1e12 noisy=0
 * noiseless current sense, 1 kOhm
 Hsense isense 0 poly(2) Vhfn Vhfp 0 1000 -1000
 * |Vtp|: control PMOS size, 0.1 uA W/L
-Xref nref nref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Iref nref 0 dc 1.333u
+Xref nref nref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Iref nref 0 dc 0.571u
 .control
 set num_threads=1
 set wr_singlescale
@@ -63,7 +63,7 @@ let fingerprint_uv = @FINGERPRINT@
 echo "fingerprint_uv = $&fingerprint_uv"
 let vtp = v(vdda) - v(nref)
 let vlevel = v(vdda) - vtp
-echo "noise: |Vtp| = $&vtp V (kit pfet 2/0.15 at 0.1 uA W/L)"
+echo "noise: |Vtp| = $&vtp V (the control PMOS, lvt 2/0.35, at 0.1 uA W/L)"
 destroy
 * first stage's balance: FN - FP late in CK high
 let x = -lo

@@ -433,6 +433,34 @@ core, fine code 16): idd 143.3 uA (144.0 before), code 31, DONE at cycle 113, re
     24 um. Mr 4 um with a 1.2 um latch tail gave 141.0 uA but put the crossing's trim step at
     1.383 mV (unit 0.18 um); not adopted. The target of 130 uA is not reached.
 
+67. **The decision memory was not cut.** Row decision_memory (at most 50 uV): memory bench at
+    tt on the reworked core, extracted (`signoff run signoff/ristrim.toml`): 135.9 uV (trip
+    points -0.201 mV first, -0.139 mV after a 1, +0.133 mV after a 0), against 86.8 uV before the
+    rework (item 55); the held latch leaves the kick at the pins as it was, and its first stage
+    swings FN and FP the same way. Attempts, all at tt on the schematic core with 20 fF added on
+    FN and FP (the memory bench, `--schematic`, sizes as parameters; item 63's study): (1) the
+    held latch, tail 4.5 um, Mr 4 um, latch tail 1 um: 108.6 uV; (2) capacitors from FN to CINN
+    and from FP to CINP (ideal, a study of neutralisation: the pair's gate-drain capacitance
+    mirrored onto the other input, so that the precharge edge kicks the inputs in common mode):
+    5 fF 72.7 uV, 10 fF 28.0 uV, 15 fF 26.9 uV, but with 10 fF the slow_cold delay grew from
+    1.467 to 1.556 ns; (3) the same with kit devices, an nfet with its gate on the opposite input
+    and source and drain on FN (FP): 8/0.15 um 81.4 uV, 16/0.15 um 42.6 uV, at about the same load
+    on FN and FP as (2). Not adopted: the delay at slow_cold with 85 C is 1.444 ns against the
+    1.45 ns target (item 64), and (2) and (3) need about 0.09 ns. Open (signoff/pending): the
+    memory decays with time (one clock edge skipped leaves 0.5 uV, item 55), so the tracking
+    loop's votes may be spaced; a faster first stage would make room for (3).
+68. **The noise bench found no integration time at slow_cold.** `signoff sim
+    signoff/ristrim.toml noise --corner slow_cold --samples 0`, extracted: "measure tfp
+    when(WHEN): out of interval". The deck ended T when FN and FP each fell by the threshold of a
+    standard-threshold PMOS (0.85 V at slow_cold); with the low-threshold control PMOS the nodes
+    stall above that level (0.767 V minimum against 0.773 V, schematic). Cause: the reference
+    device was no longer the control transistor, whose threshold starts the regeneration. Fix:
+    the reference is the control PMOS's own device (pfet_01v8_lvt 2/0.35 um at 0.1 uA W/L), and T
+    ends when the common mode of FN and FP has fallen by it (as the model bench's noise deck does
+    since item 60; both decks). T is shorter, so the estimate is larger: 189.5 / 263.4 / 539.1 uV
+    at slow_cold / tt / fast_hot (T 313 / 138 / 38 ps), against 139 / 178 / 229 uV before the
+    rework; the 600 uV row holds, the 400 uV stretch row is missed at fast_hot.
+
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
 14. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB
