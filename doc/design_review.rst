@@ -189,3 +189,85 @@ The rows added here are short benches (the fine ramp, the two-decision memory de
 bench's samples) or figures of runs that CI already makes (the channel's counts and supply
 current); `make check` prints each configuration's wall and CPU time (README, Results). The
 transistor tracking run belongs to the tracking loop (signoff/pending).
+
+ristrim: the review of the core's rework
+========================================
+
+One reviewer read the specification and the change (the core's schematic, the analog top and the
+bench fixture: the held latch and the fine trim array) and ran short schematic benches. Findings
+E1 to E8, with the test or run of each.
+
+E1: the noise bench found no integration time at slow_cold
+----------------------------------------------------------
+
+*Fault; mended. Test: the noise row at slow_cold in CI.*
+
+With the low-threshold control PMOS, FN and FP stall above the standard PMOS threshold that ended
+T (0.767 V against 0.773 V at slow_cold), so the measure found nothing and the row had no value.
+T now ends at the control PMOS's own threshold, on the common mode of FN and FP, in the noise
+bench and in the model bench's noise deck (DESIGN-NOTES item 68).
+
+E2: the decision memory misses its row, slightly worse than before
+------------------------------------------------------------------
+
+*Fault; open. Test: the memory bench (row decision_memory).*
+
+The reviewer's schematic runs gave 113 uV at tt and 104 uV at slow_cold; the extracted core gives
+135-151 uV over the three corners (86.8-101.1 uV before the rework). Attempts and cause:
+DESIGN-NOTES items 55, 56 and 67; signoff/pending.
+
+E3: the supply current depends on the input
+-------------------------------------------
+
+*Risk; shown. Test: the channel bench's rows idd and idd_mismatch (its ramp stays within 3 mV of
+the trip point).*
+
+Near the trip point the stall lasts longer and both the control PMOS and the held latch draw
+current: 116 uA with +-50 mV inputs, 141-145 uA within 0.6 mV of the trip point (schematic, tt).
+The channel bench measures the near-balance case: 146.0 uA at tt, 145.9-146.2 uA over its 8
+mismatch samples (extracted). The datasheet states the dependence.
+
+E4: the fine array and the specification's 6-bit code
+-----------------------------------------------------
+
+*Note; held. Test: the logic bench (DONE at falling edge 113, TRIM frozen), the trim bench's fine
+step, the rows' figures with the array in place.*
+
+The specification's calibration is unchanged: the search finds the 6-bit code with 16 votes a
+bit, and TRIM is the only code it drives; the fine code is held at its middle (16) through the
+bench fixture's kit cells and is not searched. Its load on FN and FP is in every extracted figure
+(trim step, delay, supply current). The tracking loop that will drive it is the next step
+(signoff/pending: second_trim_loop).
+
+E5: the fine array's code mapping
+---------------------------------
+
+*Note; held. Test: the trim bench's fine trip points (codes 0, 8, 24, 31 at main code 32) and the
+row fine_step_ratio.*
+
+Monotonic, 0.513 mV a code at tt on the schematic; bit 0 (one unit against an always-on unit)
+steps 9 % above the average.
+
+E6: thin trim-step margins
+--------------------------
+
+*Risk. Test: the rows trim_step (three corners), trim_step_ff_low_supply and
+trim_step_ff_vcm_low, extracted; no mismatch run of the trim bench was made.*
+
+E7: the held latch at corners outside the configuration
+-------------------------------------------------------
+
+*Note; held.* The reviewer's schematic runs at tt, ss, ff, sf and fs (1.62 and 1.98 V, -20 and
+85 C): the latch's outputs stay under 0.09 V until FN and FP split; a 100 mV shift of one latch
+device's threshold moved the trip point by less than 20 uV at slow_cold.
+
+E8: the mismatch draws moved; narrower switches under the pair
+--------------------------------------------------------------
+
+*Note. Test: the offset rows (30 samples a corner) and the slow_cold 100-sample offset record
+(DESIGN-NOTES, Mismatch depth).*
+
+New devices before the pair's in the netlist change each seed's die, so fixed-seed figures before
+and after the rework are different dies. The switches at 16 um carry a larger threshold spread;
+the untrimmed offset at slow_cold fell all the same, from 5.52 to 2.38 mV (100 samples), the held
+latch taking the latch's reset devices out of the decision.

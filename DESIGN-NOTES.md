@@ -852,6 +852,17 @@ Two records: the first with the comparator core **drawn and extracted** (what `m
 now), the second made earlier on the **schematic core** (with its former 5 fF estimates on FN
 and FP, before the core was drawn).
 
+### The reworked core: the untrimmed offset at slow_cold, 100 samples
+
+The offset part of `make mc` at slow_cold only, on the reworked core (held latch, compact floor
+plan, fine array at its middle code), extracted: `signoff sim signoff/ristrim.toml offset
+--corner slow_cold --samples 100 -j 1 --out build/mc/offset_slow_cold` (33 minutes on one core,
+fixed seeds 1 to 100). Mean +0.212 mV, sigma 2.379 mV, from -8.45 to +4.77 mV; 5 sigma + |mean|
+= 12.1 mV against the range of 31.5 steps of 0.646-0.659 mV = 20.3 mV (8.5 sigma). The record
+below (before the rework) gave 5.52 mV. The calgap part and the tt and fast_hot offset records of
+`make mc` were not rerun on the reworked core; there the CI's 30-sample offset rows stand
+(README, Results).
+
 ### The `make mc` record, drawn core extracted
 
 Command: `make mc MC_JOBS=2` (MC_SAMPLES = 100), fixed seeds 1 to 100, the calibration logic
@@ -1147,6 +1158,28 @@ Findings R1 to R7 of the design review of the plan, and where each is shown.
 |---|---|---|
 | B1 | Votes taken at balance: the logic fed the unregistered OUT into n_one, keep and TRIM, so one late edge could be read differently by different bits | the vote registered in one flop (item 42); the logic bench's case "vote at balance" (OUT lands on the sampling edge in 308 votes, the code always follows the registered votes; `make test-logic`, signoff bench logic); the overdrive bench at slow_cold, 3 nV to 10 uV from the trip point (`signoff sim signoff/ristrim.toml overdrive --corner slow_cold --samples 0`: OUT rises 2.85 ns after CLK at +3 nV, after the sampling edge; item 43) |
 | B2 | The search's outputs reach the analog top after the next rising edge at the logic's slow corner (found by the flow) | the decision half a period after a code change dropped, two-period paths (item 49); `make flow`, signoff bench flow: setup slack 0.13 ns at the slow corner |
+
+## Review of the plan beyond the specification and of the core's rework
+
+Findings D3, B1, B3, B4 and B5 of the review of the plan beyond the specification and E1 to E8
+of the review of the core's rework (doc/design_review.rst), each with its test or run. D1, D2 and
+B2 come with the tracking loop (signoff/pending: second_trim_loop).
+
+| # | Finding | Test or run that shows it |
+|---|---|---|
+| D3 | The trim range against the untrimmed offset | offset at slow_cold, 100 samples (Mismatch depth: 5 sigma + |mean| 12.1 mV against 20.3 mV); offset rows, 30 samples a corner; README and datasheet state TRIM at 0 or 63 |
+| B1 | The tracking dead band against the decision memory | memory bench, row decision_memory (missed, signoff/pending); memory study (items 55, 56); attempts (item 67) |
+| B3 | The held latch's delay; counts near balance | rows reversed_decisions, undecided_decisions (channel, 8 samples a corner), balance_reversed, balance_undecided and their ff/1.98 V/85 C/vcm 0.9 V rows, delay, delay_slow_hot, delay_mismatch; the trial and target (items 63, 64) |
+| B4 | FN/FP wiring | trial and final extraction (items 58, 59); offset by device group (Untrimmed offset by device group) |
+| B5 | CI time; a tracking row that cannot fail | the CI log's configuration times (README); new rows are short benches or figures of runs CI already makes |
+| E1 | Noise bench without T at slow_cold | noise row at slow_cold (item 68) |
+| E2 | Decision memory | memory bench (signoff/pending) |
+| E3 | Supply current depends on the input | channel bench rows idd and idd_mismatch (ramp within 3 mV of the trip point) |
+| E4 | The fine array and the 6-bit code | logic bench (DONE at edge 113, TRIM frozen); fixture holds FTRIM at 16 |
+| E5 | The fine code's mapping | trim bench's fine trip points; row fine_step_ratio |
+| E6 | Thin trim-step margins | rows trim_step, trim_step_ff_low_supply, trim_step_ff_vcm_low |
+| E7 | The held latch at other corners | the reviewer's schematic runs (doc/design_review.rst) |
+| E8 | Mismatch draws moved; narrower switches | offset rows; slow_cold 100-sample record |
 
 ## Second review of the plan
 
