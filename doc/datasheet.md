@@ -48,7 +48,7 @@ RST_N─┤  ristrim_cal (SystemVerilog, negedge CLK) ◄── OUT (decision)  
 | RST_N | in | VDDD | reset, active low, asynchronous assert, synchronous release; starts a calibration |
 | OUT | out | VDDA | the decision: 1 when INP - INN is above the trip point; valid 1.5 ns after the rising edge at 1 mV of overdrive (later at balance: Delay against overdrive) |
 | DONE | out | VDDD | 1 once the code is final and OUT is a decision on the signal |
-| TRIM[5:0] | out | VDDD | the trim code, offset binary |
+| TRIM[5:0] | out | VDDD | the trim code, offset binary; 0 or 63 marks a channel whose offset may lie outside the range (Trim transfer) |
 | VDDA, VSSA | supply | 1.62-1.98 V | analog supply and ground |
 | VDDD, VSSD | supply | = VDDA | logic supply (one supply on two pins) |
 
@@ -107,6 +107,17 @@ and 32). Code 32, the reset code, sits half a step above V_os (the offset bench'
 offset_mv, is V_trip(32) = V_os + s/2), and the range is ±31.5 steps. The search ends on the
 largest code whose trip point lies below zero, so the residual offset lies in (-s, 0] before
 noise and the calibration-to-signal gap.
+
+**Range.** TRIM at 0 or 63 marks a channel whose untrimmed offset may lie outside the trim range:
+the search ends on the range's edge and the residual offset is then not bounded by the step.
+Coverage: at slow_cold the range (31.5 × 0.646-0.659 mV = ±20.3 mV) holds 8.5 sigma of the untrimmed
+offset (100 samples: sigma 2.38 mV, mean +0.21 mV; 5 sigma + |mean| = 12.1 mV), **X**; at tt and
+fast_hot the 30-sample offset rows and the trim bench give the coverage in the Results table.
+
+**Fine array.** A second array of the same units on FN and FP, offset-binary FTRIM[4:0], steps
+half the main step (fine code 0 to 31, middle 16). The analog top has its pins; the calibration
+logic does not drive them yet, and every bench holds them at 16 through kit cells, where the
+array is balanced and the channel is the specification's.
 
 ![trip point against code](trip_vs_code.png)
 

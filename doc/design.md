@@ -120,8 +120,16 @@ under M1 by FP, so the side whose node returns to VDDA loses its path to the tai
 current flows after the decision.
 
 The latch stage works on CKB. Its NMOS reset devices Mr1 and Mr2, gated by FN and FP, hold OUTP
-and OUTN low while FN and FP are precharged. When FN falls first, Mr1 releases OUTP, the
-cross-coupled inverters regenerate from the PMOS tail, and OUTP rises: OUT becomes 1.
+and OUTN low while FN and FP are precharged, and also while FN and FP fall together and stall
+where the control transistors balance the pair's current (about 0.72 V at slow_cold): the reset
+devices are low-threshold and wide (5/0.15 um) and the latch tail weak (1.5 um), so at the stall
+the reset devices sink more than the tail supplies. Only when the first stage has split, FN
+falling well below the stall and FP returning to VDDA, does Mr1 release OUTP; the cross-coupled
+inverters then regenerate from the PMOS tail, and OUTP rises: OUT becomes 1. The first stage
+alone decides, so the latch's own offset does not reach the decision, and a decision is never
+overturned later in its cycle (the channel's and the fine ramp's counts, README). The cost is
+delay: the latch waits for the first stage's regeneration, so the tail is stronger than before
+and the control PMOS are low-threshold (DESIGN-NOTES items 63-66).
 
 **Input pair.** Each device is 32 um by 0.2 um (6.4 um2), which gives the pair a threshold
 mismatch sigma of about 2.4 mV in the kit's mismatch model, against the untrimmed budget of
@@ -131,29 +139,38 @@ the trim step then follows n kT/q rather than the overdrive. It is drawn as four
 with the drains inside, so that only two drain strips load FN and FP: the drain junction is part
 of the node capacitance that dilutes the trim step.
 
-**Switches under the pair.** They are 24 um at minimum length, so that in triode, with the gate
-at VDDA, they drop about 10 mV and hardly degenerate gm. Their threshold mismatch reaches the
-input at about one eighth (a 10 mV shift moved the trip point by 1.25 mV).
+**Switches under the pair.** They are 16 um at minimum length, so that in triode, with the gate
+at VDDA, they drop a few tens of mV and hardly degenerate gm; 24 um put more gate on FN and FP
+than the supply-current row allowed with the held latch (DESIGN-NOTES item 66). Their threshold
+mismatch reached the input at about one eighth at 24 um (a 10 mV shift moved the trip point by
+1.25 mV); their share of the untrimmed offset was under 1 % (Untrimmed offset by device group).
 
 **Tail.** A small device in triode with its gate at VDDA: its conductance, not the pair's
 overdrive, sets the integration current (about 250 uA at tt, 140 uA at slow_cold) and with it the
-integration time. 2.5/0.3 um brings CLK-to-OUTP at 1 mV to about 0.95 ns at slow_cold; 1.5/0.3 um
-gave 1.15 ns.
+integration time. 6.5/0.3 um, so that with the latch held until the first stage has split the
+delay at 1 mV stays near 1.4 ns at slow_cold (5.5 um: 1.52 ns, extracted); the stronger tail
+moves the pair toward strong inversion at the fast corner and widens the trim step's spread
+(DESIGN-NOTES item 65).
 
 **Precharge and control transistors.** The 3 um precharge PMOS return FN and FP (about 90 fF
 each, and the pair's source nodes through the pair) from ground to VDDA and equalise them to well
 under 1 mV inside the 2.5 ns low half of CK; at 1 um the node that had fallen was still 17 mV low
 at the next decision, a 1 mV memory of the last one. The 2 um control PMOS are strong enough to
-pull the slower node back against one side's integration current.
+pull the slower node back against one side's integration current; they are low-threshold
+(pfet_01v8_lvt, 2/0.35 um, the kit's shortest lvt PMOS) so that they regenerate hard at the
+stall level, which the held latch waits for. Their threshold also ends the integration time T
+of the noise estimate.
 
-**Latch stage.** The latch tail is 2 um: 3 um drew 5 uA more supply current at tt (with the
-drawn core's wiring) for 6 % less delay at slow_cold. The latch's devices have twice the area
+**Latch stage.** The latch tail is 1.5 um against reset devices of 5 um (lvt): the ratio holds the
+latch at the stall at every corner (a 3:1 ratio let 12 of 84 decisions reverse in a slow_cold
+mismatch sample; DESIGN-NOTES item 64). Before the rework the tail was 2 um and the reset devices
+1 um (svt), and the latch decided on its own offset near balance. The latch's devices have twice the area
 they first had. With 0.5/0.15 and 1/0.15 um
 devices the latch's own mismatch, referred to the input through the first stage's gain, gave most
 of an untrimmed sigma of 6.7 mV at slow_cold. Four times the area gave 3.4 mV but 163 uA of supply
 current: the latch tail turns on while FN and FP are still high, and a crowbar current flows
 through the tail, the PMOS and the reset devices until FN and FP fall, in proportion to their
-size. The reset devices are 1 um, which puts about 1.3 fF of gate on each of FN and FP.
+size. The 5 um reset devices put about 6 fF of gate on each of FN and FP.
 
 **Trim array.** For bit i, 2^i identical nfet_01v8 gate-capacitor units sit on FN and 2^i on
 FP, each its own instance (never `m`, whose copies share one mismatch draw). A unit's source and
