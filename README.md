@@ -5,7 +5,11 @@ ristrim is a self-calibrating clocked comparator channel on SKY130 (1.62-1.98 V,
 residual offset and noise set the dark floor. A double-tail dynamic comparator with
 cross-coupled PMOS control transistors on its intermediate nodes (and NMOS switches under the
 input pair that cut the static current they would cause) is trimmed at start-up by a 6-bit
-binary-weighted array of switched nfet gate capacitors on those nodes. A SystemVerilog state
+binary-weighted array of switched nfet gate capacitors on those nodes. Its latch stage is held
+reset until the first stage has split, so the first stage alone decides: no decision is
+overturned later in its cycle. A second, fine array of the same units (5 bits, half the step)
+sits beside the main one for a tracking loop that is not built yet; its pins FTRIM[4:0] on the
+analog top are held at the middle code. A SystemVerilog state
 machine finds the code by a binary search with a 16-decision majority vote on each bit, with
 both inputs shorted to the common mode, then freezes it until the next reset.
 
@@ -155,6 +159,12 @@ Python packages and fails when a tool is missing.
   at every falling edge with DONE = 1, except after EN has restarted the comparator: then OUT is
   the signal's from the falling edge that follows the third rising edge after EN rose (two to
   three rising edges, depending on EN's phase; logic bench, tests/logic).
+- TRIM at 0 or 63 marks a channel whose untrimmed offset may lie outside the trim range (the
+  search then ends on the range's edge, and the residual offset is not bounded by the step).
+  The range covers 8.5 sigma of the untrimmed offset at slow_cold (100 samples, extracted) and
+  more at tt and fast_hot (Results).
+- The fine array's pins FTRIM[4:0] (analog top) must be held at 16 (FTRIM4 high) until a
+  tracking loop drives them; every bench holds them there through kit cells on VDDD.
 - During calibration OUT carries the votes; in reset OUT = 0, DONE = 0, TRIM = 32. The logic
   registers OUT at the falling edge after each decision and counts that registered vote one edge
   later; the decision taken while a bit's last vote is counted (old code) and the one half a

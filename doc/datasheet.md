@@ -185,6 +185,23 @@ gives 1.38 ns at slow_cold). From 1 mV up, both edges are shown.
 | 1 uV | 2.70 ns | 0.99 ns | 0.85 ns |
 | 3 nV | 2.85 ns | 0.99 ns | 0.85 ns |
 
+After the rework (the same bench on the reworked core, extracted, run beside the clean-clone CI;
+rising edge, and both edges from 1 mV; the curve above is the earlier core's):
+
+| Overdrive | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| 100 mV | 0.96 / 0.92 ns | 0.64 / 0.62 ns | 0.52 / 0.50 ns |
+| 10 mV | 1.15 / 1.11 ns | 0.76 / 0.74 ns | 0.62 / 0.60 ns |
+| 1 mV | 1.41 / 1.36 ns | 0.93 / 0.90 ns | 0.75 / 0.73 ns |
+| 100 uV | 1.92 ns | 1.17 ns | 0.93 ns |
+| 10 uV | 2.45 ns | 1.43 ns | 1.12 ns |
+| 1 uV | 2.74 ns | 1.68 ns | 1.23 ns |
+| 100 nV | 2.85 ns | 1.93 ns | no edge in the cycle |
+| 3 nV | 2.89 ns | 2.31 ns | no edge in the cycle |
+
+With the latch held, the decision at balance is the first stage's: its delay now grows with the
+logarithm of the overdrive at every corner, and OUT has one edge a cycle. Before the rework:
+
 **At balance.** At slow_cold the decision is metastable near the trip point, with a time
 constant of about 55 ps: within about 10 uV above the trip point OUT rises after the falling
 edge at which the logic samples it (2.5 ns). At tt and fast_hot the latch stage resolves first,
@@ -193,7 +210,10 @@ the first stage overturns it at the sampling edge: OUT reads 1 at the edge and 0
 decision. A converter's bit decision at such inputs is as good as either answer; the calibration,
 whose votes are all taken at balance, registers each vote in one flop, so that the count, the
 majority and the code all use the one value that the flop took (Calibration sequence above).
-These decisions at balance are the open item decision_monotonic of the project.
+These are the figures of the core before its rework; on the reworked core the latch waits for the
+first stage, so no decision is overturned (rows reversed_decisions and balance_reversed), and a
+decision within a few uV of the trip point at slow_cold can still be undecided at the sampling
+edge (signoff/pending: undecided_decisions, balance_undecided).
 
 ## Kickback at the inputs
 
@@ -202,8 +222,7 @@ them back; the specification's 1 kOhm source absorbs both. From `signoff sim
 signoff/ristrim.toml kickback --corner C --samples 0` (extracted core, code 32, input held at
 +20, -20 and 0 mV, the fourth decision of a 25 ns transient; the error is the pins' differential
 voltage less the source's; charge into a pin is positive, differential p - n, common mode
-(p + n) / 2). These are the figures of the present core, before the rework of its latch stage
-(architecture, Beyond the specification):
+(p + n) / 2). Before the rework of the latch stage:
 
 | | slow_cold | tt | fast_hot |
 |---|---|---|---|
@@ -217,7 +236,23 @@ voltage less the source's; charge into a pin is positive, differential p - n, co
 | 1 pF each, sampled through 1 kOhm while clocked: held when the switches open 0.2 ns before a decision, differential after a 1 / after a 0, common mode | +4.3 / -4.2 mV, 3.0 mV | +5.0 / -4.9 mV, 3.1 mV | +5.9 / -5.8 mV, 3.6 mV |
 | Decision memory: half the difference of the trip points after a 1 and after a 0 (memory bench) | 101 uV | 87 uV | 92 uV |
 
-The precharge returns the decision's charge to within 0.03 fC through 1 kOhm and 0.1 fC on
+After the rework (the latch held until the first stage has split; the same bench, extracted core,
+`signoff sim signoff/ristrim.toml kickback --corner C --samples 0`, run beside the clean-clone CI
+of the reworked core):
+
+| | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| Peak differential kick at the pins during a decision | 26 mV | 42 mV | 59 mV |
+| Left at the next decision after a 1 / after a 0 | +0.29 / -0.29 mV | +0.23 / -0.23 mV | +0.22 / -0.21 mV |
+| The same at the comparator's inputs | +0.36 / -0.35 mV | +0.26 / -0.26 mV | +0.24 / -0.22 mV |
+| Charge through each 1 kOhm during a decision, differential after a 1 / after a 0 | +22.8 / -22.7 fC | +31.0 / -30.8 fC | +39.4 / -39.2 fC |
+| The same, common mode | 13.5 fC | 17.5 fC | 21.9 fC |
+| Floating inputs (1 pF each): charge during a decision, differential after a 1 / after a 0, common mode | +17.9 / -17.8 fC, 10.3 fC | +23.3 / -23.2 fC, 13.0 fC | +29.5 / -29.4 fC, 16.2 fC |
+| 1 pF each, sampled through 1 kOhm while clocked: held when the switches open, differential after a 1 / after a 0, common mode | +4.9 / -4.9 mV, 3.1 mV | +5.3 / -5.3 mV, 3.2 mV | +6.3 / -6.3 mV, 3.7 mV |
+| Decision memory (memory bench, `signoff run signoff/ristrim.toml`) | 151 uV | 136 uV | 135 uV |
+
+The kick is the pair's, and the rework leaves it as it was; the memory grew (DESIGN-NOTES item
+67). The precharge returns the decision's charge to within 0.03 fC through 1 kOhm and 0.1 fC on
 floating inputs. At 0 mV the slow_cold decision, still unresolved in its half period, moves
 only 0.65 fC differential (11.9 fC common mode). On floating inputs the charge is 1 pF times
 the pin's voltage step; the pins' own capacitance, tens of fF, is left out.
