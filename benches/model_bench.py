@@ -47,6 +47,7 @@ import noise_measure
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 MODEL_IMAGE = ROOT / "build" / "model" / "ristrim_model_cal.vvp"
+LOGIC_IMAGE = ROOT / "build" / "rtl" / "ristrim_cal_cosim.vvp"
 PROG = "model_bench"
 
 TRIP_CODES = [32, 33, 34, 36, 40, 48, 0]  # code 32, bits 0..4 set, bit 5 clear
@@ -132,6 +133,12 @@ def render(template, fields):
     if left:
         raise MeasureError(f"deck fields not given: {', '.join(left)}")
     return text
+
+
+def logic_image(folder):
+    """The logic image's path from the channel deck's folder, relative: ngspice lowers the case
+    of the d_cosim model's strings, so an absolute path with capitals would not be found."""
+    return os.path.relpath(LOGIC_IMAGE, Path(folder).resolve() / "channel")
 
 
 def run_deck(name, text, folder, ngspice):
@@ -345,7 +352,7 @@ def bench(args, say):
     tint = tint_of(deck("noise"))
     noise_lines = noise_measure.measure(argparse.Namespace(dir=str(Path(folder) / "noise"), temp=temp))
     noise = dict(line for line in noise_lines if isinstance(line, tuple))
-    deck("channel", {"TSTOP": CHANNEL_STOP})
+    deck("channel", {"TSTOP": CHANNEL_STOP, "LOGIC": logic_image(folder)})
     transistor_code, transistor_cycles = channel_code(Path(folder) / "channel", vdd)
     fingerprints_agree(prints)
 

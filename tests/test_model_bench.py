@@ -14,6 +14,7 @@ the script with stand-ins for ngspice (replaying the recorded logs) and for the 
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -226,13 +227,27 @@ def test_render_fills_every_field():
 
 def test_every_deck_has_its_fields():
     fields = {"HEADER": "h", "NETLIST": "n", "ROOT": "r", "FINGERPRINT": "0", "OFFSET": 0,
-              "TSTOP": "590n", "VHI": 0, "VLO": 0, **{f"W{i}": 1 for i in range(6)}}
+              "TSTOP": "590n", "LOGIC": "l", "VHI": 0, "VLO": 0, **{f"W{i}": 1 for i in range(6)}}
     for deck in ("trips", "gap", "delay", "noise", "channel"):
         text = mb.render((mb.DECKS / f"{deck}.sp").read_text(), fields)
         # the analog top first, before any bench cell (design review R5)
         instances = [line.split()[0] for line in text.splitlines() if line[:1] in "xX"]
         assert instances[0] == "xdut", deck
         assert "fingerprint_uv" in text
+
+
+def test_logic_image_path_is_relative_and_lower_case():
+    # a run folder under build/, as signoff makes it, with capitals in its name
+    top = mb.ROOT / "build" / "pytest_logic_image"
+    folder = top / "Run_A" / "tt_sample_1"
+    (folder / "channel").mkdir(parents=True, exist_ok=True)
+    try:
+        path = mb.logic_image(folder)
+        assert not path.startswith("/")
+        assert path == path.lower()
+        assert (folder / "channel" / path).resolve() == mb.LOGIC_IMAGE.resolve()
+    finally:
+        shutil.rmtree(top)
 
 
 def test_recorded_logs_pass_the_log_check():

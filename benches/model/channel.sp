@@ -21,7 +21,8 @@ Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 Vrst rst_n 0 PWL(0 0 11n 0 11.05n {vddd})
 Ven en_pin 0 {vddd}
 * calibration logic in d_cosim
-.model ucal d_cosim simulation="ivlng" delay=10p sim_args=["@ROOT@/build/rtl/ristrim_cal_cosim.vvp"]
+* logic image by a relative path: ngspice lowers the case of this string
+.model ucal d_cosim simulation="ivlng" delay=10p sim_args=["@LOGIC@"]
 .model adcb adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p)
 .model dacb dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1e-15 t_rise=30p t_fall=30p)
 Aadc [clk rst_n en_pin out] [dclk drst den dout] adcb
