@@ -30,47 +30,54 @@ RST_N─┤  ristrim_cal (SystemVerilog, negedge CLK) ◄── OUT (decision)  
 
 ## Results
 
-Figures from `bash .ci/run` in a clean clone (`make check`, 1766 s on 8 cores): `signoff run
-signoff/ristrim.toml` gave **SIGNOFF PASS** (26 of 26 rows, the three faults caught; 1616 s wall,
-10478 s CPU) and `signoff run signoff/ristrim_core.toml` **SIGNOFF PASS** (Magic and KLayout DRC
-clean, LVS match, extraction, core_trim_step, the layout fault caught; 120 s, 351 s CPU): 3.01
-CPU-hours in all, measured with all 8 cores busy. A second clean-clone run on a later commit
-(docs, curves and tests only) gave the same verdicts and the same values.csv, in 1857 s and
-3.16 CPU-hours: about 95 minutes on 2 cores. The comparator core is **extracted** from its drawn layout (Magic,
-capacitance only) in every bench; the front end, clock driver and SR latch are **schematics**
-with junction areas and estimated wire loads, which is why signoff words each status "on the
-schematic". The model row compares the real-number **model** with the transistors; every other
-figure is a transistor simulation. Corners: tt (tt, 1.8 V, 27 C, vcm 1.0 V), slow_cold (ss,
-1.62 V, -20 C, vcm 0.9 V), fast_hot (ff, 1.98 V, 85 C, vcm 1.1 V); "8 samples" are fixed-seed
-mismatch samples at each corner. The datasheet (doc/datasheet.md) has the same figures with
-their curves.
+Figures from `bash .ci/run` in a clean clone of the reworked core (held latch, compact floor plan,
+fine array at its middle code), on 8 cores with other runs beside it: `signoff run
+signoff/ristrim.toml` gave every row below as listed, 2357 s wall and 14646 s CPU; its verdict
+was SIGNOFF FAIL because the model bench could not find the logic image in a clone under a folder
+with capitals in its name (ngspice lowers the case of the d_cosim model's strings; mended since,
+DESIGN-NOTES item 69), and the three rows that the reworked core misses stand in
+`signoff/pending`. `signoff run signoff/ristrim_core.toml` (DRC, LVS, extraction, core_trim_step,
+the layout fault) is listed below. No second full clean-clone run was made after the mend. The
+comparator core is **extracted** from its drawn layout (Magic, capacitance only) in every bench;
+the front end, clock driver and SR latch are **schematics** with junction areas and estimated wire
+loads, which is why signoff words each status "on the schematic". The model row compares the
+real-number **model** with the transistors. Corners: tt (tt, 1.8 V, 27 C, vcm 1.0 V), slow_cold
+(ss, 1.62 V, -20 C, vcm 0.9 V), fast_hot (ff, 1.98 V, 85 C, vcm 1.1 V); "8 samples" are
+fixed-seed mismatch samples at each corner.
 
 | Row (specification) | Limit | Result: slow_cold / tt / fast_hot | Bench | Status |
 |---|---|---|---|---|
 | Calibration completes, typical | = 1 | tt: 1 | channel, tt | met |
-| Residual offset after trim, typical | <= 1.5 mV | tt: 0.54 mV | channel, tt | met |
+| Residual offset after trim, typical | <= 1.5 mV | tt: 0.14 mV | channel, tt | met |
 | Cycles from reset release to DONE | <= 120 | 113 in all 24 runs | channel, 8 samples | met |
-| Residual offset after trim, every corner | <= 2 mV | worst 0.74 / 0.58 / 0.46 mV | channel, 8 samples | met |
-| Analog supply current after calibration | <= 150 uA | tt: 144.0 uA | channel, tt | met (143-158 uA over the 8 tt mismatch samples: pending, idd_mismatch) |
-| Untrimmed offset sigma at code 32 | <= 8 mV | 4.54 / 2.38 / 2.41 mV | offset, 30 samples | met |
-| Trim step, average and major carries | 0.6-1.4 mV | 0.644-0.662 / 0.922-0.931 / 1.093-1.103 mV | trim | met (extracted core) |
-| Clock-to-output delay, 1 mV, both edges | <= 1.5 ns | 1.377 / 0.976 / 0.801 ns | delay | met (extracted core; with mismatch see pending, delay_mismatch) |
-| Input-referred noise, .noise estimate | <= 600 uV | 139 / 178 / 229 uV | noise | met (extracted first stage) |
-| Stretch: delay | <= 1.0 ns | 1.377 / 0.976 / 0.801 ns | delay | missed at slow_cold (gates nothing) |
-| Stretch: noise | <= 400 uV | 139 / 178 / 229 uV | noise | met |
-| Model and transistors, same code | <= 1 LSB | 0-1 / 0-1 / 0 LSB (4 samples) | model | met (model against transistors) |
+| Residual offset after trim, every corner | <= 2 mV | worst 0.42 / 0.70 / 0.86 mV | channel, 8 samples | met |
+| Analog supply current after calibration | <= 150 uA | tt: 146.1 uA (145.9-146.2 over 8 samples) | channel | met |
+| Untrimmed offset sigma at code 32 | <= 8 mV | 2.02 / 2.09 / 2.11 mV | offset, 30 samples | met |
+| Trim step, average and major carries | 0.6-1.4 mV | 0.646-0.659 / 0.977-0.989 / 1.199-1.222 mV | trim | met (extracted core) |
+| Clock-to-output delay, 1 mV, both edges | <= 1.5 ns | 1.398 / 0.929 / 0.751 ns | delay | met (extracted core) |
+| Input-referred noise, .noise estimate | <= 600 uV | 190 / 263 / 539 uV | noise | met (extracted first stage) |
+| Stretch: delay | <= 1.0 ns | 1.398 / 0.929 / 0.751 ns | delay | missed at slow_cold (gates nothing) |
+| Stretch: noise | <= 400 uV | 190 / 263 / 539 uV | noise | missed at fast_hot (gates nothing) |
+| Model and transistors, same code | <= 1 LSB | MODEL_AGREEMENT (4 samples; `signoff sim signoff/ristrim.toml model --corner C --samples 4`, outside the CI run) | model | met |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 (Icarus bench around the model, 463 checks) | logic | met |
-| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | 0; 0.13 ns (slow; fast 1.31 ns); 0.18 ns (fast; slow 0.23 ns) | flow | met |
-| Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.643-1.104 mV | ristrim_core.toml | met |
+| Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | 0; 0.13 ns; 0.18 ns | flow | met |
+| Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.646-1.222 mV (SIGNOFF PASS, 250 s wall, 695 s CPU; the layout fault caught) | ristrim_core.toml | met |
 
 The project's own rows, from the same run:
 
 | Row (project) | Limit | Result: slow_cold / tt / fast_hot | Bench |
 |---|---|---|---|
-| Signal trip point at the code that the calibration's search finds (no votes, no noise) | <= 2 mV | worst 0.34 / 0.66 / 0.63 mV (8 samples) | calgap |
-| Delay at ss, 1.62 V, 85 C (crossing) | <= 1.5 ns | 1.340 / 1.433 ns (both edges) | delay |
-| Trim step at ff, 85 C, 1.62 V, vcm 1.1 V (crossing) | 0.6-1.4 mV | 1.276-1.311 mV | trim |
-| Trim step at ff, 1.98 V, 85 C, vcm 0.9 V (crossing, design review R3) | 0.6-1.4 mV | 0.705-0.720 mV | trim |
+| Decisions overturned within their cycle, channel ramp | 0 | 0 in all 24 runs | channel, 8 samples |
+| Decisions undecided at the sampling edge, channel ramp | 0 | **1** in slow_cold sample 5, 0 in the other 23 runs (pending) | channel, 8 samples |
+| Fine ramp (81 decisions 5 uV apart): overturned; undecided | 0; 0 | 0 / 0 / 0; **1** / 0 / 0 (pending); at ff, 1.98 V, 85 C, vcm 0.9 V: 0; 0 | balance |
+| Decision memory at code 32 | <= 50 uV | **151 / 136 / 135 uV** (pending) | memory |
+| Delay at 1 mV in every mismatch sample | <= 1.5 ns | worst 1.447 / 0.939 / 0.756 ns | delay, 8 samples |
+| Supply current in every tt mismatch sample | <= 150 uA | 145.9-146.2 uA | channel, 8 samples |
+| Fine step over the main step | 0.4-0.6 | 0.497 / 0.498 / 0.498 | trim |
+| Signal trip point at the code that the calibration's search finds (no votes, no noise) | <= 2 mV | worst 0.53 / 0.90 / 1.01 mV (8 samples) | calgap |
+| Delay at ss, 1.62 V, 85 C (crossing) | <= 1.5 ns | 1.365 / 1.444 ns (both edges) | delay |
+| Trim step at ff, 85 C, 1.62 V, vcm 1.1 V (crossing) | 0.6-1.4 mV | 1.309-1.358 mV | trim |
+| Trim step at ff, 1.98 V, 85 C, vcm 0.9 V (crossing, design review R3) | 0.6-1.4 mV | 0.748-0.754 mV | trim |
 | Front end: differential settling error at a decision | <= 0.1 mV | 0.045 / 0.050 / 0.045 mV | frontend |
 | Clock driver: CLK pin to CK | <= 100 ps | 97.1 / 60.5 / 45.8 ps | clkdrv |
 | Clock driver: CK held while disabled | = 1 | 1 / 1 / 1 | clkdrv |
@@ -78,13 +85,15 @@ The project's own rows, from the same run:
 | SR latch: SR_RST clears OUT | = 1 | 1 / 1 / 1 | srlatch |
 | Logic: rising edges from EN rising to the first decision on the signal, worst phase | <= 3 | 3 | logic |
 
-Rows added after that run, for the decisions near balance (reversed and undecided decisions in
-the channel's ramp and in a fine ramp, the decision memory), are missed by the present core,
-except the fine ramp's undecided count at ff, 1.98 V, 85 C, vcm 0.9 V (0), and stand in
-`signoff/pending` with their figures (DESIGN-NOTES, Decisions near balance).
+The reworked core against the one before it (same benches, extracted): the untrimmed offset at
+slow_cold 2.38 mV over 100 samples (5.52 mV before; the range of 31.5 steps covers 8.5 sigma),
+no decision overturned (up to 98 of 152 in a channel ramp before), the supply current's spread
+over the tt samples 0.3 uA (15 uA before), FN and FP wiring 16.3 fF (21.9 fF before), a decision
+memory of 135-151 uV (87-101 uV before), noise 190-539 uV (139-229 uV before; T now ends at the
+low-threshold control PMOS's threshold, DESIGN-NOTES item 68).
 
-Outside CI: `make record` (the model, 2000 seeded noisy calibrations a corner with the
-extracted core's mismatch record) gives a worst residual offset of 0.98 / 0.87 / 1.10 mV and
+Outside CI, before the rework: `make record` (the model, 2000 seeded noisy calibrations a corner
+with the extracted core's mismatch record) gives a worst residual offset of 0.98 / 0.87 / 1.10 mV and
 none above 2 mV; `make mc` (100 samples a corner, extracted core) gives an untrimmed offset
 sigma of 5.52 / 2.49 / 2.52 mV and a calgap worst of 0.91 / 0.92 / 0.99 mV (DESIGN-NOTES,
 Mismatch depth and Residual offset over noisy calibrations).
