@@ -461,6 +461,14 @@ core, fine code 16): idd 143.3 uA (144.0 before), code 31, DONE at cycle 113, re
     at slow_cold / tt / fast_hot (T 313 / 138 / 38 ps), against 139 / 178 / 229 uV before the
     rework; the 600 uV row holds, the 400 uV stretch row is missed at fast_hot.
 
+69. **The model bench found no logic image in a clone under a folder with capitals.** A
+    clean-clone `bash .ci/run` in /tmp/ci.99lC: model_agreement "12 of 12 runs gave no value"
+    (channel deck: "mismatched XSPICE/co-simulator input counts: 4/0"; Icarus: "/tmp/ci.99lc/...
+    Unable to open input file"). Cause: benches/model_bench.py wrote the logic image's absolute
+    path into the d_cosim model's sim_args, and ngspice lowers the case of that string; the
+    channel bench, whose path signoff writes, was not affected. Fix: the path relative to the
+    channel deck's folder (pytest: a run folder with capitals under build/).
+
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
 14. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB
