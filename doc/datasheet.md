@@ -131,40 +131,44 @@ real-number model (in the model row, against the transistors of the same corner 
 
 | Figure | Limit | slow_cold | tt | fast_hot | Bench, samples | Source |
 |---|---|---|---|---|---|---|
-| Residual offset after calibration, worst | <= 2 mV (1.5 mV typical) | 0.74 mV | 0.58 mV (typical 0.54) | 0.46 mV | channel, 8 (typical: none) | X |
+| Residual offset after calibration, worst | <= 2 mV (1.5 mV typical) | 0.42 mV | 0.70 mV (typical 0.14) | 0.86 mV | channel, 8 (typical: none) | X |
 | Clock cycles from reset release to DONE | <= 120 | 113 | 113 | 113 | channel, 8 | X |
-| Analog supply current after calibration, 200 MS/s | <= 150 uA (typical) | - | 144.0 uA | - | channel, none | X |
-| Untrimmed offset sigma at code 32 | <= 8 mV | 4.54 mV | 2.38 mV | 2.41 mV | offset, 30 | X |
-| Trim step, average and major carries | 0.6-1.4 mV | 0.644-0.662 mV | 0.922-0.931 mV | 1.093-1.103 mV | trim, none | X |
-| Clock to OUT at 1 mV, both edges | <= 1.5 ns (stretch 1.0) | 1.377 ns | 0.976 ns | 0.801 ns | delay, none | X |
-| Input-referred noise (.noise estimate) | <= 600 uV (stretch 400) | 139 uV | 178 uV | 229 uV | noise, none | X |
-| Model against transistors, trim code | <= 1 LSB | 0-1 | 0-1 | 0 | model, 4 | M |
-| Signal trip point at the calibrated code (no votes, no noise) | <= 2 mV (project) | 0.34 mV | 0.66 mV | 0.63 mV | calgap, 8 | X |
-| Clock to OUT at ss, 1.62 V, 85 C | <= 1.5 ns (project) | 1.433 ns | | | delay | X |
-| Trim step at ff, 85 C, 1.62 V, vcm 1.1 V / at ff, 1.98 V, 85 C, vcm 0.9 V | 0.6-1.4 mV (project) | | | 1.276-1.311 / 0.705-0.720 mV | trim | X |
+| Analog supply current after calibration, 200 MS/s | <= 150 uA (typical) | - | 146.1 uA (145.9-146.2 over 8 samples) | - | channel | X |
+| Untrimmed offset sigma at code 32 | <= 8 mV | 2.02 mV | 2.09 mV | 2.11 mV | offset, 30 | X |
+| Trim step, average and major carries | 0.6-1.4 mV | 0.646-0.659 mV | 0.977-0.989 mV | 1.199-1.222 mV | trim, none | X |
+| Fine step over the main step | 0.4-0.6 (project) | 0.497 | 0.498 | 0.498 | trim, none | X |
+| Clock to OUT at 1 mV, both edges | <= 1.5 ns (stretch 1.0) | 1.398 ns | 0.929 ns | 0.751 ns | delay, none | X |
+| The same, worst of 8 mismatch samples | <= 1.5 ns (project) | 1.447 ns | 0.939 ns | 0.756 ns | delay, 8 | X |
+| Input-referred noise (.noise estimate) | <= 600 uV (stretch 400) | 190 uV | 263 uV | 539 uV | noise, none | X |
+| Decisions overturned in their cycle; undecided at the sampling edge | 0; 0 (project) | 0; 1 (sample 5) | 0; 0 | 0; 0 | channel, 8 | X |
+| Decision memory at code 32 | <= 50 uV (project) | 151 uV | 136 uV | 135 uV | memory, none | X |
+| Signal trip point at the calibrated code (no votes, no noise) | <= 2 mV (project) | 0.53 mV | 0.90 mV | 1.01 mV | calgap, 8 | X |
+| Clock to OUT at ss, 1.62 V, 85 C | <= 1.5 ns (project) | 1.444 ns | | | delay | X |
+| Trim step at ff, 85 C, 1.62 V, vcm 1.1 V / at ff, 1.98 V, 85 C, vcm 0.9 V | 0.6-1.4 mV (project) | | | 1.309-1.358 / 0.748-0.754 mV | trim | X |
 | Logic: failed checks, unknown outputs after reset | 0, 0 | | 0, 0 | | logic (Icarus around the model) | M |
 | Logic: setup, hold slack (5 % derate), route violations | >= 0, >= 0, 0 | setup 0.13 ns, hold 0.23 ns (ss, 1.60 V, -40 C) | | setup 1.31 ns, hold 0.18 ns (ff, 1.95 V, -40 C) | flow (stock OpenROAD flow, sky130hd) | routed |
 | Core layout: DRC errors, LVS | 0, match | | 0, match | | ristrim_core.toml | drawn |
+
+The model row (trim code of the model against the transistors, at most 1 LSB) is given in the
+README with the run that made it.
 
 Outside CI (records too long for it; commands in the design notes):
 
 | Figure | slow_cold | tt | fast_hot | Run | Source |
 |---|---|---|---|---|---|
-| Residual offset over 2000 noisy calibrations: 99.9 %, worst | 0.83, 0.98 mV | 0.85, 0.87 mV | 1.05, 1.10 mV | `make record` | M |
-| Untrimmed offset sigma, 100 samples | 5.52 mV | 2.49 mV | 2.52 mV | `make mc` | X |
-| Calibration-to-signal gap with quantisation, worst of 100 | 0.91 mV | 0.92 mV | 0.99 mV | `make mc` | X |
-| Supply current with mismatch, 8 samples | | 143.0-158.3 uA | | channel | X |
+| Untrimmed offset, 100 samples: mean, sigma; 5 sigma + mean against the range | +0.21, 2.38 mV; 12.1 against 20.3 mV | +0.06, 2.51 mV; 12.6 mV against 30.8 mV | -0.02, 2.55 mV; 12.8 mV against 37.8 mV | offset, 100 (reworked core) | X |
+| Residual offset over 2000 noisy calibrations: 99.9 %, worst (before the rework) | 0.83, 0.98 mV | 0.85, 0.87 mV | 1.05, 1.10 mV | `make record` | M |
+| Calibration-to-signal gap with quantisation, worst of 100 (before the rework) | 0.91 mV | 0.92 mV | 0.99 mV | `make mc` | X |
 
-**Open items** (the project's list, signoff/pending): decisions near the trip point can be
-overturned late in the cycle (decision_monotonic), which raises the supply current with
-mismatch above 150 uA in six of eight samples (idd_mismatch) and one edge of the delay with
-mismatch above 1.5 ns at tt (delay_mismatch); a decision repeats the last one by 87-101 uV of
-trip point at code 32, against the project's 50 uV (decision_memory), and reversed and
-undecided decisions are counted in the channel's ramp and in a fine ramp (reversed_decisions,
-undecided_decisions, balance_reversed, balance_undecided); the calibration moves with the VCM reference's
-impedance (vcm_impedance); the vote errors exceed the architecture's 0.1 mV budget at tt and
-fast_hot (vote_error_budget); the calibration legs' resistor is of a width the kit does not
-characterise (frontend_resistor); the stretch delay is missed at slow_cold.
+**Open items** (the project's list, signoff/pending): a decision within a few uV of the trip
+point at slow_cold can be undecided at the sampling edge (undecided_decisions,
+balance_undecided); a decision repeats the last one by 135-151 uV of trip point at code 32,
+against the project's 50 uV (decision_memory); the tracking loop that drives the fine array is
+not built (second_trim_loop); the calibration moves with the VCM reference's impedance
+(vcm_impedance); the vote errors exceed the architecture's 0.1 mV budget at tt and fast_hot
+before the rework (vote_error_budget); the calibration legs' resistor is of a width the kit does
+not characterise (frontend_resistor); the stretch delay is missed at slow_cold and the stretch
+noise at fast_hot.
 
 ## Delay against overdrive
 
