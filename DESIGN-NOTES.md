@@ -860,16 +860,18 @@ Two records: the first with the comparator core **drawn and extracted** (what `m
 now), the second made earlier on the **schematic core** (with its former 5 fF estimates on FN
 and FP, before the core was drawn).
 
-### The reworked core: the untrimmed offset at slow_cold, 100 samples
+### The reworked core: the untrimmed offset, 100 samples a corner
 
 The offset part of `make mc` at slow_cold only, on the reworked core (held latch, compact floor
 plan, fine array at its middle code), extracted: `signoff sim signoff/ristrim.toml offset
 --corner slow_cold --samples 100 -j 1 --out build/mc/offset_slow_cold` (33 minutes on one core,
 fixed seeds 1 to 100). Mean +0.212 mV, sigma 2.379 mV, from -8.45 to +4.77 mV; 5 sigma + |mean|
 = 12.1 mV against the range of 31.5 steps of 0.646-0.659 mV = 20.3 mV (8.5 sigma). The record
-below (before the rework) gave 5.52 mV. The calgap part and the tt and fast_hot offset records of
-`make mc` were not rerun on the reworked core; there the CI's 30-sample offset rows stand
-(README, Results).
+below (before the rework) gave 5.52 mV. The same at tt and fast_hot (`signoff sim
+signoff/ristrim.toml offset --corner C --samples 100 -j 3 --out build/mc/offset_C`): mean +0.056
+and -0.023 mV, sigma 2.506 and 2.552 mV, from -9.19 to +4.79 and -9.38 to +4.75 mV; 5 sigma +
+|mean| 12.6 and 12.8 mV against ranges of 30.8 and 37.8 mV (12.3 and 14.8 sigma). The calgap part
+of `make mc` was not rerun on the reworked core; the CI's calgap row (8 samples a corner) stands.
 
 ### The `make mc` record, drawn core extracted
 

@@ -170,8 +170,9 @@ Python packages and fails when a tool is missing.
   three rising edges, depending on EN's phase; logic bench, tests/logic).
 - TRIM at 0 or 63 marks a channel whose untrimmed offset may lie outside the trim range (the
   search then ends on the range's edge, and the residual offset is not bounded by the step).
-  The range covers 8.5 sigma of the untrimmed offset at slow_cold (100 samples, extracted) and
-  more at tt and fast_hot (Results).
+  With 5 sigma + |mean| of the untrimmed offset (100 samples a corner, extracted) at 12.1 / 12.6 /
+  12.8 mV, the range of 31.5 steps (20.3 / 30.8 / 37.8 mV) covers 8.5 / 12.3 / 14.8 sigma at
+  slow_cold / tt / fast_hot.
 - The fine array's pins FTRIM[4:0] (analog top) must be held at 16 (FTRIM4 high) until a
   tracking loop drives them; every bench holds them there through kit cells on VDDD.
 - During calibration OUT carries the votes; in reset OUT = 0, DONE = 0, TRIM = 32. The logic
@@ -186,11 +187,11 @@ Python packages and fails when a tool is missing.
 - Each decision draws charge through the source into the pins and its precharge returns it
   (21-39 fC differential and 14-22 fC common mode through 1 kOhm; datasheet, Kickback at the
   inputs). What is left at the next decision moves its trip point towards the last decision by
-  87-101 uV at code 32, and is gone at tt when a clock edge is skipped between two decisions. A
-  capacitor DAC that samples through 1 kOhm while the comparator is clocked keeps the last
-  kick's residue when its switches open, 4.2-5.9 mV differential and 3.0-3.6 mV common mode on
-  1 pF a side (kickback bench, extracted core, the present core before its rework): stop the
-  comparator (EN low) while the DAC samples.
+  135-151 uV at code 32 (87-101 uV before the rework), and is gone at tt when a clock edge is
+  skipped between two decisions. A capacitor DAC that samples through 1 kOhm while the
+  comparator is clocked keeps the last kick's residue when its switches open, 4.9-6.3 mV
+  differential and 3.1-3.7 mV common mode on 1 pF a side (kickback bench, extracted reworked
+  core): stop the comparator (EN low) while the DAC samples.
 - VDDD and VDDA are one supply (1.62-1.98 V) on two pins: the logic's outputs and the clock
   arrive at VDDD levels and drive PMOS gates on VDDA. With VDDD 0.1 V below VDDA the analog
   current rises by at most 2.3 uA at ff, 85 C and not measurably at tt; VDDD at 1.62 V under a
