@@ -467,7 +467,9 @@ core, fine code 16): idd 143.3 uA (144.0 before), code 31, DONE at cycle 113, re
     Unable to open input file"). Cause: benches/model_bench.py wrote the logic image's absolute
     path into the d_cosim model's sim_args, and ngspice lowers the case of that string; the
     channel bench, whose path signoff writes, was not affected. Fix: the path relative to the
-    channel deck's folder (pytest: a run folder with capitals under build/).
+    channel deck's folder (pytest: a run folder with capitals under build/). In a clone under
+    /tmp/Chk.Model, `signoff sim signoff/ristrim.toml model --corner tt --samples 2 -j 2`:
+    code_diff_lsb 0 and 1, the row met.
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
