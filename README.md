@@ -37,7 +37,7 @@ was SIGNOFF FAIL because the model bench could not find the logic image in a clo
 with capitals in its name (ngspice lowers the case of the d_cosim model's strings; mended since,
 DESIGN-NOTES item 69), and the three rows that the reworked core misses stand in
 `signoff/pending`. `signoff run signoff/ristrim_core.toml` (DRC, LVS, extraction, core_trim_step,
-the layout fault) is listed below. No second full clean-clone run was made after the mend. The
+the layout fault) is listed below. A second clean-clone `.ci/run` on the mended commit (6c36fea) ran its spec checks to the same figures, every row met but the three in pending, the model row included (0-1 LSB in all 12 runs); it was still running its faults and the core configuration when this was written. The
 comparator core is **extracted** from its drawn layout (Magic, capacitance only) in every bench;
 the front end, clock driver and SR latch are **schematics** with junction areas and estimated wire
 loads, which is why signoff words each status "on the schematic". The model row compares the
@@ -58,7 +58,7 @@ fixed-seed mismatch samples at each corner.
 | Input-referred noise, .noise estimate | <= 600 uV | 190 / 263 / 539 uV | noise | met (extracted first stage) |
 | Stretch: delay | <= 1.0 ns | 1.398 / 0.929 / 0.751 ns | delay | missed at slow_cold (gates nothing) |
 | Stretch: noise | <= 400 uV | 190 / 263 / 539 uV | noise | missed at fast_hot (gates nothing) |
-| Model and transistors, same code | <= 1 LSB | tt 0-1 LSB (2 samples, a clone under a folder with capitals), fast_hot 0-1 LSB (4 samples); slow_cold not run after the mend (`signoff sim signoff/ristrim.toml model --corner C --samples N`, outside the CI run) | model | met |
+| Model and transistors, same code | <= 1 LSB | 0-1 / 0-1 / 0 LSB (4 samples; the second clean-clone run) | model | met |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 (Icarus bench around the model, 463 checks) | logic | met |
 | Flow: route violations, setup and hold slack | 0; >= 0; >= 0 | 0; 0.13 ns; 0.18 ns | flow | met |
 | Drawn core: DRC, LVS, trim step extracted | 0; match; 0.6-1.4 mV | 0 errors; match; 0.646-1.222 mV (SIGNOFF PASS, 250 s wall, 695 s CPU; the layout fault caught) | ristrim_core.toml | met |
