@@ -24,6 +24,10 @@
 #               mismatch scaled to 1e-3 at a time (benches/study/offset_groups.py), each run under
 #               build/offset_groups/CORNER_SAMPLES/ (OG_GROUPS: which groups); then each
 #               group's share of the offset's variance
+#   make trim-crossings  outside CI: the trim bench at the 24 crossings of the ranges (slow_cold,
+#               tt, fast_hot; 1.62 or 1.98 V; -20 or 85 C; vcm 0.9 or 1.1 V), TX_JOBS (4) at a
+#               time, each under build/trim_crossings/; then each crossing's least and greatest
+#               trim step, the worst two and how many lie outside 0.6-1.4 mV (also in table.md)
 # `signoff` is the project's sign-off tool (not part of this repository); only a last line
 # SIGNOFF PASS is signed off.
 
@@ -35,7 +39,8 @@ PYTHON_EXE ?=
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check pytest mc layout layout-png datasheet datasheet-inputs flow offset-groups
+.PHONY: all sim test check pytest mc layout layout-png datasheet datasheet-inputs flow offset-groups \
+        trim-crossings
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
@@ -145,3 +150,25 @@ offset-groups: layout
 	$(PYTHON) benches/study/offset_groups.py table --samples $(OG_SAMPLES) $(OG_DIR)/offset_all \
 	  $(addprefix $(OG_DIR)/offset_,$(OG_GROUPS)); \
 	echo "== make offset-groups: $$(( $$(date +%s) - start )) s wall"
+
+# the trim step at the crossings of the ranges, outside CI: one --out folder a crossing under
+# TX_DIR, named CORNER_vddV_tempT_vcmX (vddd = vdd; the corner sets the process and passives)
+TX_DIR     := build/trim_crossings
+TX_JOBS    ?= 4
+TX_RUNS    := $(foreach c,slow_cold tt fast_hot,$(foreach v,1.62 1.98,$(foreach t,-20 85,$(foreach x,0.9 1.1,\
+                $(c)_vdd$(v)_temp$(t)_vcm$(x)))))
+
+trim-crossings: layout
+	@mkdir -p $(TX_DIR)
+	@start=$$(date +%s); \
+	printf '%s\n' $(TX_RUNS) | sed 's/_vdd/ /; s/_temp/ /; s/_vcm/ /' | \
+	  xargs -P $(TX_JOBS) -L 1 sh -c 'n=$${0}_vdd$${1}_temp$${2}_vcm$$3; echo "== trim $$n"; \
+	    $(SIGNOFF) sim signoff/ristrim.toml trim --corner $$0 --samples 0 --at vdd=$$1 --at vddd=$$1 \
+	      --at temp=$$2 --at vcm=$$3 --out $(TX_DIR)/$$n > $(TX_DIR)/$$n.log 2>&1 || \
+	    { echo "trim-crossings: $$n failed, exit $$? ($(TX_DIR)/$$n.log):"; cat $(TX_DIR)/$$n.log; exit 1; }'; \
+	runs=$$?; \
+	$(PYTHON) benches/trim_crossings.py $(addprefix $(TX_DIR)/,$(TX_RUNS)) > $(TX_DIR)/table.md; table=$$?; \
+	cat $(TX_DIR)/table.md; \
+	[ $$runs -eq 0 ] || echo "trim-crossings: some signoff runs failed (above)"; \
+	echo "== make trim-crossings: $$(( $$(date +%s) - start )) s wall"; \
+	[ $$runs -eq 0 ] && [ $$table -eq 0 ]
