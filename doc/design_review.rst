@@ -224,8 +224,10 @@ the trip point).*
 
 Near the trip point the stall lasts longer and both the control PMOS and the held latch draw
 current: 116 uA with +-50 mV inputs, 141-145 uA within 0.6 mV of the trip point (schematic, tt).
-The channel bench measures the near-balance case: 146.0 uA at tt, 145.9-146.2 uA over its 8
-mismatch samples (extracted). The datasheet states the dependence.
+The channel bench's rows idd and idd_mismatch are the mean over the specification's
+residual-offset ramp: 146.0 uA at tt, 145.9-146.2 uA over its 8 mismatch samples (extracted).
+The datasheet states the dependence: an input held within about 1 mV of the trip point at every
+decision draws more than 150 uA at tt.
 
 E4: the fine array and the specification's 6-bit code
 -----------------------------------------------------

@@ -51,7 +51,7 @@ fixed-seed mismatch samples at each corner.
 | Residual offset after trim, typical | <= 1.5 mV | tt: 0.14 mV | channel, tt | met |
 | Cycles from reset release to DONE | <= 120 | 113 in all 24 runs | channel, 8 samples | met |
 | Residual offset after trim, every corner | <= 2 mV | worst 0.42 / 0.70 / 0.86 mV | channel, 8 samples | met |
-| Analog supply current after calibration | <= 150 uA | tt: 146.1 uA (145.9-146.2 over 8 samples) | channel | met |
+| Analog supply current after calibration: mean over the specification's residual-offset ramp, within 3 mV of the trip point | <= 150 uA | tt: 146.1 uA (145.9-146.2 over 8 samples) | channel | met |
 | Untrimmed offset sigma at code 32 | <= 8 mV | 2.02 / 2.09 / 2.11 mV | offset, 30 samples | met |
 | Trim step, average and major carries | 0.6-1.4 mV | 0.646-0.659 / 0.977-0.989 / 1.199-1.222 mV | trim | met (extracted core) |
 | Clock-to-output delay, 1 mV, both edges | <= 1.5 ns | 1.398 / 0.929 / 0.751 ns | delay | met (extracted core) |

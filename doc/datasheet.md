@@ -133,7 +133,7 @@ real-number model (in the model row, against the transistors of the same corner 
 |---|---|---|---|---|---|---|
 | Residual offset after calibration, worst | <= 2 mV (1.5 mV typical) | 0.42 mV | 0.70 mV (typical 0.14) | 0.86 mV | channel, 8 (typical: none) | X |
 | Clock cycles from reset release to DONE | <= 120 | 113 | 113 | 113 | channel, 8 | X |
-| Analog supply current after calibration, 200 MS/s | <= 150 uA (typical) | - | 146.1 uA (145.9-146.2 over 8 samples) | - | channel | X |
+| Analog supply current after calibration, 200 MS/s: mean over the specification's residual-offset ramp, within 3 mV of the trip point | <= 150 uA (typical) | - | 146.1 uA (145.9-146.2 over 8 samples) | - | channel | X |
 | Untrimmed offset sigma at code 32 | <= 8 mV | 2.02 mV | 2.09 mV | 2.11 mV | offset, 30 | X |
 | Trim step, average and major carries | 0.6-1.4 mV | 0.646-0.659 mV | 0.977-0.989 mV | 1.199-1.222 mV | trim, none | X |
 | Fine step over the main step | 0.4-0.6 (project) | 0.497 | 0.498 | 0.498 | trim, none | X |
@@ -148,6 +148,9 @@ real-number model (in the model row, against the transistors of the same corner 
 | Logic: failed checks, unknown outputs after reset | 0, 0 | | 0, 0 | | logic (Icarus around the model) | M |
 | Logic: setup, hold slack (5 % derate), route violations | >= 0, >= 0, 0 | setup 0.13 ns, hold 0.23 ns (ss, 1.60 V, -40 C) | | setup 1.31 ns, hold 0.18 ns (ff, 1.95 V, -40 C) | flow (stock OpenROAD flow, sky130hd) | routed |
 | Core layout: DRC errors, LVS | 0, match | | 0, match | | ristrim_core.toml | drawn |
+
+The supply current depends on the input: an input held within about 1 mV of the trip point at
+every decision draws more than 150 uA at tt, and EN low stops the comparator and its current.
 
 The model row (trim code of the model against the transistors, at most 1 LSB) is given in the
 README with the run that made it.
