@@ -1,4 +1,4 @@
-ristrim trim bench: trip points across the code range, the trim step and its major carries
+ristrim trim bench: running trip points across the code range, the trim step and its major carries
 .include analog/ristrim_analog.sp
 * block copies, dropped by signoff
 .include analog/ristrim_frontend.sp
@@ -11,16 +11,16 @@ xdut inp inn vcmp clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 ftrim4 ftri
 xfix clk_s en_s cal_s t5_s t4_s t3_s t2_s t1_s t0_s f4_s f3_s f2_s f1_s f0_s srr_s clk cmp_en cal trim5 trim4 trim3 trim2 trim1 trim0 ftrim4 ftrim3 ftrim2 ftrim1 ftrim0 sr_rst out vddd 0 ristrim_fixture
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-* common mode and signal sources
+* common mode and signal sources; each leg's pwl set by alter, 50 ps edges
 Vcm cms 0 {vcm}
 Rvcm cms vcmp 200
-Vdp sp cms dc 0
-Vdn cms sn dc 0
+Vdp sp cms PWL(0 0 1 0)
+Vdn cms sn PWL(0 0 1 0)
 Rsp sp inp 1k
 Rsn sn inn 1k
-* one rising edge at 2.5 ns
+* 200 MHz: rising at 2.5 ns + k 5 ns
 Vclk clk_s 0 PULSE(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-* code set below, CAL = 0, SR latch cleared
+* code set below, CAL = 0, SR latch cleared in the first 1 ns
 Ven en_s 0 {vddd}
 Vcal cal_s 0 0
 Vt5 t5_s 0 {vddd}
@@ -40,48 +40,144 @@ Vsrr srr_s 0 PWL(0 {vddd} 1n {vddd} 1.05n 0)
 set num_threads=1
 * the default reltol moves the trip point by up to 2 mV
 option reltol=1e-5
-* made before any plot: they survive destroy
+* made before any plot
 let vth = 0
 let vh = 0
-* (main, fine) codes: the main code's range at fine 16, then the fine code's range at main 32
-let codes = vector(12)
-let fines = vector(12)
-let codes[0] = 0
-let codes[1] = 15
-let codes[2] = 16
+* points (main, fine): main 32, 63, 0, 31, 15, 16, 47, 48 at fine 16, then fine 0 and 31 at main 32
+let codes = vector(10)
+let fines = vector(10)
+let codes[0] = 32
+let codes[1] = 63
+let codes[2] = 0
 let codes[3] = 31
-let codes[4] = 32
-let codes[5] = 47
-let codes[6] = 48
-let codes[7] = 63
+let codes[4] = 15
+let codes[5] = 16
+let codes[6] = 47
+let codes[7] = 48
 let codes[8] = 32
 let codes[9] = 32
-let codes[10] = 32
-let codes[11] = 32
 let fines = 0*fines + 16
 let fines[8] = 0
-let fines[9] = 8
-let fines[10] = 24
-let fines[11] = 31
-let trips = vector(12)
+let fines[9] = 31
+let trips = 0*vector(10)
+let mems = 0*vector(10)
+* neighbouring point of each: 0 of 63, 31 of 32, 15 of 31, 16 of 15, 47 of 32, 48 of 47, fine of 32
+let ko = 0*vector(10)
+let ko[2] = 1
+let ko[4] = 3
+let ko[5] = 4
+let ko[7] = 6
+* search constants (V): bound on T0 - T1 at the first two points, then its spread about a
+* neighbouring point's (a carry's partner: dcp); widening of a bracket closed on one side only
+let mg = 0.5e-3
+let dm = 60e-6
+let dcp = 25e-6
+let wx = 2e-3
 let ok = 1
 let k = 0
+let kk = 0
 let c = 0
 let f = 0
-let lo = 0
-let hi = 0
-let x = 0
-let n = 0
+let s = 0
+let wlo = 0
+let whi = 0
+let res = 0
 let dlo = 0
 let dhi = 0
+let lo1 = 0
+let hi1 = 0
+let lo0 = 0
+let hi0 = 0
+let g1l = 0
+let g1h = 0
+let g0l = 0
+let g0h = 0
+let nx = 0
+let x = 0
+let xold = 0
+let d = 0
+let p = 0
+let first = 0
+let done = 0
+let redo = 0
+let started = 0
+let tr = 4.95e-9
+let tn = 0
+let t1 = 0
+let a = 0
+let b = 0
+let nd = 0
 let tk = 0
+let mk = 0
 op
 let vh = v(vddd)
 let vth = v(vdda)/2
 destroy
-while k < 12
+* one transient at 200 MHz, paused at each decision (50 ps before the falling edge, where the
+* logic samples OUT): OUT read, the next input (and code) set, resumed
+while (k < 10) & (ok > 0)
   let c = codes[k]
   let f = fines[k]
+  * window (V), resolution, and bound on T0 - T1 about a neighbouring point's (none at the
+  * first two points)
+  let dlo = -mg
+  let dhi = mg
+  if k > 1
+    let kk = ko[k]
+    let dlo = mems[kk] - dm
+    let dhi = mems[kk] + dm
+  end
+  if (k = 3) | (k = 5) | (k = 7)
+    let dlo = mems[kk] - dcp
+    let dhi = mems[kk] + dcp
+  end
+  let res = 6e-6
+  if k = 0
+    let wlo = -64e-3
+    let whi = 64e-3
+  end
+  if k = 1
+    let wlo = trips[0] + 31*0.2e-3
+    let whi = trips[0] + 31*3.2e-3
+    let res = 16e-6
+  end
+  if k = 2
+    let wlo = trips[0] - (trips[1] - trips[0])*32/31 - 3e-3
+    let whi = trips[0] - (trips[1] - trips[0])*32/31 + 3e-3
+    let res = 16e-6
+  end
+  if k = 3
+    let s = (trips[1] - trips[2])/63
+    let wlo = trips[0] - 2.5*s
+    let whi = trips[0] + 0.5*s
+  end
+  if k = 4
+    let wlo = trips[2] + 15*s - 1.5e-3
+    let whi = trips[2] + 15*s + 1.5e-3
+  end
+  if k = 6
+    let wlo = trips[0] + 15*s - 1.5e-3
+    let whi = trips[0] + 15*s + 1.5e-3
+  end
+  if (k = 5) | (k = 7)
+    let wlo = trips[k - 1] - 0.5*s
+    let whi = trips[k - 1] + 2.5*s
+  end
+  if k = 8
+    let wlo = trips[0] - 16*0.6*s
+    let whi = trips[0] - 16*0.4*s
+    let res = 16e-6
+  end
+  if k = 9
+    let wlo = trips[0] + 15*0.4*s
+    let whi = trips[0] + 15*0.6*s
+    let res = 16e-6
+  end
+  if redo > 0
+    let dlo = -mg
+    let dhi = mg
+  end
+  * the code, changed with the next input
   alter Vt5 dc = vh*(floor(c/32) - 2*floor(c/64))
   alter Vt4 dc = vh*(floor(c/16) - 2*floor(c/32))
   alter Vt3 dc = vh*(floor(c/8) - 2*floor(c/16))
@@ -93,51 +189,160 @@ while k < 12
   alter Vf2 dc = vh*(floor(f/4) - 2*floor(f/8))
   alter Vf1 dc = vh*(floor(f/2) - 2*floor(f/4))
   alter Vf0 dc = vh*(f - 2*floor(f/2))
-  let lo = -0.1
-  let hi = 0.1
-  alter Vdp dc = lo/2
-  alter Vdn dc = lo/2
-  tran 100p 5n
-  let dlo = v(out)[length(v(out))-1]
-  destroy
-  alter Vdp dc = hi/2
-  alter Vdn dc = hi/2
-  tran 100p 5n
-  let dhi = v(out)[length(v(out))-1]
-  destroy
-  if (dlo > vth) | (dhi < vth)
-    echo "trim: code $&c fine $&f: trip point outside +-100 mV (OUT $&dlo V at -100 mV, $&dhi V at +100 mV)"
+  * T1, T0: the trip points after a 1 and after a 0, each bracketed; g: a bound set by a decision
+  let lo1 = wlo
+  let hi1 = whi
+  let lo0 = wlo
+  let hi0 = whi
+  let g1l = 0
+  let g1h = 0
+  let g0l = 0
+  let g0h = 0
+  let nx = 0
+  let x = (wlo + whi)/2
+  * a point's first decision only sets the context of the next
+  let first = 1
+  let done = 0
+  while done = 0
+    * next input: from the falling edge, 50 ps
+    let b = x/2
+    if started = 0
+      alter @Vdp[pwl] = [ 0 $&b 1 $&b ]
+      alter @Vdn[pwl] = [ 0 $&b 1 $&b ]
+      stop when time > $&tr
+      tran 100p 2u
+      let started = 1
+    else
+      let tn = tr + 50e-12
+      let t1 = tn + 50e-12
+      let a = xold/2
+      alter @Vdp[pwl] = [ 0 $&a $&tn $&a $&t1 $&b ]
+      alter @Vdn[pwl] = [ 0 $&a $&tn $&a $&t1 $&b ]
+      delete all
+      let tr = tr + 5e-9
+      stop when time > $&tr
+      resume
+    end
+    let xold = x
+    let nd = nd + 1
+    if time[length(time)-1] < tr
+      echo "trim: the transient ended before decision $&nd"
+      let ok = 0
+    end
+    let d = 0
+    if v(out)[length(v(out))-1] > vth
+      let d = 1
+    end
+    * a decision after a 1 bounds T1, and T0 through dlo <= T0 - T1 <= dhi; after a 0 the reverse
+    if (first = 0) & (p = 1) & (d = 1)
+      if x < hi1
+        let hi1 = x
+        let g1h = 1
+      end
+      if x + dhi < hi0
+        let hi0 = x + dhi
+      end
+    end
+    if (first = 0) & (p = 1) & (d = 0)
+      if x > lo1
+        let lo1 = x
+        let g1l = 1
+      end
+      if x + dlo > lo0
+        let lo0 = x + dlo
+      end
+    end
+    if (first = 0) & (p = 0) & (d = 1)
+      if x < hi0
+        let hi0 = x
+        let g0h = 1
+      end
+      if x - dlo < hi1
+        let hi1 = x - dlo
+      end
+    end
+    if (first = 0) & (p = 0) & (d = 0)
+      if x > lo0
+        let lo0 = x
+        let g0l = 1
+      end
+      if x - dhi > lo1
+        let lo1 = x - dhi
+      end
+    end
+    let first = 0
+    let p = d
+    * a bracket closed with no decision on one side: widened there
+    if (hi1 - lo1 <= res) & (g1h = 0)
+      let hi1 = lo1 + wx
+      let nx = nx + 1
+    end
+    if (hi1 - lo1 <= res) & (g1l = 0)
+      let lo1 = hi1 - wx
+      let nx = nx + 1
+    end
+    if (hi0 - lo0 <= res) & (g0h = 0)
+      let hi0 = lo0 + wx
+      let nx = nx + 1
+    end
+    if (hi0 - lo0 <= res) & (g0l = 0)
+      let lo0 = hi0 - wx
+      let nx = nx + 1
+    end
+    if nx > 8
+      echo "trim: code $&c fine $&f: no trip point within its window and 8 widenings"
+      let ok = 0
+    end
+    * next: the search that the last decision's context serves, or a decision of known outcome
+    if (hi1 - lo1 <= res) & (hi0 - lo0 <= res)
+      let done = 1
+    end
+    if p = 1
+      let x = (lo1 + hi1)/2
+      if hi1 - lo1 <= res
+        let x = lo1 - 2*res
+      end
+    else
+      let x = (lo0 + hi0)/2
+      if hi0 - lo0 <= res
+        let x = hi0 + 2*res
+      end
+    end
+    if ok = 0
+      let done = 1
+    end
+  end
+  * running trip point: the mean of T1 and T0; a bound on T0 - T1 that held the result is redone
+  let trips[k] = (lo1 + hi1 + lo0 + hi0)/4
+  let mems[k] = (lo0 + hi0 - lo1 - hi1)/2
+  let redo = 0
+  if ((mems[k] < dlo + res) | (mems[k] > dhi - res)) & (dhi < mg)
+    let redo = 1
+  end
+  if (mems[k] < 2*res - mg) | (mems[k] > mg - 2*res)
+    echo "trim: code $&c fine $&f: trip points after a 1 and after a 0 more than 0.5 mV apart"
     let ok = 0
   end
-  let n = 0
-  while n < 16
-    let x = (lo + hi)/2
-    alter Vdp dc = x/2
-    alter Vdn dc = x/2
-    tran 100p 5n
-    if v(out)[length(v(out))-1] > vth
-      let hi = x
+  if redo = 0
+    let tk = 1000*trips[k]
+    let mk = 1e6*mems[k]/2
+    if k < 8
+      echo "trip_mv_code_$&c = $&tk"
+      echo "memory_uv_code_$&c = $&mk"
     else
-      let lo = x
+      echo "trip_mv_fine_$&f = $&tk"
+      echo "memory_uv_fine_$&f = $&mk"
     end
-    destroy
-    let n = n + 1
+    let k = k + 1
   end
-  let trips[k] = 1000*(lo + hi)/2
-  let tk = trips[k]
-  if k < 8
-    echo "trip_mv_code_$&c = $&tk"
-  else
-    echo "trip_mv_fine_$&f = $&tk"
-  end
-  let k = k + 1
 end
+echo "trim_decisions = $&nd"
 if ok > 0
-  let s_avg = (trips[7] - trips[0])/63
-  let s15 = trips[2] - trips[1]
-  let s31 = trips[4] - trips[3]
-  let s47 = trips[6] - trips[5]
-  let s_fine = (trips[11] - trips[8])/31
+  let s_avg = 1000*(trips[1] - trips[2])/63
+  let s15 = 1000*(trips[5] - trips[4])
+  let s31 = 1000*(trips[0] - trips[3])
+  let s47 = 1000*(trips[7] - trips[6])
+  let s_fine = 1000*(trips[9] - trips[8])/31
   let r_fine = s_fine/s_avg
   echo "trim_step_mv = $&s_avg"
   echo "trim_step_mv = $&s15"
@@ -146,7 +351,7 @@ if ok > 0
   echo "fine_step_mv = $&s_fine"
   echo "fine_ratio = $&r_fine"
 else
-  echo "trim: a trip point lay outside the search range: no trim_step_mv, fine_step_mv or fine_ratio"
+  echo "trim: no trim_step_mv, fine_step_mv or fine_ratio"
 end
 .endc
 .end

@@ -451,8 +451,8 @@ a kit buffer on VDDD; OUT loaded by a kit flip-flop's D input, clocked by the ch
 differential input, and the common mode from 200 Ohm to the VCM pin. The block benches put the
 block under test first for the same reason.
 
-**Trip searches.** The offset, trim, delay and calgap benches (and the model bench's trips and
-gap decks) find a trip point by bisection, one decision a trial: a transient of 5 ns with one
+**Trip searches.** The offset, delay and calgap benches (and the model bench's trips and gap
+decks) find a trip point by bisection, one first decision a trial: a transient of 5 ns with one
 rising clock edge at 2.5 ns, the SR latch cleared in the first nanosecond, OUT read at 4.9 ns.
 The input is stepped with `alter` on its sources, which keeps the mismatch draw and does not
 re-parse the deck. The search starts at +-40 mV, whose ends must decide 0 and 1 (otherwise the
@@ -464,8 +464,7 @@ leaves them.
 
 - offset: code 32, CAL = 0; offset_mv is the signed differential input at which the decision
   turns from 0 to 1.
-- trim: the trip points at codes 0, 15, 16, 31, 32, 47, 48 and 63; trim_step_mv is printed four
-  times, the average step (trip(63) - trip(0))/63 and the step at each major carry.
+- trim: running trip points, below (Running trip points).
 - delay: the trip point at code 32, then the input alternates trip + 1 mV and trip - 1 mV,
   changing at each falling clock edge, so OUT toggles; delay_ns from the CLK pin at 50 % (rising)
   to the OUT pin at 50 %, for both edges.
@@ -478,6 +477,28 @@ leaves them.
   5 down kept if its one decision is 1; then CAL = 0, the code held, and the signal's trip
   point. It prints cal_code, cal_trip_signed_mv and its magnitude, in seconds a sample against
   minutes for the channel bench.
+
+**Running trip points (trim bench).** The trim step is the change of the trip point of the
+comparator as it runs at 200 MHz, so the trim bench takes no first decisions. After any decision
+the input pair's sources and the tail float through precharge at about 0.55 V (tt), where the
+operating point leaves them at 0.79 V, and a first decision trips up to 3 mV away from a running
+one at the code ends (design notes, items 56 and 70); and a running decision's trip point
+depends on the previous decision (the decision memory). The deck runs one transient at 200 MHz,
+paused with `stop when time > T` 50 ps before each falling clock edge, where the logic samples
+OUT: it reads OUT, sets the next input (a 50 ps edge of each leg's PWL source at the falling
+edge) and, between points, the code (`alter`), and resumes. At each point it brackets T1, the
+trip point after a 1, and T0, after a 0, together: a decision bounds the trip point of its
+context (the previous decision), and the other one through a bound on T0 - T1 (+-0.5 mV at the
+first two points, then +-60 uV about a neighbouring point's, +-25 uV about a carry's partner; a
+result held at that bound is searched again with +-0.5 mV). The running trip point is
+(T1 + T0)/2, to 6 uV at the carries' codes and 16 uV at codes 0 and 63 and at the fine codes. A
+point's first decision only sets the context of the next. The points are main codes 32, 63, 0,
+31, 15, 16, 47 and 48 at fine code 16, then fine codes 0 and 31 at main code 32, each searched in
+a window from the points before it; a bracket closed on one side only is widened by 2 mV, at
+most eight times, or the deck prints no trim step. It prints trip_mv_code_N and memory_uv_code_N
+(half of T0 - T1) a point, trim_decisions, trim_step_mv four times (the average step
+(trip(63) - trip(0))/63 and the step at each major carry), fine_step_mv and fine_ratio. A run
+takes about 170 decisions, 5 minutes of one core.
 
 **Channel.** The whole channel on transistors with the calibration logic in d_cosim (Icarus):
 reset for the first 11 ns (RST_N rises between a falling and a rising edge), the search on the
