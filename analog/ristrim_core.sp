@@ -1,9 +1,9 @@
 * ristrim_core: double-tail comparator with control transistors, 6-bit trim array and fine trim array
 
 * trim unit: gate capacitor, S and D joined; its own island, gate shared along a column
-* 0.42/0.18 um: step 0.65 mV at slow_cold, 1.36 mV at ff 1.62 V vcm 1.1 (extracted)
+* 0.42/0.20 um: running step 0.636-1.351 mV over the 24 crossings (extracted)
 .subckt ristrim_trimunit G SD VSSA
-XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMu SD G SD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ristrim_trimunit
 
 * 2^i units, each its own instance (own mismatch draw)

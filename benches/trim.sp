@@ -43,9 +43,10 @@ option reltol=1e-5
 * made before any plot
 let vth = 0
 let vh = 0
-* points (main, fine): main 32, 63, 0, 31, 15, 16, 47, 48 at fine 16, then fine 0 and 31 at main 32
-let codes = vector(10)
-let fines = vector(10)
+* points (main, fine): main 32, 63, 0, 31, 15, 16, 47, 48 at fine 16, then fine 0, 31, 8, 24 at
+* main 32
+let codes = vector(12)
+let fines = vector(12)
 let codes[0] = 32
 let codes[1] = 63
 let codes[2] = 0
@@ -56,22 +57,26 @@ let codes[6] = 47
 let codes[7] = 48
 let codes[8] = 32
 let codes[9] = 32
+let codes[10] = 32
+let codes[11] = 32
 let fines = 0*fines + 16
 let fines[8] = 0
 let fines[9] = 31
-let trips = 0*vector(10)
-let mems = 0*vector(10)
+let fines[10] = 8
+let fines[11] = 24
+let trips = 0*vector(12)
+let mems = 0*vector(12)
 * neighbouring point of each: 0 of 63, 31 of 32, 15 of 31, 16 of 15, 47 of 32, 48 of 47, fine of 32
-let ko = 0*vector(10)
+let ko = 0*vector(12)
 let ko[2] = 1
 let ko[4] = 3
 let ko[5] = 4
 let ko[7] = 6
 * search constants (V): bound on T0 - T1 at the first two points, then its spread about a
-* neighbouring point's (a carry's partner: dcp); widening of a bracket closed on one side only
-let mg = 0.5e-3
-let dm = 60e-6
-let dcp = 25e-6
+* neighbouring point's (a carry's partner: dcp); widening of a bracket
+let mg = 2e-3
+let dm = 80e-6
+let dcp = 40e-6
 let wx = 2e-3
 let ok = 1
 let k = 0
@@ -93,6 +98,9 @@ let g1h = 0
 let g0l = 0
 let g0h = 0
 let nx = 0
+let np = 0
+let fe = 0
+let u = 0
 let x = 0
 let xold = 0
 let d = 0
@@ -115,7 +123,7 @@ let vth = v(vdda)/2
 destroy
 * one transient at 200 MHz, paused at each decision (50 ps before the falling edge, where the
 * logic samples OUT): OUT read, the next input (and code) set, resumed
-while (k < 10) & (ok > 0)
+while (k < 12) & (ok > 0)
   let c = codes[k]
   let f = fines[k]
   * window (V), resolution, and bound on T0 - T1 about a neighbouring point's (none at the
@@ -173,6 +181,16 @@ while (k < 10) & (ok > 0)
     let whi = trips[0] + 15*0.6*s
     let res = 16e-6
   end
+  if k = 10
+    let wlo = (trips[8] + trips[0])/2 - 1e-3
+    let whi = (trips[8] + trips[0])/2 + 1e-3
+    let res = 16e-6
+  end
+  if k = 11
+    let wlo = trips[0] + 8*(trips[9] - trips[0])/15 - 1e-3
+    let whi = trips[0] + 8*(trips[9] - trips[0])/15 + 1e-3
+    let res = 16e-6
+  end
   if redo > 0
     let dlo = -mg
     let dhi = mg
@@ -199,6 +217,8 @@ while (k < 10) & (ok > 0)
   let g0l = 0
   let g0h = 0
   let nx = 0
+  let np = 0
+  let fe = 2*res
   let x = (wlo + whi)/2
   * a point's first decision only sets the context of the next
   let first = 1
@@ -210,7 +230,7 @@ while (k < 10) & (ok > 0)
       alter @Vdp[pwl] = [ 0 $&b 1 $&b ]
       alter @Vdn[pwl] = [ 0 $&b 1 $&b ]
       stop when time > $&tr
-      tran 100p 2u
+      tran 100p 4u
       let started = 1
     else
       let tn = tr + 50e-12
@@ -233,46 +253,55 @@ while (k < 10) & (ok > 0)
     if v(out)[length(v(out))-1] > vth
       let d = 1
     end
-    * a decision after a 1 bounds T1, and T0 through dlo <= T0 - T1 <= dhi; after a 0 the reverse
-    if (first = 0) & (p = 1) & (d = 1)
+    * a decision after a 1 bounds T1, and T0 through dlo <= T0 - T1 <= dhi; after a 0 the reverse;
+    * none once its context's bracket is closed (a filler)
+    let u = 0
+    if (first = 0) & (((p = 1) & (hi1 - lo1 > res)) | ((p = 0) & (hi0 - lo0 > res)))
+      let u = 1
+    end
+    if (u = 1) & (p = 1) & (d = 1)
       if x < hi1
         let hi1 = x
         let g1h = 1
       end
       if x + dhi < hi0
         let hi0 = x + dhi
+        let g0h = 0
       end
     end
-    if (first = 0) & (p = 1) & (d = 0)
+    if (u = 1) & (p = 1) & (d = 0)
       if x > lo1
         let lo1 = x
         let g1l = 1
       end
       if x + dlo > lo0
         let lo0 = x + dlo
+        let g0l = 0
       end
     end
-    if (first = 0) & (p = 0) & (d = 1)
+    if (u = 1) & (p = 0) & (d = 1)
       if x < hi0
         let hi0 = x
         let g0h = 1
       end
       if x - dlo < hi1
         let hi1 = x - dlo
+        let g1h = 0
       end
     end
-    if (first = 0) & (p = 0) & (d = 0)
+    if (u = 1) & (p = 0) & (d = 0)
       if x > lo0
         let lo0 = x
         let g0l = 1
       end
       if x - dhi > lo1
         let lo1 = x - dhi
+        let g1l = 0
       end
     end
     let first = 0
     let p = d
-    * a bracket closed with no decision on one side: widened there
+    * a bracket closed on a bound that no decision of its own context set: widened there
     if (hi1 - lo1 <= res) & (g1h = 0)
       let hi1 = lo1 + wx
       let nx = nx + 1
@@ -289,23 +318,35 @@ while (k < 10) & (ok > 0)
       let lo0 = hi0 - wx
       let nx = nx + 1
     end
+    let np = np + 1
     if nx > 8
       echo "trim: code $&c fine $&f: no trip point within its window and 8 widenings"
       let ok = 0
     end
-    * next: the search that the last decision's context serves, or a decision of known outcome
+    if np > 120
+      echo "trim: code $&c fine $&f: no trip point after 120 decisions"
+      let ok = 0
+    end
+    * next: the search that the last decision's context serves, or a filler just outside the
+    * closed bracket, four times further each time it repeats
     if (hi1 - lo1 <= res) & (hi0 - lo0 <= res)
       let done = 1
     end
     if p = 1
       let x = (lo1 + hi1)/2
       if hi1 - lo1 <= res
-        let x = lo1 - 2*res
+        let x = lo1 - fe
+        let fe = 4*fe
+      else
+        let fe = 2*res
       end
     else
       let x = (lo0 + hi0)/2
       if hi0 - lo0 <= res
-        let x = hi0 + 2*res
+        let x = hi0 + fe
+        let fe = 4*fe
+      else
+        let fe = 2*res
       end
     end
     if ok = 0
@@ -320,7 +361,7 @@ while (k < 10) & (ok > 0)
     let redo = 1
   end
   if (mems[k] < 2*res - mg) | (mems[k] > mg - 2*res)
-    echo "trim: code $&c fine $&f: trip points after a 1 and after a 0 more than 0.5 mV apart"
+    echo "trim: code $&c fine $&f: trip points after a 1 and after a 0 more than 2 mV apart"
     let ok = 0
   end
   if redo = 0

@@ -423,7 +423,7 @@ label("m3", "CK", 0, 0)
 # below the contact row, each unit its own diffusion island (its own device). A row's S/D strips
 # join on an li bar in the gap beside the row (away from the contact row). A row is a bit, or
 # (the outermost rows) one bit an island. Dummy units at both ends of every row.
-LU, WU = 0.18, 0.42                    # unit length and width, as in the schematic
+LU, WU = 0.20, 0.42                    # unit length and width, as in the schematic
 GAPY = 0.30                            # island gap along a column: room for a row's S/D bar
 PY = WU + GAPY                         # row pitch
 GAPX = 0.27                            # island gap along a row

@@ -471,6 +471,39 @@ core, fine code 16): idd 143.3 uA (144.0 before), code 31, DONE at cycle 113, re
     /tmp/Chk.Model, `signoff sim signoff/ristrim.toml model --corner tt --samples 2 -j 2`:
     code_diff_lsb 0 and 1, the row met.
 
+70. **The running trim step fell under 0.6 mV at ss, 1.98 V, -20 C with vcm 0.9 V.** Trim bench
+    with running trip points (design, Running trip points), extracted core, unit 0.42/0.18 um:
+    0.569-0.574 mV there, against 0.586-0.592 mV from first decisions; 1.139-1.181 mV at ff,
+    1.62 V, 85 C, vcm 1.1 V, against 1.309-1.358 mV (`signoff sim signoff/ristrim.toml trim
+    --samples 0`, `--corner slow_cold --at vdd=1.98 --at vddd=1.98` and `--corner fast_hot --at
+    vdd=1.62 --at vddd=1.62 --at vcm=1.1`). Causes: (a) the step falls with the common mode and
+    as the supply rises, and the trim crossings run before covered ff at 85 C and slow_cold at
+    1.62 V only; (b) the unit was sized (item 65) from first decisions, which read the step 3-8 %
+    larger than the running comparator. A first decision starts with the input pair's sources
+    and the tail at the operating point's 0.788 V (tt, code 32, extracted core); after any
+    decision they float through precharge at 0.550 V (the tail is off and the pair's drains are
+    at VDDA) and start every later evaluation there (a 22 ns transient at the trip point, the
+    three nodes read at the end of each precharge). The trim bench of the earlier commit at code
+    0, tt, with `.ic v(xdut.xco.tail)=0.5497 v(xdut.xco.sn)=0.5497 v(xdut.xco.sp)=0.5497` added
+    to its deck: the first decision's trip point -28.911 mV, against -31.468 mV without it and
+    -28.87 mV running; this is item 56's shift. Fix: the trim bench takes running trip points,
+    and row trim_step_ss_high_supply holds the crossing; the unit 0.18 -> 0.20 um in the
+    schematic and the layout script. Trials, the units' length edited in the extracted netlist
+    (both crossings above): 0.20 um 0.638-0.643 / 1.259-1.320 mV; 0.22 um 0.703-0.709 /
+    1.381-1.451 mV, over 1.4 mV. The unit cannot be narrowed (0.42 um is the kit's minimum
+    width), 0.195 um would put the gate lines' centres off the 5 nm grid (as 0.235 um did, item
+    59), and 0.19 um would leave the least crossing at about 0.60 mV (by proportion). With 0.20 um drawn (`make trim-crossings`, Crossings of the ranges): 0.636-1.351
+    mV over the 24 crossings, least at ss, 1.98 V, -20 C, vcm 0.9 V and greatest at ss, 1.62 V,
+    85 C, vcm 1.1 V. The longer units cost (`signoff sim signoff/ristrim.toml BENCH --corner C
+    --samples 0`): delay 1.415 / 1.462 ns at slow_cold / ss, 85 C (1.398 / 1.444 before); idd
+    147.9 uA at tt (146.1); noise 526 uV at fast_hot (539); decision memory 137.5 / 158.6 /
+    136.4 uV at tt / slow_cold / fast_hot (135.9 / 151.3 / 135.3, within a tenth).
+    The running trip point after a 1 also depends on how near balance that 1 was: at tt, 1.62 V,
+    -20 C, vcm 1.1 V, code 15, it lay 45 uV lower after clear 1s than after 1s within a few uV of
+    balance, so crossings with a large memory (235-345 uV at vcm 1.1 V and 1.62 V) hold their
+    running trip points to some tens of uV; at tt two searches of the trim bench (earlier and
+    final forms) agreed within 9 uV at every point.
+
 ### Clock driver (analog/ristrim_clkdrv.sp)
 
 14. **CKB from three inverters arrived 45-75 ps late**, and an extra inverter from CK onto CKB
@@ -829,12 +862,14 @@ both under VDD/2 at the falling CLK edge, where the logic samples OUT.
     driven), at code 63 -2.55 mV (-2.96 mV): the trip points of consecutive decisions at codes 0
     and 63 lie 52.6 mV apart against 58.0 mV for first decisions, so the trim step that a running
     comparator sees is 0.834 mV against 0.921 mV (9 % less, tt, no mismatch). The calibration
-    and the signal ramp take consecutive decisions while the trim, calgap and model benches take
-    first decisions; item 51's second decisions (tt, sample 1: +0.14 mV at code 32, +0.89 mV
-    at code 0) show the same shift. Cause not found: it does not decay in 20 ns with the
-    comparator held in precharge. The architecture's memory target (a decision after a decision
-    within 50 uV of a first decision) covers it; open with the row decision_memory
-    (signoff/pending).
+    and the signal ramp take consecutive decisions while the calgap and model benches take
+    first decisions (the trim bench too, until item 70); item 51's second decisions (tt, sample
+    1: +0.14 mV at code 32, +0.89 mV at code 0) show the same shift. Cause (item 70): the input
+    pair's sources and the tail float through precharge and keep the level that the last
+    evaluation left, 0.55 V against the operating point's 0.79 V at tt, so the shift does not
+    decay in 20 ns with the comparator held in precharge. The architecture's memory target (a
+    decision after a decision within 50 uV of a first decision) covers it; open with the row
+    decision_memory (signoff/pending).
 57. **Kickback charge, before the rework** (not a failure: the datasheet's figures;
     `signoff sim signoff/ristrim.toml kickback --corner C --samples 0 -j 1`, extracted core,
     code 32, input held at +20, -20 and 0 mV, the fourth decision of a 25 ns transient).
@@ -1149,6 +1184,41 @@ The channel at tt with VDDD at 1.70 V (`signoff sim signoff/ristrim.toml channel
 --samples 0 --at vddd=1.7`): cal_done 1, 101 cycles, code 31, residual 0.4988 mV, idd 125.25 uA,
 against 0.4989 mV and 125.30 uA with VDDD = VDDA. So VDDD and VDDA are one supply on two pins
 (README, Interface notes).
+
+### The running trim step at the 24 crossings (drawn core, unit 0.42/0.20 um)
+
+`make trim-crossings` (TX_JOBS = 8, 1270 s wall on 8 cores): the trim bench with running trip
+points, extracted core, no mismatch, at each crossing of process and passives (those of
+slow_cold, tt and fast_hot), supply (VDDA = VDDD), temperature and common mode. Its table:
+
+| Crossing | Least step, mV | Greatest step, mV | Fine ratio | Decisions | Window 0.6-1.4 mV |
+|---|---|---|---|---|---|
+| slow_cold, 1.62 V, -20 C, vcm 0.9 V | 0.676 | 0.706 | 0.497 | 328 | within |
+| slow_cold, 1.62 V, -20 C, vcm 1.1 V | 1.173 | 1.273 | 0.497 | 307 | within |
+| slow_cold, 1.62 V, 85 C, vcm 0.9 V | 0.840 | 0.873 | 0.497 | 202 | within |
+| slow_cold, 1.62 V, 85 C, vcm 1.1 V | 1.269 | 1.351 | 0.497 | 250 | within |
+| slow_cold, 1.98 V, -20 C, vcm 0.9 V | 0.636 | 0.644 | 0.498 | 208 | within |
+| slow_cold, 1.98 V, -20 C, vcm 1.1 V | 1.152 | 1.203 | 0.497 | 215 | within |
+| slow_cold, 1.98 V, 85 C, vcm 0.9 V | 0.782 | 0.796 | 0.498 | 203 | within |
+| slow_cold, 1.98 V, 85 C, vcm 1.1 V | 1.239 | 1.295 | 0.497 | 212 | within |
+| tt, 1.62 V, -20 C, vcm 0.9 V | 0.734 | 0.740 | 0.498 | 208 | within |
+| tt, 1.62 V, -20 C, vcm 1.1 V | 1.227 | 1.263 | 0.498 | 229 | within |
+| tt, 1.62 V, 85 C, vcm 0.9 V | 0.861 | 0.876 | 0.498 | 207 | within |
+| tt, 1.62 V, 85 C, vcm 1.1 V | 1.283 | 1.308 | 0.498 | 240 | within |
+| tt, 1.98 V, -20 C, vcm 0.9 V | 0.673 | 0.677 | 0.498 | 208 | within |
+| tt, 1.98 V, -20 C, vcm 1.1 V | 1.195 | 1.221 | 0.498 | 218 | within |
+| tt, 1.98 V, 85 C, vcm 0.9 V | 0.794 | 0.803 | 0.498 | 206 | within |
+| tt, 1.98 V, 85 C, vcm 1.1 V | 1.255 | 1.270 | 0.498 | 210 | within |
+| fast_hot, 1.62 V, -20 C, vcm 0.9 V | 0.750 | 0.754 | 0.498 | 210 | within |
+| fast_hot, 1.62 V, -20 C, vcm 1.1 V | 1.226 | 1.238 | 0.499 | 286 | within |
+| fast_hot, 1.62 V, 85 C, vcm 0.9 V | 0.863 | 0.885 | 0.498 | 229 | within |
+| fast_hot, 1.62 V, 85 C, vcm 1.1 V | 1.262 | 1.318 | 0.499 | 313 | within |
+| fast_hot, 1.98 V, -20 C, vcm 0.9 V | 0.682 | 0.686 | 0.498 | 205 | within |
+| fast_hot, 1.98 V, -20 C, vcm 1.1 V | 1.195 | 1.208 | 0.498 | 210 | within |
+| fast_hot, 1.98 V, 85 C, vcm 0.9 V | 0.795 | 0.801 | 0.498 | 207 | within |
+| fast_hot, 1.98 V, 85 C, vcm 1.1 V | 1.253 | 1.268 | 0.499 | 213 | within |
+
+Over 24 crossings: least step 0.636 mV at slow_cold, 1.98 V, -20 C, vcm 0.9 V; greatest 1.351 mV at slow_cold, 1.62 V, 85 C, vcm 1.1 V; 0 outside 0.6-1.4 mV
 
 ## Design review: the test or run for each finding
 

@@ -140,6 +140,14 @@ which `make check` prints. The core's layout, generated from the GDS by layout/r
   copies of the cells and a configuration a group under build/offset_groups/CORNER_SAMPLES/cells/;
   OG_GROUPS names the groups); prints each group's share of the untrimmed offset's variance
   (DESIGN-NOTES, Untrimmed offset by device group).
+- `make trim-crossings` (outside CI, TX_JOBS = 4; 5 to 9 minutes of one core a crossing): the
+  trim bench at the 24 crossings of the ranges (the process and passives of slow_cold, tt or
+  fast_hot; VDDA = VDDD at 1.62 or 1.98 V; -20 or 85 C; vcm 0.9 or 1.1 V), each run in its own
+  folder under build/trim_crossings/; then `benches/trim_crossings.py` prints each crossing's
+  least and greatest trim step, fine ratio and decisions, the least and greatest step over all
+  crossings with their crossings, and how many lie outside 0.6-1.4 mV (also in
+  build/trim_crossings/table.md). A crossing whose search failed, or whose signoff run exits
+  non-zero (a trim row unmet there), fails the target.
 - `make model`: the real-number model's one-calibration runner, build/model/ristrim_model_cal.vvp
   (`vvp -n build/model/ristrim_model_cal.vvp +offset_mv=... +w0_mv=... +w5_mv=... +gap_mv=...
   +noise_uv=... +delay_ns=... +seed=...`); prints model_code, model_cycles and model_residual_mv.

@@ -273,9 +273,11 @@ place of 1 kOhm, or with one clock edge skipped between the two decisions, the d
 0.5 uV at most (`signoff sim signoff/ristrim.toml memory_study --corner tt --samples 0`). A
 decision after any decision also trips 0.15-0.17 mV above a first decision at code 32, whatever the
 previous decision and with a stiff source too, and 2.5-2.9 mV nearer the middle at codes 0 and 63,
-so that consecutive decisions see a trim step 9 % smaller than the trim bench's first decisions
-(tt; design notes, items 55 and 56). The calibration's votes, all taken near balance, include
-both.
+so that first decisions read a trim step 3-9 % larger than the running comparator's: the input
+pair's sources and the tail keep through precharge the level that the last evaluation left
+(design notes, items 56 and 70). The trim step in this datasheet is the running comparator's
+(trim bench: running trip points, the mean of those after a 1 and after a 0). The calibration's
+votes, all taken near balance, include both.
 
 A capacitor DAC that samples through 1 kOhm while the comparator is clocked keeps the last
 kick's residue when its switches open (the row above: about 5 mV with 1 pF a side and a 1 ns

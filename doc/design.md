@@ -179,11 +179,13 @@ overlap and depletion only). Bit i = 1 turns its FN units on and its FP units of
 the reverse, so the sum of capacitance on FN and FP is the same for every code. More capacitance
 on FN slows FN and moves the trip point up: the input-referred trip point is
 offset + s (code - 31.5), with s the trim step. The unit is 0.42 um (the kit's minimum width) by
-0.23 um: its on/off difference on a node that also carries the fine array gives a step of 0.65
-to 0.66 mV at slow_cold, 0.89 to 0.92 mV at tt and 1.09 to 1.10 mV at fast_hot (trim bench,
-extracted core), and 1.24 to 1.31 mV at ff, 1.62 V, 85 C with vcm 1.1 V, the crossing where the
-step is largest. The length is chosen with the layout, whose wiring dilutes the step: on the
-schematic with 5 fF estimates, 0.2 um gave 0.73 mV at slow_cold, on the first drawing 0.57 mV.
+0.20 um: its on/off difference on a node that also carries the fine array gives a running step
+(trim bench, extracted core) of 0.636 to 1.351 mV over the 24 crossings of process, supply,
+temperature and common mode, least at ss, 1.98 V, -20 C with vcm 0.9 V and greatest at ss,
+1.62 V, 85 C with vcm 1.1 V (design notes, Crossings of the ranges). The step follows I/gm of
+the input pair, so it falls with the common mode and as the supply rises. The length is chosen
+with the layout, whose wiring dilutes the step, and the 5 nm grid: 0.19 um would leave the least
+crossing at about 0.60 mV and 0.22 um put the greatest over 1.4 mV (design notes, item 70).
 Dummy units with every terminal at VSSA stand at both ends of each row; they load neither node.
 
 **Fine trim array.** A second, 5-bit array of the same unit serves a later tracking loop (pins
@@ -488,17 +490,19 @@ paused with `stop when time > T` 50 ps before each falling clock edge, where the
 OUT: it reads OUT, sets the next input (a 50 ps edge of each leg's PWL source at the falling
 edge) and, between points, the code (`alter`), and resumes. At each point it brackets T1, the
 trip point after a 1, and T0, after a 0, together: a decision bounds the trip point of its
-context (the previous decision), and the other one through a bound on T0 - T1 (+-0.5 mV at the
-first two points, then +-60 uV about a neighbouring point's, +-25 uV about a carry's partner; a
-result held at that bound is searched again with +-0.5 mV). The running trip point is
-(T1 + T0)/2, to 6 uV at the carries' codes and 16 uV at codes 0 and 63 and at the fine codes. A
-point's first decision only sets the context of the next. The points are main codes 32, 63, 0,
-31, 15, 16, 47 and 48 at fine code 16, then fine codes 0 and 31 at main code 32, each searched in
-a window from the points before it; a bracket closed on one side only is widened by 2 mV, at
-most eight times, or the deck prints no trim step. It prints trip_mv_code_N and memory_uv_code_N
-(half of T0 - T1) a point, trim_decisions, trim_step_mv four times (the average step
-(trip(63) - trip(0))/63 and the step at each major carry), fine_step_mv and fine_ratio. A run
-takes about 170 decisions, 5 minutes of one core.
+context (the previous decision), and the other one through a bound on T0 - T1 (+-2 mV at the
+first two points, then +-80 uV about a neighbouring point's, +-40 uV about a carry's partner; a
+result held at that bound is searched again with +-2 mV). The running trip point is (T1 + T0)/2,
+to 6 uV at the carries' codes and 16 uV at codes 0 and 63 and at the fine codes. A point's first
+decision only sets the context of the next. The points are main codes 32, 63, 0, 31, 15, 16, 47
+and 48 at fine code 16, then fine codes 0, 31, 8 and 24 at main code 32, each searched in a
+window from the points before it. A bracket that closes on a bound no decision of its own
+context set (the window's edge, or a bound through T0 - T1) is widened there by 2 mV, at most
+eight times; a point that takes over 120 decisions, or trip points after a 1 and after a 0 more
+than 2 mV apart, leave the deck without a trim step. It prints trip_mv_code_N and
+memory_uv_code_N (half of T0 - T1) a point, trim_decisions, trim_step_mv four times (the average
+step (trip(63) - trip(0))/63 and the step at each major carry), fine_step_mv and fine_ratio. A
+run takes about 170 decisions, 5 minutes of one core.
 
 **Channel.** The whole channel on transistors with the calibration logic in d_cosim (Icarus):
 reset for the first 11 ns (RST_N rises between a falling and a rising edge), the search on the
