@@ -253,8 +253,12 @@ steps 9 % above the average.
 E6: thin trim-step margins
 --------------------------
 
-*Risk. Test: the rows trim_step (three corners), trim_step_ff_low_supply and
-trim_step_ff_vcm_low, extracted; no mismatch run of the trim bench was made.*
+*Risk. Test: the rows trim_step (three corners), trim_step_ff_low_supply,
+trim_step_ff_vcm_low and trim_step_ss_high_supply, extracted; no mismatch run of the trim bench
+was made.*
+
+Running trip points put ss, 1.98 V, -20 C, vcm 0.9 V under 0.6 mV (0.569 mV); with the 0.20 um
+unit `make trim-crossings` gives 0.636-1.351 mV over 24 crossings (DESIGN-NOTES item 70).
 
 E7: the held latch at corners outside the configuration
 -------------------------------------------------------
