@@ -43,44 +43,38 @@ option reltol=1e-5
 * made before any plot
 let vth = 0
 let vh = 0
-* points (main, fine): main 32, 63, 0, 31, 15, 16, 47, 48 at fine 16, then fine 0, 31, 8, 24 at
-* main 32
-let codes = vector(12)
-let fines = vector(12)
-let codes[0] = 32
+* points (main, fine) in an order that keeps the input's steps between points small: main 32,
+* 63, 0, 15, 16 at fine 16, fine 0 and 8 at main 32, main 31, fine 24 and 31, main 47 and 48
+let codes = 0*vector(12) + 32
+let fines = 0*vector(12) + 16
 let codes[1] = 63
 let codes[2] = 0
-let codes[3] = 31
-let codes[4] = 15
-let codes[5] = 16
-let codes[6] = 47
-let codes[7] = 48
-let codes[8] = 32
-let codes[9] = 32
-let codes[10] = 32
-let codes[11] = 32
-let fines = 0*fines + 16
-let fines[8] = 0
+let codes[3] = 15
+let codes[4] = 16
+let fines[5] = 0
+let fines[6] = 8
+let codes[7] = 31
+let fines[8] = 24
 let fines[9] = 31
-let fines[10] = 8
-let fines[11] = 24
+let codes[10] = 47
+let codes[11] = 48
 let trips = 0*vector(12)
 let mems = 0*vector(12)
-* neighbouring point of each: 0 of 63, 31 of 32, 15 of 31, 16 of 15, 47 of 32, 48 of 47, fine of 32
+* neighbouring point of each: 0 of 63, 16 of 15, 48 of 47, the others of 32 (15 and 47: below)
 let ko = 0*vector(12)
 let ko[2] = 1
 let ko[4] = 3
-let ko[5] = 4
-let ko[7] = 6
+let ko[11] = 10
 * search constants (V): bound on T0 - T1 at the first two points, then its spread about a
 * neighbouring point's (a carry's partner: dcp); widening of a bracket
 let mg = 2e-3
 let dm = 80e-6
-let dcp = 40e-6
-let wx = 2e-3
+let dcp = 60e-6
+let wx = 0.25e-3
 let ok = 1
 let k = 0
 let kk = 0
+let dref = 0
 let c = 0
 let f = 0
 let s = 0
@@ -99,6 +93,7 @@ let g0l = 0
 let g0h = 0
 let nx = 0
 let np = 0
+let wk = 0
 let fe = 0
 let u = 0
 let x = 0
@@ -127,19 +122,30 @@ while (k < 12) & (ok > 0)
   let c = codes[k]
   let f = fines[k]
   * window (V), resolution, and bound on T0 - T1 about a neighbouring point's (none at the
-  * first two points)
+  * first two points; codes 15 and 47 between code 32's and the nearer end's, as the memory
+  * falls towards the ends; a carry's partner and code 31 nearer)
   let dlo = -mg
   let dhi = mg
-  if k > 1
-    let kk = ko[k]
-    let dlo = mems[kk] - dm
-    let dhi = mems[kk] + dm
+  let kk = ko[k]
+  let dref = mems[kk]
+  if k = 3
+    let dref = mems[0] + (mems[2] - mems[0])*16.5/31.5
   end
-  if (k = 3) | (k = 5) | (k = 7)
-    let dlo = mems[kk] - dcp
-    let dhi = mems[kk] + dcp
+  if k = 10
+    let dref = mems[0] + (mems[1] - mems[0])*15.5/31.5
+  end
+  if k > 1
+    let dlo = dref - dm
+    let dhi = dref + dm
+  end
+  if (k = 4) | (k = 7) | (k = 11)
+    let dlo = dref - dcp
+    let dhi = dref + dcp
   end
   let res = 6e-6
+  if (k = 1) | (k = 2) | (k = 5) | (k = 6) | (k = 8) | (k = 9)
+    let res = 16e-6
+  end
   if k = 0
     let wlo = -64e-3
     let whi = 64e-3
@@ -147,49 +153,43 @@ while (k < 12) & (ok > 0)
   if k = 1
     let wlo = trips[0] + 31*0.2e-3
     let whi = trips[0] + 31*3.2e-3
-    let res = 16e-6
   end
   if k = 2
     let wlo = trips[0] - (trips[1] - trips[0])*32/31 - 3e-3
     let whi = trips[0] - (trips[1] - trips[0])*32/31 + 3e-3
-    let res = 16e-6
   end
   if k = 3
     let s = (trips[1] - trips[2])/63
-    let wlo = trips[0] - 2.5*s
-    let whi = trips[0] + 0.5*s
-  end
-  if k = 4
     let wlo = trips[2] + 15*s - 1.5e-3
     let whi = trips[2] + 15*s + 1.5e-3
   end
-  if k = 6
-    let wlo = trips[0] + 15*s - 1.5e-3
-    let whi = trips[0] + 15*s + 1.5e-3
-  end
-  if (k = 5) | (k = 7)
+  if (k = 4) | (k = 11)
     let wlo = trips[k - 1] - 0.5*s
     let whi = trips[k - 1] + 2.5*s
   end
-  if k = 8
+  if k = 5
     let wlo = trips[0] - 16*0.6*s
     let whi = trips[0] - 16*0.4*s
-    let res = 16e-6
+  end
+  if k = 6
+    let wlo = (trips[5] + trips[0])/2 - 1e-3
+    let whi = (trips[5] + trips[0])/2 + 1e-3
+  end
+  if k = 7
+    let wlo = trips[0] - 2.5*s
+    let whi = trips[0] + 0.5*s
+  end
+  if k = 8
+    let wlo = trips[0] + (trips[0] - trips[5])/2 - 1e-3
+    let whi = trips[0] + (trips[0] - trips[5])/2 + 1e-3
   end
   if k = 9
-    let wlo = trips[0] + 15*0.4*s
-    let whi = trips[0] + 15*0.6*s
-    let res = 16e-6
+    let wlo = trips[0] + 15*(trips[0] - trips[5])/16 - 1.5e-3
+    let whi = trips[0] + 15*(trips[0] - trips[5])/16 + 1.5e-3
   end
   if k = 10
-    let wlo = (trips[8] + trips[0])/2 - 1e-3
-    let whi = (trips[8] + trips[0])/2 + 1e-3
-    let res = 16e-6
-  end
-  if k = 11
-    let wlo = trips[0] + 8*(trips[9] - trips[0])/15 - 1e-3
-    let whi = trips[0] + 8*(trips[9] - trips[0])/15 + 1e-3
-    let res = 16e-6
+    let wlo = trips[0] + 15*s - 1.5e-3
+    let whi = trips[0] + 15*s + 1.5e-3
   end
   if redo > 0
     let dlo = -mg
@@ -218,10 +218,18 @@ while (k < 12) & (ok > 0)
   let g0h = 0
   let nx = 0
   let np = 0
+  let wk = wx
   let fe = 2*res
   let x = (wlo + whi)/2
-  * a point's first decision only sets the context of the next
+  * a point's first decisions only set the context of the next: one, three after an input step
+  * over 1 mV, five over 5 mV (the input's slow settling, design notes, item 70)
   let first = 1
+  if abs((wlo + whi)/2 - xold) > 1e-3
+    let first = 3
+  end
+  if abs((wlo + whi)/2 - xold) > 5e-3
+    let first = 5
+  end
   let done = 0
   while done = 0
     * next input: from the falling edge, 50 ps
@@ -299,23 +307,30 @@ while (k < 12) & (ok > 0)
         let g1l = 0
       end
     end
-    let first = 0
+    if first > 0
+      let first = first - 1
+    end
     let p = d
-    * a bracket closed on a bound that no decision of its own context set: widened there
+    * a bracket closed on a bound that no decision of its own context set: widened there, twice
+    * as far each time
     if (hi1 - lo1 <= res) & (g1h = 0)
-      let hi1 = lo1 + wx
+      let hi1 = lo1 + wk
+      let wk = 2*wk
       let nx = nx + 1
     end
     if (hi1 - lo1 <= res) & (g1l = 0)
-      let lo1 = hi1 - wx
+      let lo1 = hi1 - wk
+      let wk = 2*wk
       let nx = nx + 1
     end
     if (hi0 - lo0 <= res) & (g0h = 0)
-      let hi0 = lo0 + wx
+      let hi0 = lo0 + wk
+      let wk = 2*wk
       let nx = nx + 1
     end
     if (hi0 - lo0 <= res) & (g0l = 0)
-      let lo0 = hi0 - wx
+      let lo0 = hi0 - wk
+      let wk = 2*wk
       let nx = nx + 1
     end
     let np = np + 1
@@ -349,6 +364,9 @@ while (k < 12) & (ok > 0)
         let fe = 2*res
       end
     end
+    if first > 0
+      let x = (wlo + whi)/2
+    end
     if ok = 0
       let done = 1
     end
@@ -367,7 +385,7 @@ while (k < 12) & (ok > 0)
   if redo = 0
     let tk = 1000*trips[k]
     let mk = 1e6*mems[k]/2
-    if k < 8
+    if f = 16
       echo "trip_mv_code_$&c = $&tk"
       echo "memory_uv_code_$&c = $&mk"
     else
@@ -380,10 +398,10 @@ end
 echo "trim_decisions = $&nd"
 if ok > 0
   let s_avg = 1000*(trips[1] - trips[2])/63
-  let s15 = 1000*(trips[5] - trips[4])
-  let s31 = 1000*(trips[0] - trips[3])
-  let s47 = 1000*(trips[7] - trips[6])
-  let s_fine = 1000*(trips[9] - trips[8])/31
+  let s15 = 1000*(trips[4] - trips[3])
+  let s31 = 1000*(trips[0] - trips[7])
+  let s47 = 1000*(trips[11] - trips[10])
+  let s_fine = 1000*(trips[9] - trips[5])/31
   let r_fine = s_fine/s_avg
   echo "trim_step_mv = $&s_avg"
   echo "trim_step_mv = $&s15"

@@ -495,14 +495,26 @@ core, fine code 16): idd 143.3 uA (144.0 before), code 31, DONE at cycle 113, re
     59), and 0.19 um would leave the least crossing at about 0.60 mV (by proportion). With 0.20 um drawn (`make trim-crossings`, Crossings of the ranges): 0.636-1.351
     mV over the 24 crossings, least at ss, 1.98 V, -20 C, vcm 0.9 V and greatest at ss, 1.62 V,
     85 C, vcm 1.1 V. The longer units cost (`signoff sim signoff/ristrim.toml BENCH --corner C
-    --samples 0`): delay 1.415 / 1.462 ns at slow_cold / ss, 85 C (1.398 / 1.444 before); idd
+    --samples 0`): delay 1.415 / 1.462 ns at slow_cold / ss, 85 C (1.398 / 1.444 before; the second over item
+    64's 1.45 ns target, under the 1.5 ns row); idd
     147.9 uA at tt (146.1); noise 526 uV at fast_hot (539); decision memory 137.5 / 158.6 /
     136.4 uV at tt / slow_cold / fast_hot (135.9 / 151.3 / 135.3, within a tenth).
     The running trip point after a 1 also depends on how near balance that 1 was: at tt, 1.62 V,
     -20 C, vcm 1.1 V, code 15, it lay 45 uV lower after clear 1s than after 1s within a few uV of
     balance, so crossings with a large memory (235-345 uV at vcm 1.1 V and 1.62 V) hold their
     running trip points to some tens of uV; at tt two searches of the trim bench (earlier and
-    final forms) agreed within 9 uV at every point.
+    final forms) agreed within 9 uV at every point. The memory also falls towards the code ends
+    (at ff, 1.62 V, 85 C, vcm 1.1 V: 222 uV at code 32, 164 uV at 15, 67 uV at 0), so the bench
+    bounds T0 - T1 at codes 15 and 47 between code 32's and the nearer end's. And a step of the
+    input between points settles slowly: with code 48 changed to fine code 0 and the input
+    stepped from +10.9 to -5.2 mV at ss, 1.62 V, -20 C, vcm 0.9 V (one transient of the trim
+    deck's circuit, CINP - CINN read at the end of each precharge), the comparator's input moved
+    -6.08, -5.93, -5.71, -5.37 mV over the four decisions after the step (all 0), then
+    -4.54 mV after the first 1, far slower than the front end's 0.35 ns; one decision after the
+    step the trip point after a 0 lay over 170 uV from its settled value. The bench orders its
+    points so that the input's steps stay small, and lets three or five decisions pass after a
+    step of over 1 or 5 mV. The slow component is not explained (signoff/pending:
+    input_settling).
 
 ### Clock driver (analog/ristrim_clkdrv.sp)
 

@@ -491,18 +491,22 @@ OUT: it reads OUT, sets the next input (a 50 ps edge of each leg's PWL source at
 edge) and, between points, the code (`alter`), and resumes. At each point it brackets T1, the
 trip point after a 1, and T0, after a 0, together: a decision bounds the trip point of its
 context (the previous decision), and the other one through a bound on T0 - T1 (+-2 mV at the
-first two points, then +-80 uV about a neighbouring point's, +-40 uV about a carry's partner; a
-result held at that bound is searched again with +-2 mV). The running trip point is (T1 + T0)/2,
-to 6 uV at the carries' codes and 16 uV at codes 0 and 63 and at the fine codes. A point's first
-decision only sets the context of the next. The points are main codes 32, 63, 0, 31, 15, 16, 47
-and 48 at fine code 16, then fine codes 0, 31, 8 and 24 at main code 32, each searched in a
-window from the points before it. A bracket that closes on a bound no decision of its own
-context set (the window's edge, or a bound through T0 - T1) is widened there by 2 mV, at most
-eight times; a point that takes over 120 decisions, or trip points after a 1 and after a 0 more
-than 2 mV apart, leave the deck without a trim step. It prints trip_mv_code_N and
-memory_uv_code_N (half of T0 - T1) a point, trim_decisions, trim_step_mv four times (the average
-step (trip(63) - trip(0))/63 and the step at each major carry), fine_step_mv and fine_ratio. A
-run takes about 170 decisions, 5 minutes of one core.
+first two points, then +-80 uV about a neighbouring point's (at codes 15 and 47 about a value
+between code 32's and the nearer end's, as the memory falls towards the code ends), +-60 uV
+about a carry's partner and at code 31; a result held at that bound is searched again with +-2
+mV). The running trip point is (T1 + T0)/2, to 6 uV at the carries' codes and 16 uV at codes 0
+and 63 and at the fine codes. The points are main code 32, 63, 0, 15 and 16 at fine code 16,
+fine codes 0 and 8 at main code 32, main code 31, fine codes 24 and 31, main codes 47 and 48: an
+order that keeps the input's steps between points small, each point searched in a window from
+the points before it. A point's first decision only sets the context of the next, and three or
+five do after an input step of over 1 or 5 mV, for the input's slow settling (design notes, item
+70). A bracket that closes on a bound no decision of its own context set (the window's edge, or
+a bound through T0 - T1) is widened there by 0.25 mV, twice as far each time, at most eight
+times; a point that takes over 120 decisions, or trip points after a 1 and after a 0 more than 2
+mV apart, leave the deck without a trim step. It prints trip_mv_code_N and memory_uv_code_N
+(half of T0 - T1) a point, trim_decisions, trim_step_mv four times (the average step (trip(63) -
+trip(0))/63 and the step at each major carry), fine_step_mv and fine_ratio. A run takes 200 to
+330 decisions, 5 to 9 minutes of one core.
 
 **Channel.** The whole channel on transistors with the calibration logic in d_cosim (Icarus):
 reset for the first 11 ns (RST_N rises between a falling and a rising edge), the search on the
